@@ -1,0 +1,131 @@
+Design review of the plan
+=========================
+
+The plan of the front end was reviewed before any design work by reviewers who had only the
+requirements and the plan, and who reported only faults they could show with a failing case.
+A later review of the revised CSA gave faults 11 to 15, and a second reading of the plan gave
+cases 16 to 18. The table keeps each case, how the plan was changed and what covers it. The
+last column says where the covering test or run stands. Most of them arrive with a later step
+of the plan (numbered as in its order of work), and until then the matching rows stay in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 18 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - Reset opened at the ``pd`` edge, before M1 has current, leaves ``in`` to settle through
+       Rf (16 us at tt, 62 us at ss_hot) and makes the clean channel look like the
+       reset-removed fault.
+     - high
+     - Reset across Cf and a switch across C3 stay closed until bias-ready (M1 within 1 %).
+       Residual at ``in`` below 0.9 mV, wake budget 2 us plus 3 us.
+     - wake bench at every corner and crossing, reset-removed fault
+     - step 6
+   * - 2
+     - A resistor-defined reference follows 1/R, and poly falls 0.25 %/K, so the supply passes
+       300 uA at ff, 85 C, R low (336 uA with V/R on xhigh_po).
+     - high
+     - Reference and resistor named per kit, nominal total of 300 uA over the worst ratio.
+     - supply bench at corners and crossings, hand calculation of I(T)
+     - step 6
+   * - 3
+     - About 285 transients with trim searches plus four rebuilt faults took about 86 minutes
+       of CI against 60.
+     - high
+     - No trim search in CI decks, faults counted as rebuild, LVS, extraction and rows, plan of
+       45 minutes re-planned from measured times.
+     - measured times in each step's closing note
+     - step 1 measured
+   * - 4
+     - Gain scales as 1/Cf and the MIM moves 14 %, so a tt gain near 5.9 mV/fC leaves the window
+       at ff_cold and the doubled-Cf fault escapes there (3.45 mV/fC).
+     - high
+     - A tt gain window per kit (3.4 to 5.0 mV/fC on sky130, 3.3 to 5.2 on SG13G2).
+     - pulse bench and feedback-capacitor fault at every corner
+     - step 6
+   * - 5
+     - The passive spread left out the resistors' temperature coefficient. At the crossings the
+       time constants move by 0.59 to 1.60, and SG13G2's FWHM reaches about 590 ns.
+     - high
+     - FWHM centred at 350 ns, a 3-bit trim of td and ti set at 27 C and held over temperature.
+     - crossing study, pulse bench at the locked corners untrimmed
+     - step 8
+   * - 6
+     - sky130's poly resistor model is noiseless in ngspice without ``noisy=1``, so ENC leaves out
+       Rf, R2 and R_int.
+     - medium
+     - The sky130 noise bench includes a run-time copy of the model with ``noisy=1``.
+     - hand calculation of the Rf and R_int parts
+     - step 6
+   * - 7
+     - An integrator switch that sees the output swing turns off on large pulses and puts its
+       segment back into the feedback.
+     - medium
+     - The string runs from the virtual ground, so every switch closed at codes 0 and 1 stays at
+       ``vref``. On-resistance below 1 % of its segment.
+     - inl bench at every corner, switch on-resistance sweep
+     - step 6
+   * - 8
+     - The noise budget counted M1 alone, while the cascoded load adds up to half of M1's noise
+       power.
+     - medium
+     - Degenerated load at 0.3 gm1, load term in the noise table, tt target 650 e.
+     - noise bench at every corner, sizing model against ngspice
+     - step 4
+   * - 9
+     - The gain and reset faults fail when planted before their rows pass at every corner.
+     - medium
+     - Each fault lands with the change that first meets its row.
+     - faults check of ``signoff run``
+     - steps 6, 7
+   * - 10
+     - ``in`` sits at 0.46 V at ss, 1.62 V, -40 C, so a cascoded NMOS load does not fit under it
+       and a follower on ``csa_out`` clips.
+     - high
+     - Folded-cascode first stage with an lvt NMOS follower inside the loop on sky130.
+     - csa bench gain against 1/Cf, operating points at the crossings, loop stability at 10 and
+       100 pF
+     - step 2
+   * - 11
+     - On SG13G2 a common-source output stage after a common-source M1 makes the core
+       non-inverting, and it latches.
+     - high
+     - The SG13G2 first stage is made non-inverting so the core inverts overall.
+     - SG13G2 CSA operating point and stability run, csa bench
+     - steps 9, 10
+   * - 12
+     - With Cf of 0.4 pF the sky130 high-impedance node leaves 0.06 V at the top of a 100 fC pulse
+       at ss_hot, so only 32 fC is linear.
+     - high
+     - Cf of about 0.8 pF, shaper gain C2/C3 about 4.7, headroom checked at 100 fC.
+     - inl bench at corners and crossings, node voltages in the CSA notes
+     - step 2
+   * - 13
+     - In reset the feedback factor is about 1 and a loop compensated for amplification has
+       about 11 degrees of phase margin, so bias-ready never comes.
+     - high
+     - At least 45 degrees in reset at 10 and 100 pF, for example a capacitor switched onto the
+       high-impedance node during reset.
+     - reset-state stability run, wake bench
+     - step 2
+   * - 14
+     - The current table left out the fold branch, and with it a Vgs/R reference on xhigh_po
+       reaches 329 uA at the hot, low-R crossing.
+     - high
+     - Every branch counted and a reference resistor with a small temperature coefficient.
+     - supply bench at corners and crossings, reference hand calculation
+     - step 6
+   * - 15
+     - The noise table left out the fold-branch load and the sink's degeneration resistor, which
+       take ss_hot to 746 e.
+     - medium
+     - Both terms in the noise table and the ENC model, a long fold-branch PMOS, tt target 670 e.
+     - noise bench at every corner, sizing model against ngspice
+     - step 4

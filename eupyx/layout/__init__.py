@@ -1,0 +1,1 @@
+"""Layout generation with gdstk."""

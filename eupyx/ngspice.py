@@ -1,0 +1,76 @@
+"""Batch ngspice runs: one folder and one thread each, figures read from 'name = value' lines."""
+
+from __future__ import annotations
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def figures(text: str, names: list[str]) -> dict[str, float]:
+    """The named figures from ngspice output; each must appear, parse and be finite."""
+    found: dict[str, list[str]] = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            found.setdefault(match.group(1), []).append(match.group(2))
+    values = {}
+    for name in names:
+        if name not in found:
+            raise SimulationError(f"figure {name} was not printed")
+        if len(found[name]) > 1:
+            raise SimulationError(f"figure {name} was printed {len(found[name])} times")
+        try:
+            value = float(found[name][0])
+        except ValueError:
+            raise SimulationError(f"figure {name} = {found[name][0]!r} is not a number") from None
+        if not math.isfinite(value):
+            raise SimulationError(f"figure {name} = {found[name][0]} is not finite")
+        values[name] = value
+    return values
+
+
+def header(kit, corner: str = "tt", temp: float = 27, vdd: float | None = None, includes: list[Path] = ()) -> str:
+    """Models, temperature and supply, as signoff supplies them to a bench."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise SimulationError("PDK_ROOT is not set")
+    library = Path(pdk_root) / kit.PDK / kit.MODEL_LIBRARY
+    if not library.is_file():
+        raise SimulationError(f"model library {library} is missing")
+    lines = [f".lib {library} {corner}", f".temp {temp}", f".param vdd={vdd if vdd is not None else kit.SUPPLY}"]
+    lines += [f".include {Path(path).resolve()}" for path in includes]
+    return "\n".join(lines) + "\n"
+
+
+def run(deck: str, folder: Path, names: list[str]) -> dict[str, float]:
+    """Run `deck` in batch mode in its own folder and return the named figures."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hs\n")
+    (folder / "deck.sp").write_text(deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not installed") from None
+    output = result.stdout + result.stderr
+    (folder / "run.log").write_text(output)
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited {result.returncode}; see {folder / 'run.log'}")
+    for line in output.splitlines():
+        if re.match(r"^\s*error\b", line, re.I) or "fatal" in line.lower():
+            raise SimulationError(f"ngspice: {line.strip()}; see {folder / 'run.log'}")
+    return figures(output, names)
+
+
+def with_header(bench: Path, head: str) -> str:
+    """A bench deck with `head` after its title line."""
+    title, _, rest = bench.read_text().partition("\n")
+    return f"{title}\n{head}{rest}"

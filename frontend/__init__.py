@@ -1,0 +1,1 @@
+"""The detector front-end channel."""

@@ -1,0 +1,56 @@
+"""The input bench's gm and Cgg against a second simulation and a hand calculation, at tt on the schematic."""
+
+import math
+from pathlib import Path
+
+import pytest
+
+from eupyx import ngspice
+from eupyx.kits import load
+from tests.cases import input_op
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT = load("sky130")
+
+# pfet_01v8 model card: toxe 4.23 nm, cgso = cgdo = 52.5 pF/m
+COX = 3.9 * 8.854e-12 / 4.23e-9
+OVERLAP = 2 * 52.5e-12
+
+
+@pytest.fixture(scope="module")
+def bench(built, tmp_path_factory):
+    head = ngspice.header(KIT, includes=[built / "spice" / "csa_input.spice"])
+    deck = ngspice.with_header(ROOT / "benches" / "input.sp", head)
+    folder = tmp_path_factory.mktemp("input")
+    return ngspice.run(deck, folder, ["idrain_ua", "vsg_v", "gm_ms", "cgg_pf"])
+
+
+@pytest.fixture(scope="module")
+def second(built, bench, tmp_path_factory):
+    head = ngspice.header(KIT, includes=[built / "spice" / "csa_input.spice"])
+    deck = input_op.deck(KIT.SUPPLY, bench["vsg_v"])
+    title, _, rest = deck.partition("\n")
+    folder = tmp_path_factory.mktemp("input_op")
+    return ngspice.run(f"{title}\n{head}{rest}", folder, ["op_gm_ms", "op_cgg_pf", "sweep_gm_ms"])
+
+
+def test_bench_sits_at_the_operating_point(bench):
+    assert bench["idrain_ua"] == pytest.approx(150, rel=0.01)
+
+
+def test_gm_agrees_with_the_device_and_a_dc_sweep(bench, second):
+    assert bench["gm_ms"] == pytest.approx(second["op_gm_ms"], rel=0.02)
+    assert bench["gm_ms"] == pytest.approx(second["sweep_gm_ms"], rel=0.02)
+
+
+def test_cgg_agrees_with_the_device(bench, second):
+    # the model's operating-point cgg reads about 6 % under the AC figure, which takes every gate capacitance
+    assert bench["cgg_pf"] == pytest.approx(second["op_cgg_pf"], rel=0.1)
+
+
+def test_cgg_agrees_with_a_hand_calculation(bench):
+    # saturation: two thirds of the channel plus both overlaps, over 300 um by 0.5 um
+    width, length = 300e-6, 0.5e-6
+    hand = (2 / 3 * COX * width * length + OVERLAP * width) * 1e12
+    assert math.isclose(hand, 0.85, rel_tol=0.01)
+    assert bench["cgg_pf"] == pytest.approx(hand, rel=0.3)

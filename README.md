@@ -1,0 +1,59 @@
+# Eupyx
+
+Eupyx sizes, generates and signs off the analog front end that our gas-detector and 3He-tube
+readout chips share: a charge-sensitive amplifier (CSA) with a PMOS input device, followed by a
+CR-RC shaper with a 2-bit integrator select and power-down. One typed description in Python
+(frozen dataclasses in `eupyx/circuit.py`) writes every netlist and layout, for sky130A now and
+for IHP SG13G2 later.
+
+What is built so far is the CSA's input device `csa_input` on sky130A: M1 as 40 fingers of
+7.5/0.5 um pfet_01v8 with a dummy at each end, an n-well guard ring tied to `vdd` and an outer
+substrate ring tied to `vss`. Its sizing is in `doc/csa.rst`. Everything not yet built or met is
+listed in `signoff/pending`, which every run prints.
+
+## Commands
+
+On a fresh machine, from the project's root:
+
+| Command | What it does |
+|---|---|
+| `make` | the main job: installs the Python dependencies into `.venv`, builds every view into `build/`, runs `signoff run` on each configuration and prints `signoff/pending` |
+| `make test` | the same build, then the unit tests, then `signoff run` on each configuration and the pending list; CI runs this through `.ci/run` |
+
+Smaller targets: `make views` (netlists and GDS only), `make unit` (the unit tests only) and
+`make check-layout` (the layout check of the input device on the built GDS).
+
+## Tools the project needs
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, our benches on the extracted netlists at every corner, the planted faults and the locked limits |
+| ngspice | the benches, through `signoff` and in the unit tests |
+| Magic, netgen, KLayout | called by `signoff` |
+| Python 3.11 with venv | the tool itself, with numpy, scipy, gdstk and pytest from PyPI |
+| sky130A under `$PDK_ROOT` | models, DRC and LVS set-up |
+
+`signoff run signoff/NAME.toml` decides, and only a last line of `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. The limits in
+`signoff/*.limits.toml` are copies of the locked specification and are never edited here.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `eupyx/` | the tool: typed description, kit modules, SPICE writer, gdstk primitives, ngspice runner, layout check |
+| `frontend/` | the channel's cells, currently `csa_input` |
+| `benches/` | ngspice decks that `signoff` runs on the extracted cells |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `views/sky130/` | committed schematic netlists, written by `eupyx build` |
+| `doc/` | design notes and the design review of the plan |
+| `tests/` | unit tests, `cases/` (inputs we write) and `faults/` (planted test bugs) |
+
+## Planted faults
+
+A fault is a patch in `tests/faults/` that `signoff` applies to a copy of the project. Each patch
+says in its first lines that it is a deliberate test bug.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| guard ring deleted | `guard_ring_deleted.patch` leaves the n-well ring out of `csa_input` | the layout check (`make check-layout`) |
