@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := signoff/afe_sky130.toml signoff/afe_sg13g2.toml
 
-.PHONY: all test venv views check-layout signoff pending unit clean
+.PHONY: all test venv views check-layout signoff pending unit second-review clean
 
 all: views signoff pending
 
@@ -27,6 +27,9 @@ unit: venv
 
 signoff: views
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+second-review:
+	bash studies/second_review/run.sh
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -1,10 +1,10 @@
 Design review of the plan
 =========================
 
-The plan of the front end was reviewed before any design work by reviewers who had only the
-requirements and the plan, and who reported only faults they could show with a failing case.
-A later review of the revised CSA gave faults 11 to 15, and a second reading of the plan gave
-cases 16 to 18. The table keeps each case, how the plan was changed and what covers it. The
+Before any design work the plan of the front end went through a design review by readers who
+had only the requirements and the plan, and who reported only faults they could show with a
+failing case. A later review of the revised CSA gave faults 11 to 15, and a second reading of
+the plan gave cases 16 to 18. The table keeps each case, how the plan was changed and what covers it. The
 last column says where the covering test or run stands. Most of them arrive with a later step
 of the plan (numbered as in its order of work), and until then the matching rows stay in
 ``signoff/pending``.
@@ -129,3 +129,34 @@ of the plan (numbered as in its order of work), and until then the matching rows
      - Both terms in the noise table and the ENC model, a long fold-branch PMOS, tt target 670 e.
      - noise bench at every corner, sizing model against ngspice
      - step 4
+   * - 16
+     - SG13G2: M1's whole 150 uA mirrored 7.5:1 into a 20 uA branch divides the signal current,
+       so the mirror's output device and the PMOS load dominate the input noise (ENC about
+       1150 e by the reviewer's estimate).
+     - high
+     - The first stage sinks about 130 uA of M1's drain current in a degenerated NMOS and mirrors
+       the remaining 20 uA at 1:1. At tt the input-referred white noise power is 6.6 times M1's
+       own with the 7.5:1 mirror and 1.31 times with the sink and 1:1 mirror. At ss and 1.08 V
+       the sink keeps 0.21 V of saturation margin at 85 C and 0.25 V at -40 C.
+     - ``studies/second_review`` (``sg13g2_first_stage``), SG13G2 noise bench
+     - steps 9, 10
+   * - 17
+     - The wake bench could pass a channel still held in reset, because ``out`` sits at ``vref``
+       (the final baseline) while both switches are closed, and the reset-removed fault could
+       escape the same way.
+     - high
+     - wake_us counts from the opening of both switches, 20 fC are injected after it and the run
+       fails without the normal pulse, and the deck runs past the faulted wake time.
+     - wake bench rules in ``doc/benches.rst``, reset-removed fault
+     - step 6
+   * - 18
+     - The sky130 noise bench corrected only xhigh_po, so a behavioural degeneration resistor
+       under the sink would be noiseless and leave out about 27 % of M1's noise power.
+     - medium
+     - Every behavioural resistor model of the channel is made noisy in the bench copy, and the
+       degeneration resistor joins the hand check. In the combined library that ``signoff``
+       loads, high_po and generic_po already give 4kTR and only xhigh_po is noiseless. The
+       resistor's share simulates at 25 % of M1's noise power.
+     - ``studies/second_review`` (``sky130_poly_noise``, ``sky130_sink_noise``), sky130 noise
+       bench
+     - step 6

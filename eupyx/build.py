@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import datetime
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
@@ -33,23 +34,34 @@ def catalogue() -> dict[str, Entry]:
     }
 
 
-def build(kit_name: str, out: Path, views: Path | None = None) -> list[Path]:
+def views(kit_name: str) -> dict[str, bytes | str]:
+    """Every view of every cell, by its path under the build folder."""
     kit = load(kit_name)
-    written = []
+    made: dict[str, bytes | str] = {}
     for name, entry in catalogue().items():
         cell: Cell = entry.make(kit)
-        text = spice.netlist(cell, kit, entry.source)
-        target = out / "spice" / f"{name}.spice"
-        target.parent.mkdir(parents=True, exist_ok=True)
-        target.write_text(text)
-        written.append(target)
+        made[f"spice/{name}.spice"] = spice.netlist(cell, kit, entry.source)
         if entry.draw is not None:
-            drawing = entry.draw(cell, kit)
             library = gdstk.Library(name=name, unit=1e-6, precision=1e-9)
-            library.add(drawing.cell)
-            target = out / "gds" / f"{name}.gds"
-            target.parent.mkdir(parents=True, exist_ok=True)
-            library.write_gds(str(target), timestamp=_EPOCH)
-            written.append(target)
-    return written
+            library.add(entry.draw(cell, kit).cell)
+            with tempfile.TemporaryDirectory() as folder:
+                path = Path(folder) / f"{name}.gds"
+                library.write_gds(str(path), timestamp=_EPOCH)
+                made[f"gds/{name}.gds"] = path.read_bytes()
+    return made
 
+
+def build(kit_name: str, out: Path) -> list[Path]:
+    """Write every view; nothing is written unless every cell builds."""
+    written = []
+    for relative, content in views(kit_name).items():
+        target = out / relative
+        target.parent.mkdir(parents=True, exist_ok=True)
+        partial = target.with_name(target.name + ".partial")
+        if isinstance(content, str):
+            partial.write_text(content)
+        else:
+            partial.write_bytes(content)
+        partial.replace(target)
+        written.append(target)
+    return written

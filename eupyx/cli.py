@@ -1,4 +1,4 @@
-"""eupyx build | check-layout"""
+"""Command line: eupyx build."""
 
 from __future__ import annotations
 
@@ -6,6 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from .circuit import DescriptionError
 from .kits import KitError
 
 
@@ -23,7 +24,7 @@ def main(argv: list[str] | None = None) -> int:
         try:
             for path in run(arguments.kit, arguments.out):
                 print(f"wrote {path}")
-        except KitError as error:
+        except (KitError, DescriptionError) as error:
             print(f"eupyx: {error}", file=sys.stderr)
             return 2
     return 0

@@ -22,3 +22,29 @@ def test_garbled_figure_fails(value):
 def test_figure_printed_twice_fails():
     with pytest.raises(SimulationError, match="printed 2 times"):
         figures("gm_ms = 2.2\ngm_ms = 2.3\n", ["gm_ms"])
+
+
+def test_header_without_pdk_root_fails(monkeypatch):
+    from eupyx.kits import load
+    from eupyx.ngspice import header
+
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SimulationError, match="PDK_ROOT is not set"):
+        header(load("sky130"))
+
+
+def test_header_with_a_wrong_pdk_root_fails(monkeypatch, tmp_path):
+    from eupyx.kits import load
+    from eupyx.ngspice import header
+
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(SimulationError, match="model library .* is missing"):
+        header(load("sky130"))
+
+
+def test_deck_that_ngspice_rejects_fails(tmp_path):
+    from eupyx.ngspice import run
+
+    deck = "* broken deck\nR1 a 0 1k\nXmissing a b nosuchcell\n.control\nop\nprint v(a)\n.endc\n.end\n"
+    with pytest.raises(SimulationError):
+        run(deck, tmp_path / "run", ["anything"])

@@ -27,3 +27,19 @@ def test_subcells_are_written_once_before_their_parent():
     assert text.count(".subckt csa_input ") == 1
     assert text.index(".subckt csa_input ") < text.index(".subckt pair ")
     assert "Xxa g d vdd vdd vss csa_input" in text
+
+
+def test_build_of_an_unknown_kit_fails_and_writes_nothing(tmp_path, capsys):
+    from eupyx.cli import main
+
+    assert main(["build", "--kit", "nokit", "--out", str(tmp_path / "out")]) == 2
+    assert "unknown kit 'nokit'" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
+def test_build_writes_the_same_bytes_twice(tmp_path):
+    from eupyx.build import build
+
+    first = {path.name: path.read_bytes() for path in build("sky130", tmp_path / "a")}
+    second = {path.name: path.read_bytes() for path in build("sky130", tmp_path / "b")}
+    assert first == second and set(first) == {"csa_input.spice", "csa_input.gds"}

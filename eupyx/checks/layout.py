@@ -56,21 +56,20 @@ def _center(polygon: gdstk.Polygon):
     return ((x0 + x1) / 2, (y0 + y1) / 2)
 
 
-def _encloses(ring: list[gdstk.Polygon], inside: gdstk.Polygon) -> bool:
-    """True when `ring` separates `inside` from everything far outside it."""
-    x0, y0, x1, y1 = _box(inside)
-    margin = 100.0
-    frame = gdstk.rectangle((x0 - margin, y0 - margin), (x1 + margin, y1 + margin))
+def _encloses(ring: list[gdstk.Polygon], inside: gdstk.Polygon, extent) -> bool:
+    """True when `ring` separates `inside` from the space beyond the whole cell."""
+    (x0, y0), (x1, y1) = extent
+    frame = gdstk.rectangle((x0 - 10, y0 - 10), (x1 + 10, y1 + 10))
     free = gdstk.boolean(frame, ring, "not")
     point = _center(inside)
-    corner = (x0 - margin + 0.5, y0 - margin + 0.5)
+    corner = (x0 - 5, y0 - 5)
     return not any(piece.contain(point) and piece.contain(corner) for piece in free)
 
 
-def _ring_faults(what: str, tap, licon, li, inside: gdstk.Polygon) -> list[str]:
+def _ring_faults(what: str, tap, licon, li, inside: gdstk.Polygon, extent) -> list[str]:
     if not tap:
         return [f"no {what}"]
-    if not _encloses(tap, inside):
+    if not _encloses(tap, inside, extent):
         return [f"{what} is open"]
     faults = []
     contacts = _and(licon, tap)
@@ -96,6 +95,7 @@ def check_input_device(path: Path, name: str, kit) -> list[str]:
     if not pdiff:
         return ["no PMOS diffusion in an n-well"]
     device = max(pdiff, key=lambda polygon: polygon.area())
+    extent = cell.bounding_box()
     faults = []
 
     # gate stripes across the device, and which poly piece each belongs to
@@ -107,7 +107,8 @@ def check_input_device(path: Path, name: str, kit) -> list[str]:
     else:
         stripes.sort(key=lambda piece: _box(piece)[0])
         poly = gdstk.boolean(layers["poly"], [], "or")
-        owner = [next(index for index, piece in enumerate(poly) if piece.contain(_center(stripe))) for stripe in stripes]
+        owner = [next((index for index, piece in enumerate(poly) if piece.contain(_center(stripe))), -1)
+                 for stripe in stripes]
         gate = Counter(owner).most_common(1)[0][0]
         lengths = sorted(_box(stripe)[2] - _box(stripe)[0] for stripe, group in zip(stripes, owner) if group == gate)
         length = lengths[len(lengths) // 2]
@@ -121,13 +122,13 @@ def check_input_device(path: Path, name: str, kit) -> list[str]:
 
     # n-well guard ring around the device, substrate ring around the well
     ntap = _and(_and(layers["tap"], layers["nsdm"]), nwell)
-    faults += _ring_faults("n-well guard ring", ntap, layers["licon"], layers["li"], device)
+    faults += _ring_faults("n-well guard ring", ntap, layers["licon"], layers["li"], device, extent)
     ptap = _not(_and(layers["tap"], layers["psdm"]), nwell)
     well = next((piece for piece in nwell if piece.contain(_center(device))), None)
     if well is None:
         faults.append("the device is not inside one n-well")
     else:
-        faults += _ring_faults("substrate ring", ptap, layers["licon"], layers["li"], well)
+        faults += _ring_faults("substrate ring", ptap, layers["licon"], layers["li"], well, extent)
     return faults
 
 

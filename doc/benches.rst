@@ -1,0 +1,101 @@
+Testbenches
+===========
+
+Every bench is a plain ngspice deck in ``benches/``, the same deck for both kits, that
+``signoff`` runs on the extracted cells at every corner. A deck instantiates its cell by name,
+feeds it from ``{vdd}`` and sets no temperature and no models, because ``signoff`` supplies
+them. It keeps its own defaults as ``.param`` lines, which a specification row's ``at`` can
+override, and prints each figure as one ``name = value`` line. Transients run with a fixed
+number of time steps and no CI deck searches for a trim.
+
+Bench defaults
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - detector capacitance
+     - ``.param cd=10p``, a capacitor from ``in`` to ``vss``
+   * - test charge
+     - ``.param qin=20f``, a falling step of qin/1 pF on a 1 pF capacitor into ``in``
+   * - shaping code
+     - ``.param code=1``, driving ``tau0`` and ``tau1``
+   * - trim code
+     - ``.param trim=3``, the untrimmed setting
+   * - output load
+     - 2 pF from ``out`` to ``vss``
+
+Benches and figures
+-------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Definition
+     - Status
+   * - input
+     - gm_ms, cgg_pf
+     - of ``csa_input`` at 150 uA with its drain at 0.4 V: drain current per gate volt at 1 kHz,
+       and the imaginary part of the gate admittance over 2 pi f at 1 MHz, wiring included
+     - built
+   * - csa
+     - gain_mv_fc, decay_us
+     - ``csa_out`` step per charge, and its fitted decay time constant
+     - step 2
+   * - pulse
+     - gain_mv_fc, fwhm_ns
+     - peak of the output pulse below the baseline over qin, and its full width at half of that
+     - step 6
+   * - inl
+     - inl_pct
+     - 10 to 100 fC in 10 fC steps, largest residual from the least-squares line as a
+       percentage of the line at 100 fC
+     - step 6
+   * - noise
+     - enc_e
+     - ``.noise`` output integrated from 1 kHz to 100 MHz, over the gain per electron from the
+       same deck at the same cd
+     - step 6
+   * - wake
+     - wake_us
+     - see below
+     - step 6
+   * - supply
+     - idd_ua, ipd_na, baseline_v
+     - supply current with ``pd`` low and high, and the output baseline, from operating points
+     - step 6
+   * - psrr
+     - psrr_db
+     - supply ripple over output ripple, worst from 1 kHz to 10 MHz
+     - step 6
+
+Wake bench
+----------
+
+The wake bench holds ``pd`` high until every node has settled and then releases it. Both reset
+switches (across Cf and across C3) hold ``out`` at ``vref`` until bias-ready, and ``vref`` is
+also the final baseline. A deck that only watched ``out`` would therefore read about 1 us even
+if bias-ready came after 12 us or never came, and the reset-removed fault could escape in the
+same way. The wake bench must therefore follow three rules:
+
+* wake_us is counted from the release of ``pd`` to the last time ``out`` is more than 5 mV from
+  its final baseline, and never ends before both switches have opened;
+* 20 fC are injected after the switches open, and the run fails (no wake_us is printed) when the
+  pulse is missing or its amplitude is outside the gain window;
+* the transient runs well past the wake time of the reset-removed fault (at least 100 us), so
+  that the fault reads its true wake time.
+
+Noise bench on sky130
+---------------------
+
+The sky130 poly resistor models are written as behavioural resistors, and ngspice gives such a
+resistor no thermal noise unless the instance carries ``noisy=1``. The sky130 noise bench is a
+``command`` bench that writes a run-time copy of every behavioural resistor model the channel
+uses, with ``noisy=1``, into its run folder and includes it after ``$SIGNOFF_HEADER``. That
+covers xhigh_po (Rf, R2, R_int) and the poly resistor that degenerates the sink under M1. Its
+result is compared once with hand calculations of 4kT/R for Rf, R_int and the degeneration
+resistor.

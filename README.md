@@ -20,8 +20,10 @@ On a fresh machine, from the project's root:
 | `make` | the main job: installs the Python dependencies into `.venv`, builds every view into `build/`, runs `signoff run` on each configuration and prints `signoff/pending` |
 | `make test` | the same build, then the unit tests, then `signoff run` on each configuration and the pending list; CI runs this through `.ci/run` |
 
-Smaller targets: `make views` (netlists and GDS only), `make unit` (the unit tests only) and
-`make check-layout` (the layout check of the input device on the built GDS).
+Smaller targets: `make views` (netlists and GDS only), `make unit` (the unit tests only),
+`make check-layout` (the layout check of the input device on the built GDS) and
+`make second-review` (the short studies behind cases 16 to 18 of `doc/design_review.rst`,
+which CI does not run).
 
 ## Tools the project needs
 
@@ -46,7 +48,8 @@ Smaller targets: `make views` (netlists and GDS only), `make unit` (the unit tes
 | `benches/` | ngspice decks that `signoff` runs on the extracted cells |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `views/sky130/` | committed schematic netlists, written by `eupyx build` |
-| `doc/` | design notes and the design review of the plan |
+| `doc/` | design notes, bench conventions and the design review of the plan |
+| `studies/` | short ngspice studies run outside CI, with their run scripts |
 | `tests/` | unit tests, `cases/` (inputs we write) and `faults/` (planted test bugs) |
 
 ## Planted faults
