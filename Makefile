@@ -11,7 +11,7 @@ test: views unit signoff pending
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e .
 	touch $@
 
 venv: $(VENV)/installed

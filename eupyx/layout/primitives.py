@@ -2,7 +2,6 @@
 
 from __future__ import annotations
 
-import math
 from dataclasses import dataclass
 
 from ..circuit import Cell, DescriptionError, Mos, Ring
@@ -10,6 +9,9 @@ from .geometry import Box, Drawing
 
 # contacted diffusion between two gates
 CONTACTED_DIFFUSION = 0.45
+# poly bar under the device and dummy-gate contacts above it, from the diffusion edge
+GATE_BAR_GAP = 0.3
+DUMMY_CONTACT_GAP = 0.38
 # device to the inner edge of the n-well ring, and n-well to the substrate ring
 RING_MARGIN = 0.8
 SUBSTRATE_GAP = 0.5
@@ -48,6 +50,7 @@ def mos_array(drawing: Drawing, mos: Mos) -> MosGeometry:
     middle = width / 2
     source_bus = Box(0, li_y0, right, drawing.snap(middle - 0.2))
     drain_bus = Box(0, drawing.snap(middle + 0.2), right, li_y1)
+    strip_half = r.via / 2 + r.met_enclosure_via
     strips = []
     for index in range(stripes + 1):
         x0 = index * pitch
@@ -57,8 +60,8 @@ def mos_array(drawing: Drawing, mos: Mos) -> MosGeometry:
         strips.append((center, net))
         drawing.cuts("licon", Box(center - r.licon / 2, licon_y0, center + r.licon / 2, licon_y1), r.licon, r.licon_spacing)
         drawing.rect("li", Box(center - r.li_width / 2, li_y0, center + r.li_width / 2, li_y1))
-        met1 = Box(center - 0.13, li_y0, center + 0.13, li_y1)
-        drawing.cuts("mcon", met1.grow(-0.045, -r.met1_end_enclosure_mcon), r.mcon, r.mcon_spacing)
+        met1 = Box(center - strip_half, li_y0, center + strip_half, li_y1)
+        drawing.cuts("mcon", met1.grow(r.mcon / 2 - strip_half, -r.met1_end_enclosure_mcon), r.mcon, r.mcon_spacing)
         drawing.rect("met1", met1)
         bus = drain_bus if net == "drain" else source_bus
         drawing.cuts("via", Box(met1.x0, bus.y0, met1.x1, bus.y1).grow(-r.met_enclosure_via, -r.met_end_enclosure_via),
@@ -67,14 +70,16 @@ def mos_array(drawing: Drawing, mos: Mos) -> MosGeometry:
     drawing.rect("met2", drain_bus)
 
     # gates joined by a contacted poly bar under the diffusion
-    bar_y1 = -0.3
+    bar_y1 = -GATE_BAR_GAP
     bar_y0 = bar_y1 - (r.licon + 2 * r.poly_enclosure_licon)
     poly = []
+    pad_y0 = width + DUMMY_CONTACT_GAP
+    pad_y1 = pad_y0 + r.licon
     for stripe in range(stripes):
         x0 = sd + stripe * pitch
         dummy = stripe < mos.dummies or stripe >= mos.dummies + mos.fingers
         y0 = -r.poly_endcap if dummy else bar_y0
-        y1 = width + (0.65 if dummy else r.poly_endcap)
+        y1 = pad_y1 + 0.1 if dummy else width + r.poly_endcap
         poly.append(drawing.rect("poly", Box(x0, y0, x0 + length, y1)))
     first = poly[mos.dummies]
     last = poly[mos.dummies + mos.fingers - 1]
@@ -85,7 +90,8 @@ def mos_array(drawing: Drawing, mos: Mos) -> MosGeometry:
         drawing.rect("licon", Box(center - r.licon / 2, licon_bar.y0, center + r.licon / 2, licon_bar.y1))
     drawing.rect("npc", bar.grow(0, r.npc_enclosure_licon - r.poly_enclosure_licon + 0.005))
     drawing.rect("li", bar)
-    gate = drawing.rect("met1", Box(bar.x0, -1.0, bar.x1, licon_bar.y1 + r.met1_end_enclosure_mcon))
+    # the gate's met1 reaches down past the bar to take a row of vias to its met2 bus
+    gate = drawing.rect("met1", Box(bar.x0, bar_y0 - 0.37, bar.x1, licon_bar.y1 + r.met1_end_enclosure_mcon))
     drawing.cuts("mcon", Box(bar.x0, licon_bar.y0, bar.x1, licon_bar.y1), r.mcon, r.mcon_spacing)
     drawing.cuts("via", gate.grow(-r.met_end_enclosure_via), r.via, r.via_spacing)
     drawing.rect("met2", gate)
@@ -94,13 +100,14 @@ def mos_array(drawing: Drawing, mos: Mos) -> MosGeometry:
     for end in range(mos.dummies):
         for stripe, (outer, _) in ((poly[end], strips[end]), (poly[-1 - end], strips[-1 - end])):
             center = (stripe.x0 + stripe.x1) / 2
-            contact = Box(center - r.licon / 2, width + 0.38, center + r.licon / 2, width + 0.38 + r.licon)
+            contact = Box(center - r.licon / 2, pad_y0, center + r.licon / 2, pad_y1)
             drawing.rect("licon", contact)
             drawing.rect("npc", contact.grow(r.npc_enclosure_licon + 0.005))
-            reach = Box(min(outer, center) - r.li_width / 2 - r.li_enclosure_licon, 0,
-                        max(outer, center) + r.li_width / 2 + r.li_enclosure_licon, 0)
-            drawing.rect("li", Box(outer - r.li_width / 2, li_y1 - 0.1, outer + r.li_width / 2, width + 0.63))
-            drawing.rect("li", Box(reach.x0, width + 0.30, reach.x1, width + 0.63))
+            top = pad_y1 + r.li_enclosure_licon
+            left = min(outer, center) - r.li_width / 2 - r.li_enclosure_licon
+            right = max(outer, center) + r.li_width / 2 + r.li_enclosure_licon
+            drawing.rect("li", Box(outer - r.li_width / 2, li_y1 - 0.1, outer + r.li_width / 2, top))
+            drawing.rect("li", Box(left, pad_y0 - r.li_enclosure_licon, right, top))
 
     return MosGeometry(diffusion, gate, drain_bus, source_bus, drawing.extent, poly)
 
@@ -112,19 +119,22 @@ def tap_ring(drawing: Drawing, ring: Ring, inner: Box) -> tuple[Box, Box]:
     implant = "nsdm" if ring.kind == "nwell" else "psdm"
     drawing.ring("tap", outer, r.tap_width)
     drawing.ring(implant, outer.grow(r.implant_enclosure), r.tap_width + 2 * r.implant_enclosure)
-    metal = outer.grow(-(r.tap_width - 0.33) / 2)
-    drawing.ring("li", metal, 0.33)
-    sides = drawing.ring("met1", metal, 0.33)
+    metal_width = r.licon + 2 * r.li_enclosure_licon
+    metal = outer.grow(-(r.tap_width - metal_width) / 2)
+    drawing.ring("li", metal, metal_width)
+    sides = drawing.ring("met1", metal, metal_width)
+
+    # contacts along the ring's centre line; the sides stop short of the corner rows
     center = outer.grow(-r.tap_width / 2)
     half = r.licon / 2
-    span_x = Box(center.x0 - half, 0, center.x1 + half, 0)
-    span_y = Box(0, center.y0 + half + r.licon_spacing, 0, center.y1 - half - r.licon_spacing)
     for y in (center.y0, center.y1):
-        drawing.cuts("licon", Box(span_x.x0, y - half, span_x.x1, y + half), r.licon, r.licon_spacing)
-        drawing.cuts("mcon", Box(span_x.x0, y - half, span_x.x1, y + half), r.mcon, r.mcon_spacing)
+        row = Box(center.x0 - half, y - half, center.x1 + half, y + half)
+        drawing.cuts("licon", row, r.licon, r.licon_spacing)
+        drawing.cuts("mcon", row, r.mcon, r.mcon_spacing)
     for x in (center.x0, center.x1):
-        drawing.cuts("licon", Box(x - half, span_y.y0, x + half, span_y.y1), r.licon, r.licon_spacing)
-        drawing.cuts("mcon", Box(x - half, span_y.y0 + 0.02, x + half, span_y.y1 - 0.02), r.mcon, r.mcon_spacing)
+        column = Box(x - half, center.y0 + half + r.licon_spacing, x + half, center.y1 - half - r.licon_spacing)
+        drawing.cuts("licon", column, r.licon, r.licon_spacing)
+        drawing.cuts("mcon", column.grow(0, -0.02), r.mcon, r.mcon_spacing)
     return outer, sides[0]
 
 
