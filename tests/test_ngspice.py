@@ -45,6 +45,8 @@ def test_header_with_a_wrong_pdk_root_fails(monkeypatch, tmp_path):
 def test_deck_that_ngspice_rejects_fails(tmp_path):
     from eupyx.ngspice import run
 
-    deck = "* broken deck\nR1 a 0 1k\nXmissing a b nosuchcell\n.control\nop\nprint v(a)\n.endc\n.end\n"
-    with pytest.raises(SimulationError):
+    # the figure is printed, so only the rejected instance can fail the run
+    deck = ("* broken deck\nR1 a 0 1k\nXmissing a b nosuchcell\n"
+            ".control\necho \"anything = 1\"\nop\n.endc\n.end\n")
+    with pytest.raises(SimulationError, match="ngspice"):
         run(deck, tmp_path / "run", ["anything"])
