@@ -2,12 +2,14 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := signoff/afe_sky130.toml signoff/afe_sg13g2.toml
+KITS := sky130 sg13g2
+GMID_SOURCES := $(wildcard eupyx/gmid/*.py) $(wildcard eupyx/kits/*.py) eupyx/ngspice.py
 
-.PHONY: all test venv views check-layout signoff pending unit second-review clean
+.PHONY: all test venv views gmid gmid-plots check-layout signoff pending unit second-review clean
 
-all: views signoff pending
+all: views gmid signoff pending
 
-test: views unit signoff pending
+test: views gmid unit signoff pending
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -19,13 +21,23 @@ venv: $(VENV)/installed
 views: venv
 	$(PY) -m eupyx.cli build --kit sky130 --out build/sky130
 
+# gm/ID tables; JOBS=N caps the ngspice processes (default: the cores)
+gmid: $(foreach kit,$(KITS),build/$(kit)/gmid/done)
+
+build/%/gmid/done: $(GMID_SOURCES) $(VENV)/installed
+	$(PY) -m eupyx.cli gmid --kit $* $(if $(JOBS),--jobs $(JOBS))
+	touch $@
+
+gmid-plots: gmid
+	@for kit in $(KITS); do $(PY) -m eupyx.cli gmid --kit $$kit --plot --chart doc/figures/gmid_$$kit.png || exit 1; done
+
 check-layout: views
 	$(PY) -m eupyx.checks.layout build/sky130/gds/csa_input.gds --cell csa_input --kit sky130
 
 unit: venv
 	$(PY) -m pytest -q
 
-signoff: views
+signoff: views gmid
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 second-review:

@@ -1,4 +1,4 @@
-"""Command line: eupyx build."""
+"""Command line: eupyx build | gmid."""
 
 from __future__ import annotations
 
@@ -16,6 +16,15 @@ def main(argv: list[str] | None = None) -> int:
     build = commands.add_parser("build", help="write every netlist and layout of a kit")
     build.add_argument("--kit", required=True)
     build.add_argument("--out", type=Path, required=True)
+
+    gmid = commands.add_parser("gmid", help="gm/ID tables of a kit's devices from ngspice sweeps")
+    gmid.add_argument("--kit", required=True)
+    gmid.add_argument("--corner", action="append", help="a corner to sweep (repeatable; default: every locked corner)")
+    gmid.add_argument("--device", action="append", help="a device to sweep (repeatable; default: every device)")
+    gmid.add_argument("--jobs", type=int, help="ngspice processes at once (default: the cores)")
+    gmid.add_argument("--out", type=Path, help="output folder (default: build/KIT/gmid)")
+    gmid.add_argument("--plot", action="store_true", help="plot the built tables instead of sweeping")
+    gmid.add_argument("--chart", type=Path, help="with --plot, where the kit's chart goes")
     arguments = parser.parse_args(argv)
 
     if arguments.command == "build":
@@ -27,6 +36,26 @@ def main(argv: list[str] | None = None) -> int:
         except (KitError, DescriptionError) as error:
             print(f"eupyx: {error}", file=sys.stderr)
             return 2
+
+    if arguments.command == "gmid":
+        from .gmid.plan import GmidError
+        from .ngspice import SimulationError
+
+        out = arguments.out or Path("build") / arguments.kit / "gmid"
+        try:
+            if arguments.plot:
+                from .gmid.plot import plot
+
+                written = plot(arguments.kit, out, arguments.chart)
+            else:
+                from .gmid.sweep import build as sweep
+
+                written = sweep(arguments.kit, out, arguments.corner, arguments.device, arguments.jobs)
+        except (KitError, GmidError, SimulationError) as error:
+            print(f"eupyx: {error}", file=sys.stderr)
+            return 2
+        for path in written:
+            print(f"wrote {path}")
     return 0
 
 

@@ -43,21 +43,37 @@ def header(kit, corner: str = "tt", temp: float = 27, vdd: float | None = None, 
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise SimulationError("PDK_ROOT is not set")
-    library = Path(pdk_root) / kit.PDK / kit.MODEL_LIBRARY
-    if not library.is_file():
-        raise SimulationError(f"model library {library} is missing")
-    lines = [f".lib {library} {corner}", f".temp {temp}", f".param vdd={vdd if vdd is not None else kit.SUPPLY}"]
+    check_models(kit, pdk_root)
+    lines = kit.model_lines(pdk_root, corner)
+    lines += [f".temp {temp}", f".param vdd={vdd if vdd is not None else kit.SUPPLY}"]
     lines += [f".include {Path(path).resolve()}" for path in includes]
     return "\n".join(lines) + "\n"
 
 
-def run(deck: str, folder: Path, names: list[str]) -> dict[str, float]:
+def check_models(kit, pdk_root: str) -> None:
+    for path in kit.model_files(pdk_root):
+        if not Path(path).is_file():
+            raise SimulationError(f"model file {path} is missing")
+
+
+def init_lines(kit) -> list[str]:
+    """The .spiceinit lines a kit needs before its deck is read (OSDI models)."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise SimulationError("PDK_ROOT is not set")
+    check_models(kit, pdk_root)
+    return kit.spice_init(pdk_root)
+
+
+def run(deck: str, folder: Path, names: list[str], init: list[str] = ()) -> dict[str, float]:
     """Run `deck` in batch mode in its own folder and return the named figures."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hs\n")
+    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", "set ngbehavior=hs", *init]) + "\n")
     (folder / "deck.sp").write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                                env=environment)
     except FileNotFoundError:
         raise SimulationError("ngspice is not installed") from None
     output = result.stdout + result.stderr

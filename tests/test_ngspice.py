@@ -38,8 +38,27 @@ def test_header_with_a_wrong_pdk_root_fails(monkeypatch, tmp_path):
     from eupyx.ngspice import header
 
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(SimulationError, match="model library .* is missing"):
+    with pytest.raises(SimulationError, match="model file .* is missing"):
         header(load("sky130"))
+
+
+def test_osdi_models_under_a_wrong_pdk_root_fail(monkeypatch, tmp_path):
+    from eupyx.kits import load
+    from eupyx.ngspice import init_lines
+
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(SimulationError, match="model file .*cornerMOSlv.lib is missing"):
+        init_lines(load("sg13g2"))
+
+
+def test_sg13g2_loads_its_transistor_models_before_the_deck(tmp_path):
+    from eupyx.kits import load
+    from eupyx.ngspice import header, init_lines, run
+
+    kit = load("sg13g2")
+    deck = ("* sg13g2 models\n" + header(kit) + "Vd d 0 0.6\nVg g 0 0.6\nX1 d g 0 0 sg13_lv_nmos w=1u l=0.13u\n"
+            ".control\nop\nlet id_ua = -i(vd) * 1e6\nprint id_ua\n.endc\n.end\n")
+    assert run(deck, tmp_path / "run", ["id_ua"], init_lines(kit))["id_ua"] > 10
 
 
 def test_deck_that_ngspice_rejects_fails(tmp_path):

@@ -2,7 +2,7 @@
 
 import importlib
 
-KITS = {"sky130": "eupyx.kits.sky130"}
+KITS = {"sky130": "eupyx.kits.sky130", "sg13g2": "eupyx.kits.sg13g2"}
 
 
 class KitError(ValueError):

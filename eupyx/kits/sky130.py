@@ -20,6 +20,58 @@ DEVICES = {
 
 MODEL_LIBRARY = "libs.tech/combined/sky130.lib.spice"
 
+# locked corners: process and temperature
+CORNERS = {"tt": ("tt", 27.0), "ss_hot": ("ss", 85.0), "ff_cold": ("ff", -40.0)}
+
+
+def model_lines(pdk_root, process: str) -> list[str]:
+    return [f".lib {pdk_root}/{PDK}/{MODEL_LIBRARY} {process}"]
+
+
+def spice_init(pdk_root) -> list[str]:
+    return []
+
+
+def model_files(pdk_root) -> list[str]:
+    return [f"{pdk_root}/{PDK}/{MODEL_LIBRARY}"]
+
+
+# gm/ID sweeps: 5 um fingers sit in the kit's 5 to 7 um width bin
+GMID_DEVICES = {
+    "pfet_01v8": ("sky130_fd_pr__pfet_01v8", "p"),
+    "nfet_01v8": ("sky130_fd_pr__nfet_01v8", "n"),
+    "nfet_01v8_lvt": ("sky130_fd_pr__nfet_01v8_lvt", "n"),
+}
+GMID_WIDTH = 5e-6
+GMID_LENGTHS = (0.15e-6, 0.25e-6, 0.35e-6, 0.5e-6, 0.7e-6, 1e-6, 2e-6, 4e-6)
+GMID_VGS_STEP = 0.02
+GMID_VDS = (0.1, 0.3, 0.6, 0.9, 1.2, 1.5, 1.8)
+GMID_VSB = (0.0, 0.3, 0.6)
+GMID_NOISE_GM_ID = (4.0, 8.0, 12.0, 16.0, 20.0, 24.0)
+
+
+def mos_line(name: str, nets: str, model: str, width: float, length: float) -> str:
+    return f"{name} {nets} {model} w={width * SPICE_SCALE:.6g} l={length * SPICE_SCALE:.6g}"
+
+
+def op_vector(instance: str, model: str, parameter: str) -> str:
+    return f"@m.{instance.lower()}.m{model}[{parameter}]"
+
+
+# operating-point figures as sums of model parameters, with signs; the model's cgs and cgd are
+# derivatives of the gate charge and carry a minus sign, and its overlap parts are separate
+OP_FIGURES = {
+    "id": (("id", 1),),
+    "gm": (("gm", 1),),
+    "gds": (("gds", 1),),
+    "gmb": (("gmbs", 1),),
+    "vth": (("vth", 1),),
+    "vdsat": (("vdsat", 1),),
+    "cgg": (("cgg", 1), ("cgso", 1), ("cgdo", 1), ("cgbo", 1)),
+    "cgs": (("cgs", -1), ("cgso", 1)),
+    "cgd": (("cgd", -1), ("cgdo", 1)),
+}
+
 # (layer, datatype)
 LAYERS = {
     "nwell": (64, 20),

@@ -1,0 +1,282 @@
+gm/ID tables
+============
+
+We size every transistor of the channel from tables of the kit's own models rather than from
+square-law hand formulas. ``eupyx gmid`` sweeps each device in ngspice at the three locked
+corners and stores, per metre of width, what a designer reads off a gm/ID chart: drain current,
+transconductance, output conductance, the gate capacitances, threshold, saturation voltage and
+fT, plus the white and flicker noise that the sizing's ENC model needs. ``make gmid`` builds
+both kits' tables into ``build/KIT/gmid/``.
+
+What is swept
+-------------
+
+Each kit module names its devices and its grid. Every device is one 5 um finger (``nf = 1``),
+so the tables hold for fingers of about that width. On sky130 a 5 um finger sits in the models'
+5 to 7 um width bin, and M1's 7.5 um fingers sit in the next one (the worked example below shows
+what that costs). Voltages are magnitudes, so a PMOS reads like an NMOS.
+
+.. list-table:: Sweep grid
+   :header-rows: 1
+
+   * - Item
+     - sky130
+     - SG13G2
+   * - devices
+     - ``pfet_01v8``, ``nfet_01v8``, ``nfet_01v8_lvt``
+     - ``sg13_lv_pmos``, ``sg13_lv_nmos``
+   * - lengths (um)
+     - 0.15, 0.25, 0.35, 0.5, 0.7, 1, 2, 4
+     - 0.13, 0.25, 0.35, 0.5, 0.7, 1, 2, 4
+   * - VGS
+     - 0 to 1.8 V in 20 mV steps
+     - 0 to 1.2 V in 15 mV steps
+   * - VDS (V)
+     - 0.1, 0.3, 0.6, 0.9, 1.2, 1.5, 1.8
+     - 0.1, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2
+   * - VSB (V)
+     - 0, 0.3, 0.6
+     - 0, 0.2, 0.4
+   * - corners
+     - tt at 27 C, ss at 85 C, ff at -40 C
+     - mos_tt at 27 C, mos_ss at 85 C, mos_ff at -40 C
+
+The sky130 models come from ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``. The
+SG13G2 transistors are PSP 103 models compiled to OSDI. We load
+``$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi`` and ``psp103_nqs.osdi`` from the
+run folder's ``.spiceinit`` and then read ``libs.tech/ngspice/models/cornerMOSlv.lib``, whose
+sections ``mos_tt``, ``mos_ss`` and ``mos_ff`` name both.
+
+One deck covers every length of a device at one corner. The lengths share their gate, drain and
+body sources, and for each pair of VSB and VDS the deck sweeps the gate and writes the model's
+operating-point values with ``wrdata``. The sky130 model load (about 4 s) is therefore paid
+once per device and corner for the DC sweeps, and once more for the noise deck.
+
+Cgg is the model's intrinsic value plus its overlap parts (``cgso``, ``cgdo`` and ``cgbo`` in
+BSIM4, ``cgsol`` and ``cgdol`` in PSP), because the intrinsic value alone leaves out the
+overlaps. The checks below hold that sum against a 1 MHz AC run. fT is gm / (2 pi Cgg).
+
+Noise
+~~~~~
+
+The noise figures come from a coarser subset at half the supply and VSB = 0. For each length we
+take gm/ID = 4, 8, 12, 16, 20 and 24 /V where the length reaches them, and one more point at
+97 % of the length's peak gm/ID. The gate voltage for each point is looked up in the same
+corner's DC table.
+
+Each length has its own gate and drain sources in the noise deck, and its drain current is
+sensed by a 1 kOhm CCVS, so ``.noise`` from 10 Hz to 1 GHz returns that device's drain noise
+current alone. We split the PSD into a power law for the flicker part, fitted at 10 and 100 Hz,
+and a white floor, taken as the lowest point above 1 kHz once the power law is removed. The
+floor is used rather than the top frequency because the models' high-frequency noise terms
+lift the last decades. In the runs of ``make gmid`` the PSD at 1 GHz reaches 50 times the floor
+for ``pfet_01v8`` and 960 times for ``sg13_lv_pmos``, both in weak inversion.
+
+.. list-table:: Noise figures
+   :header-rows: 1
+
+   * - Column
+     - Meaning
+   * - ``gamma``
+     - white drain noise over 4kT gm
+   * - ``svg_1k_w``
+     - gate-referred flicker PSD at 1 kHz times the width (V\ :sup:`2` m/Hz), so a device of
+       width W has svg_1k_w / W
+   * - ``flicker_slope``
+     - exponent of 1/f in the flicker PSD
+
+Note that gamma is not the long-channel 2/3 for most of these models. In strong inversion at
+L = 4 um and gm/ID = 4 /V the tables give 0.93 for ``pfet_01v8``, 2.05 for ``nfet_01v8``, 1.71
+for ``nfet_01v8_lvt``, 1.56 for ``sg13_lv_pmos`` and 0.81 for ``sg13_lv_nmos`` (``make gmid``
+at tt). Our split agrees with ngspice's own split of the noise sources (see Checks), so the
+excess is the models'. The sizing must therefore take gamma from the table for every device
+that carries M1's current, and never assume 2/3.
+
+Files
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Contents
+   * - ``build/KIT/gmid/full/DEVICE_CORNER.csv``
+     - the whole grid, one row per point
+   * - ``build/KIT/gmid/full/DEVICE_CORNER_noise.csv``
+     - the noise subset
+   * - ``views/KIT/gmid/DEVICE.csv``
+     - committed summary at tt, half the supply and VSB = 0: gm/ID, ID/W, gm/gds and Cgg/W
+       against VGS for each length
+
+Every table starts with a line that says ``eupyx gmid`` wrote it and a line of metadata (kit,
+device, corner, temperature, finger width). Values are in SI units. Both ``signoff``
+configurations name the summary views in ``[[rebuilt]]``, so CI shows that they equal a fresh
+build. The full tables are about 2 MB each and are not committed.
+
+A run writes nothing until every deck of it has run and been read, so a failed run leaves the
+old tables in place. ``eupyx gmid --kit KIT --corner tt --device pfet_01v8`` sweeps a part of
+the grid, and ``--jobs N`` sets how many ngspice processes run at once (default: the cores).
+Each process runs with one thread in its own folder under ``build/KIT/gmid/runs/``.
+
+Lookup
+------
+
+.. code-block:: python
+
+   from eupyx.gmid import Tables
+
+   tables = Tables("sky130")
+   m1 = tables.lookup("pfet_01v8", "tt", length=0.5e-6, vds=1.4, id_w=150e-6 / 300e-6)
+   m1.gm_id, m1.vgs, m1.scaled(300e-6)["gm"], m1.gamma
+
+A point is given by its length, VDS and VSB, and by exactly one of gm/ID, ID/W and VGS. Along
+VGS the values are interpolated with a PCHIP spline, on a log scale for the quantities that
+span decades. Between grid lengths they are blended on log L, and between VDS and VSB values
+linearly. The noise figures are interpolated in gm/ID at the point's length, and hold at half
+the supply whatever VDS the query names.
+
+gm/ID is looked up on its monotonic branch, the falling run of gm/ID that ends at full VGS.
+The shortest sky130 pfet shows a second, lower hump in moderate inversion (at L = 0.15 um and
+VDS = 0.9 V, gm/ID falls to 14.2 /V and rises again to 15.3 /V), and its branch starts there. A query outside the
+table is an error that names the limit: a gm/ID above the length's branch or outside the noise
+subset, a length, VDS or VSB off the grid, an unknown kit, device or corner.
+
+Reading the charts
+------------------
+
+.. figure:: figures/gmid_sky130.png
+
+   sky130 at tt, VDS = 0.9 V, VSB = 0, on each length's monotonic branch.
+
+.. figure:: figures/gmid_sg13g2.png
+
+   SG13G2 at tt, VDS = 0.6 V, VSB = 0, on each length's monotonic branch.
+
+``make gmid-plots`` writes both charts (``eupyx gmid --kit KIT --plot --chart FILE``), and one
+PNG per device under ``build/KIT/gmid/plots/``.
+
+The left panel places a device on the inversion scale. gm/ID is about 30 /V in weak inversion
+on both kits and falls towards 2 /V at full gate drive. The middle panel gives the intrinsic
+gain at each gm/ID and the right panel the speed. We pick gm/ID from what the circuit needs (gm
+for noise, VDS,sat for headroom, fT for the pole), read ID/W at that gm/ID, and get W from the
+branch current.
+
+The sky130 pfet shows a shoulder near gm/ID = 17 /V, where gm/gds steps and fT falls steeply
+over a narrow range of current. This is the model's own behaviour, and a PMOS
+sized there (M1 is) sits on it.
+
+Worked example: M1 at 150 uA
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+M1 is a pfet_01v8 of 300 um by 0.5 um with its source at ``vdd`` and its drain at the fold
+node, so |VDS| is 1.4 V at tt. Its current density is 150 uA / 300 um = 0.5 A/m. The lookup at
+that density gives the figures below, which we hold against the input bench (the schematic at
+tt, from the unit test's run of ``benches/input.sp``, and the extracted layout at the extremes,
+from ``signoff run signoff/afe_sky130.toml``).
+
+.. list-table:: M1 at 150 uA and L = 0.5 um
+   :header-rows: 1
+
+   * - Figure
+     - Table (``make gmid``)
+     - Input bench
+   * - gm/ID at tt
+     - 15.23 /V
+     - 15.23 /V
+   * - gm at tt
+     - 2.285 mS
+     - 2.284 mS
+   * - Cgg at tt
+     - 0.723 pF
+     - 0.719 pF
+   * - VSG at tt
+     - 1.011 V
+     - 1.02 V
+   * - gm at ss_hot
+     - 2.002 mS
+     - 2.001 mS (extracted)
+   * - gm at ff_cold
+     - 2.790 mS
+     - 2.793 mS (extracted)
+   * - gamma at tt
+     - 0.83
+     -
+   * - gate-referred white noise at tt
+     - 2.45 nV/rtHz
+     -
+   * - gate-referred flicker at 1 kHz, tt
+     - 28 nV/rtHz
+     -
+
+The table's 5 um finger and M1's 7.5 um fingers differ by less than 1 % here. Read the other
+way, a gm of 2.28 mS at 150 uA asks for gm/ID = 15.2 /V, which the table meets at 0.506 A/m, so
+W = 296 um. At that gm/ID M1 is in moderate inversion, on the sky130 pfet's shoulder.
+
+Checks
+------
+
+``tests/test_gmid_sweep.py`` builds the tt tables of both kits afresh and holds them against a
+second simulation and hand calculations. ``tests/test_gmid_lookup.py`` runs the lookup on small
+tables written by hand. The figures below are from the run of those tests, which read each
+simulation's log.
+
+.. list-table:: Second simulations and hand calculations at tt
+   :header-rows: 1
+
+   * - Check
+     - Tolerance
+     - sky130 ``pfet_01v8``
+     - SG13G2 ``sg13_lv_pmos``
+   * - gm of a 5/0.6 um device at gm/ID = 15 /V, VDS between grid lines (0.75 V, 0.5 V), held
+       at the table's current by a gate servo
+     - 3 %
+     - 33.52 uS against 33.58 uS
+     - 57.80 uS against 57.75 uS
+   * - Cgg of the same device at 1 MHz
+     - 5 %
+     - 14.33 fF against 14.37 fF
+     - 23.31 fF against 23.34 fF
+   * - gamma at a stored noise point (L = 0.5 um, gm/ID = 16 /V), from ngspice's own split of
+       the noise sources at 1 MHz
+     - 3 %
+     - 0.793 against 0.792
+     - 1.340 against 1.340
+   * - gate-referred flicker at 1 kHz at the same point
+     - 3 %
+     - 2.409e-19 against 2.402e-19 V\ :sup:`2` m/Hz
+     - 1.087e-18 against 1.087e-18 V\ :sup:`2` m/Hz
+   * - weak-inversion gm/ID at L = 1 um against 1/(n kT/q), with n from the table's own
+       subthreshold slope
+     - 10 %
+     - 30.09 /V against 30.09 /V (76.5 mV/decade, n = 1.29)
+     - 31.58 /V against 31.57 /V (72.9 mV/decade, n = 1.23)
+   * - gamma of a 4 um device at gm/ID = 4 /V against 2/3
+     - 30 %
+     - 0.93, a listed miss
+     - 1.56, a listed miss (``sg13_lv_nmos``: 0.81, within)
+
+The last row is also run for ``nfet_01v8`` and ``nfet_01v8_lvt``, and both miss (2.05 and
+1.71). The four misses are expected failures that every test run lists. They come from the
+models' excess channel noise, which the second-simulation row confirms, and not from our noise
+split. The failing inputs (a missing, truncated, non-numeric or NaN table, a run that ngspice
+rejects or that writes no data, an unknown kit, device or corner, and each query off the table)
+each have a case of their own.
+
+Build time
+----------
+
+Measured on this machine with the build restricted to two cores (``taskset -c 0,1 eupyx gmid
+--kit KIT --jobs 2``), three runs each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - Runs (decks)
+     - Time
+   * - sky130
+     - 18
+     - 41.0, 36.6 and 35.1 s
+   * - SG13G2
+     - 12
+     - 3.3, 3.2 and 3.5 s

@@ -8,8 +8,9 @@ for IHP SG13G2 later.
 
 What is built so far is the CSA's input device `csa_input` on sky130A: M1 as 40 fingers of
 7.5/0.5 um pfet_01v8 with a dummy at each end, an n-well guard ring tied to `vdd` and an outer
-substrate ring tied to `vss`. Its sizing is in `doc/csa.rst`. Everything not yet built or met is
-listed in `signoff/pending`, which every run prints.
+substrate ring tied to `vss`. Its sizing is in `doc/csa.rst`. The gm/ID tables of both kits'
+transistors, from ngspice sweeps at the three locked corners, are described in `doc/gmid.rst`.
+Everything not yet built or met is listed in `signoff/pending`, which every run prints.
 
 ## Commands
 
@@ -17,13 +18,17 @@ On a fresh machine, from the project's root:
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: installs the Python dependencies into `.venv`, builds every view into `build/`, runs `signoff run` on each configuration and prints `signoff/pending` |
+| `make` | the main job: installs the Python dependencies into `.venv`, builds every view and both kits' gm/ID tables into `build/`, runs `signoff run` on each configuration and prints `signoff/pending` |
 | `make test` | the same build, then the unit tests, then `signoff run` on each configuration and the pending list; CI runs this through `.ci/run` |
 
-Smaller targets: `make views` (netlists and GDS only), `make unit` (the unit tests only),
-`make check-layout` (the layout check of the input device on the built GDS) and
-`make second-review` (the short studies behind cases 16 to 18 of `doc/design_review.rst`,
-which CI does not run).
+Smaller targets: `make views` (netlists and GDS only), `make gmid` (the gm/ID tables;
+`JOBS=N` caps the ngspice processes), `make gmid-plots` (the charts in `doc/figures/`),
+`make unit` (the unit tests only), `make check-layout` (the layout check of the input device on
+the built GDS) and `make second-review` (the short studies behind cases 16 to 18 of
+`doc/design_review.rst`, which CI does not run).
+
+The unit tests list their expected failures (`XFAIL`). Each is a listed miss, with its
+measured figure as the reason, and is described in the document of the part it tests.
 
 ## Tools the project needs
 
@@ -32,8 +37,9 @@ which CI does not run).
 | `signoff` | the project's sign-off: DRC, LVS, extraction, our benches on the extracted netlists at every corner, the planted faults and the locked limits |
 | ngspice | the benches, through `signoff` and in the unit tests |
 | Magic, netgen, KLayout | called by `signoff` |
-| Python 3.11 with venv | the tool itself, with numpy, scipy, gdstk and pytest from PyPI |
+| Python 3.11 with venv | the tool itself, with numpy, scipy, gdstk, matplotlib and pytest from PyPI |
 | sky130A under `$PDK_ROOT` | models, DRC and LVS set-up |
+| ihp-sg13g2 under `$PDK_ROOT` | transistor models (`cornerMOSlv.lib` and the PSP OSDI files) |
 
 `signoff run signoff/NAME.toml` decides, and only a last line of `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. The limits in
@@ -43,12 +49,12 @@ which CI does not run).
 
 | Folder | Contents |
 |---|---|
-| `eupyx/` | the tool: typed description, kit modules, SPICE writer, gdstk primitives, ngspice runner, layout check |
+| `eupyx/` | the tool: typed description, kit modules, SPICE writer, gdstk primitives, ngspice runner, gm/ID tables, layout check |
 | `frontend/` | the channel's cells, currently `csa_input` |
 | `benches/` | ngspice decks that `signoff` runs on the extracted cells |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `views/sky130/` | committed schematic netlists, written by `eupyx build` |
-| `doc/` | design notes, bench conventions and the design review of the plan |
+| `views/KIT/` | committed schematic netlists (`eupyx build`) and gm/ID summaries (`eupyx gmid`) |
+| `doc/` | design notes, bench conventions, the gm/ID tables and the design review of the plan |
 | `studies/` | short ngspice studies run outside CI, with their run scripts |
 | `tests/` | unit tests, `cases/` (inputs we write) and `faults/` (planted test bugs) |
 
