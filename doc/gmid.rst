@@ -216,8 +216,8 @@ Checks
 ------
 
 ``tests/test_gmid_sweep.py`` builds the tt tables of both kits afresh and holds them against a
-second simulation and hand calculations. ``tests/test_gmid_lookup.py`` runs the lookup on small
-tables written by hand. The figures below are from the run of those tests, which read each
+second simulation and hand calculations, and checks that a lookup at a grid point returns the
+stored row. ``tests/test_gmid_lookup.py`` runs the lookup on small tables written by hand. The figures below are from the run of those tests, which read each
 simulation's log.
 
 .. list-table:: Second simulations and hand calculations at tt

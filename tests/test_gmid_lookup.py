@@ -55,6 +55,15 @@ def test_second_hump_bounds_the_branch(tmp_path):
     assert humped.point(1e-6, 0.6, gm_id=15.0)["vgs"] > 0.6
 
 
+def test_higher_second_peak_starts_the_branch(tmp_path):
+    rows = cases.humped_rows()
+    # a low early peak of 11 /V at 0.05 V, a dip to 10 /V, then the usual rise to 20 /V at 0.3 V
+    for row, target in zip(rows[:3], (10.5, 11.0, 10.0)):
+        row[5] = target * row[4]
+    humped = table(tmp_path, rows)
+    assert humped.point(1e-6, 0.6, gm_id=19.0)["vgs"] == pytest.approx(0.3 + 1 / 16, abs=1e-6)
+
+
 # interpolation
 
 def test_grid_point_returns_the_stored_row(grid):

@@ -53,6 +53,17 @@ def test_every_view_is_written(folders):
             assert (folders[kit] / "full" / f"{device}_tt_noise.csv").is_file()
 
 
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_lookup_at_a_grid_point_returns_the_stored_row(folders, kit):
+    device = PMOS[kit]
+    lines = (folders[kit] / "full" / f"{device}_tt.csv").read_text().splitlines()
+    header = lines[2].split(",")
+    row = dict(zip(header, map(float, lines[3 + len(lines) // 3].split(","))))
+    point = tables(folders, kit).lookup(device, "tt", row["length"], row["vds"], row["vsb"], vgs=row["vgs"], noise=False)
+    for name in ("id_w", "cgg_w", "vth", "ft"):
+        assert getattr(point, name) == pytest.approx(row[name], rel=1e-6)
+
+
 # second simulation of a point on no grid line
 
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
@@ -195,5 +206,5 @@ def test_command_line_refuses_bad_input(tmp_path, capsys, arguments, message):
 def test_progress_counts_runs(tmp_path):
     said = []
     sweep.build("sg13g2", tmp_path, corners=["tt"], devices=["sg13_lv_nmos"], progress=said.append)
-    assert said[0] == "gmid sg13g2: 2 runs planned on %d workers" % (__import__("os").cpu_count() or 1)
+    assert said[0] == f"gmid sg13g2: 2 runs planned on {sweep.cores()} workers"
     assert said[-1].endswith("2 of 2 runs")

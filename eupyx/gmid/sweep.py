@@ -290,6 +290,14 @@ def summary_text(plan: Plan, device: Device, table: DeviceTable) -> str:
 
 # running
 
+def cores() -> int:
+    """The cores this process may run on, which a CPU affinity can make fewer than the machine's."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 def _say(message: str) -> None:
     print(message, file=sys.stderr, flush=True)
 
@@ -300,7 +308,7 @@ def build(kit_name: str, out: Path, corners=None, devices=None, jobs: int | None
     if jobs is not None and jobs < 1:
         raise GmidError(f"--jobs must be 1 or more, got {jobs}")
     chosen = plan(kit_name, corners, devices)
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or cores()
     init = ngspice.init_lines(chosen.kit)
     runs_folder = Path(out) / "runs"
     planned = 2 * len(chosen.devices) * len(chosen.corners)
