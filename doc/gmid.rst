@@ -210,15 +210,17 @@ from ``signoff run signoff/afe_sky130.toml``).
 
 The table's 5 um finger and M1's 7.5 um fingers differ by less than 1 % here. Read the other
 way, a gm of 2.28 mS at 150 uA asks for gm/ID = 15.2 /V, which the table meets at 0.506 A/m, so
-W = 296 um. At that gm/ID M1 is in moderate inversion, on the sky130 pfet's shoulder.
+W = 296 um. At that gm/ID M1 is in moderate inversion, just past the sky130 pfet's shoulder.
 
 Checks
 ------
 
 ``tests/test_gmid_sweep.py`` builds the tt tables of both kits afresh and holds them against a
 second simulation and hand calculations, and checks that a lookup at a grid point returns the
-stored row. ``tests/test_gmid_lookup.py`` runs the lookup on small tables written by hand. The figures below are from the run of those tests, which read each
-simulation's log.
+stored row. ``tests/test_gmid_lookup.py`` runs the lookup on small tables that
+``tests/cases/gmid_points.py`` generates. The figures below were read from the logs of those
+decks, run by the tests and, for the noise and weak-inversion rows, by a short script that calls
+the same case functions on the tables of ``make gmid``.
 
 .. list-table:: Second simulations and hand calculations at tt
    :header-rows: 1

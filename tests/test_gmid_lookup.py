@@ -1,4 +1,4 @@
-"""Table reading and lookup on small tables written by hand."""
+"""Table reading and lookup on small generated tables."""
 
 import math
 

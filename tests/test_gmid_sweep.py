@@ -137,7 +137,7 @@ def test_long_device_gamma_is_two_thirds(folders, kit, device):
     assert point.gamma == pytest.approx(2 / 3, rel=0.3)
 
 
-# the noise split on spectra built by hand
+# the noise split on spectra from a formula
 
 def spectrum(white=2e-24, amplitude=3e-20, slope=1.0, rise=0.0):
     frequency = 10.0 * 10 ** (np.arange(41) / 5)

@@ -1,4 +1,4 @@
-"""Second simulations of single gm/ID points, and small tables written by hand for the lookup."""
+"""Second simulations of single gm/ID points, and small generated tables for the lookup."""
 
 from __future__ import annotations
 
@@ -74,7 +74,7 @@ def noise_split(output: str) -> dict[str, tuple[float, float]]:
     return result
 
 
-# hand-written tables
+# generated tables
 
 def write_table(path: Path, rows, columns=COLUMNS, meta: str = "kit=sky130 device=pfet_01v8 corner=tt") -> Path:
     lines = [f"{WRITTEN_BY} (test case)", f"# {meta}", ",".join(columns)]
