@@ -208,3 +208,18 @@ def test_progress_counts_runs(tmp_path):
     sweep.build("sg13g2", tmp_path, corners=["tt"], devices=["sg13_lv_nmos"], progress=said.append)
     assert said[0] == f"gmid sg13g2: 2 runs planned on {sweep.cores()} workers"
     assert said[-1].endswith("2 of 2 runs")
+
+
+def test_plot_writes_a_chart_per_device_and_one_per_kit(folders, tmp_path):
+    from eupyx.gmid.plot import plot
+
+    written = plot("sg13g2", folders["sg13g2"], tmp_path / "chart.png")
+    assert [path.name for path in written] == ["sg13_lv_pmos.png", "sg13_lv_nmos.png", "chart.png"]
+    assert all(path.read_bytes().startswith(b"\x89PNG") for path in written)
+
+
+def test_plot_without_tables_fails(tmp_path):
+    from eupyx.gmid.plot import plot
+
+    with pytest.raises(GmidError, match="is missing"):
+        plot("sg13g2", tmp_path)
