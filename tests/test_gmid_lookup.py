@@ -162,3 +162,30 @@ def test_repeated_grid_point_fails(tmp_path):
     rows[1] = list(rows[0])
     with pytest.raises(GmidError, match="repeated or missing"):
         table(tmp_path, rows)
+
+
+def tables_on_disk(tmp_path, noise_meta="kit=sky130 device=pfet_01v8 corner=tt width=5e-06",
+                   meta="kit=sky130 device=pfet_01v8 corner=tt width=5e-06"):
+    cases.write_table(tmp_path / "pfet_01v8_tt.csv", cases.grid_rows(), meta=meta)
+    cases.write_table(tmp_path / "pfet_01v8_tt_noise.csv", cases.noise_rows(), NOISE_COLUMNS, meta=noise_meta)
+    return Tables("sky130", tmp_path)
+
+
+def test_tables_on_disk_are_read(tmp_path):
+    point = tables_on_disk(tmp_path).lookup("pfet_01v8", "tt", 1e-6, 0.6, gm_id=12.5)
+    assert point.gamma == pytest.approx(0.75)
+
+
+@pytest.mark.parametrize("meta, noise_meta, message", [
+    ("kit=sky130 device=pfet_01v8 corner=tt width=5e-06", "kit=sky130 device=nfet_01v8 corner=tt width=5e-06",
+     "noise.csv is for sky130 nfet_01v8 tt"),
+    ("kit=sky130 device=pfet_01v8 corner=ss_hot width=5e-06", "kit=sky130 device=pfet_01v8 corner=tt width=5e-06",
+     "tt.csv is for sky130 pfet_01v8 ss_hot"),
+    ("kit=sky130 device=pfet_01v8 corner=tt width=7.5e-06", "kit=sky130 device=pfet_01v8 corner=tt width=5e-06",
+     "swept at width 7.5e-06"),
+    ("kit=sky130 device=pfet_01v8 corner=tt", "kit=sky130 device=pfet_01v8 corner=tt width=5e-06",
+     "swept at width None"),
+])
+def test_table_of_another_device_corner_or_width_fails(tmp_path, meta, noise_meta, message):
+    with pytest.raises(GmidError, match=message):
+        tables_on_disk(tmp_path, noise_meta, meta).device("pfet_01v8", "tt")

@@ -46,15 +46,8 @@ def _raw_parameters(kit) -> list[str]:
 
 
 def _head(plan: Plan, device: Device, corner: Corner, kind: str) -> list[str]:
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise GmidError("PDK_ROOT is not set")
-    ngspice.check_models(plan.kit, pdk_root)
-    return [
-        f"* eupyx gmid {kind} sweep of {plan.kit.NAME} {device.name} at {corner.name}",
-        *plan.kit.model_lines(pdk_root, corner.process),
-        f".temp {corner.temp:g}",
-    ]
+    title = f"* eupyx gmid {kind} sweep of {plan.kit.NAME} {device.name} at {corner.name}"
+    return [title, *ngspice.header(plan.kit, corner.process, corner.temp).splitlines()]
 
 
 def dc_deck(plan: Plan, device: Device, corner: Corner) -> tuple[str, list[tuple[float, float, str]]]:

@@ -310,11 +310,23 @@ class Tables:
         if key not in self._tables:
             path = self.folder / full_name(device, corner)
             meta, rows = read_csv(path, COLUMNS)
-            if meta.get("device") != device or meta.get("corner") != corner or meta.get("kit") != self.kit_name:
-                raise GmidError(f"table {path} is for {meta.get('kit')} {meta.get('device')} {meta.get('corner')}")
-            _, noise = read_csv(self.folder / noise_name(device, corner), NOISE_COLUMNS)
+            self._check_meta(path, meta, device, corner)
+            noise_path = self.folder / noise_name(device, corner)
+            noise_meta, noise = read_csv(noise_path, NOISE_COLUMNS)
+            self._check_meta(noise_path, noise_meta, device, corner)
             self._tables[key] = DeviceTable(meta, rows, noise, f"{self.kit_name} {device} {corner}")
         return self._tables[key]
+
+    def _check_meta(self, path: Path, meta: dict[str, str], device: str, corner: str) -> None:
+        """A table must be this kit's, device's and corner's, swept with the kit's finger width."""
+        if meta.get("device") != device or meta.get("corner") != corner or meta.get("kit") != self.kit_name:
+            raise GmidError(f"table {path} is for {meta.get('kit')} {meta.get('device')} {meta.get('corner')}")
+        try:
+            width = float(meta.get("width", "nan"))
+        except ValueError:
+            width = math.nan
+        if not math.isclose(width, self.kit.GMID_WIDTH, rel_tol=1e-9):
+            raise GmidError(f"table {path} was swept at width {meta.get('width')}, not the kit's {self.kit.GMID_WIDTH:g}")
 
     def lookup(self, device: str, corner: str, length: float, vds: float, vsb: float = 0.0, *,
                gm_id: float | None = None, id_w: float | None = None, vgs: float | None = None,
