@@ -5,11 +5,11 @@ CONFIGS := signoff/afe_sky130.toml signoff/afe_sg13g2.toml
 KITS := sky130 sg13g2
 GMID_SOURCES := $(wildcard eupyx/gmid/*.py) $(wildcard eupyx/kits/*.py) eupyx/ngspice.py
 
-.PHONY: all test venv views gmid gmid-plots check-layout signoff pending unit second-review clean
+.PHONY: all test venv views gmid gmid-plots study study-quick check-layout signoff pending unit second-review clean
 
 all: views gmid signoff pending
 
-test: views gmid unit signoff pending
+test: views gmid unit study-quick signoff pending
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -30,6 +30,13 @@ build/%/gmid/done: $(GMID_SOURCES) $(VENV)/installed
 
 gmid-plots: gmid
 	@for kit in $(KITS); do $(PY) -m eupyx.cli gmid --kit $$kit --plot --chart doc/figures/gmid_$$kit.png || exit 1; done
+
+# the reference study and our channel's prediction; writes doc/study/*.rst and doc/figures/study_*.png
+study: gmid
+	$(PY) -m eupyx.cli study $(if $(JOBS),--jobs $(JOBS))
+
+study-quick: gmid
+	$(PY) -m eupyx.cli study --case reference/ti450/cd10 --out build/study-quick
 
 check-layout: views
 	$(PY) -m eupyx.checks.layout build/sky130/gds/csa_input.gds --cell csa_input --kit sky130

@@ -19,10 +19,12 @@ On a fresh machine, from the project's root:
 | Command | What it does |
 |---|---|
 | `make` | the main job: installs the Python dependencies into `.venv`, builds every view and both kits' gm/ID tables into `build/`, runs `signoff run` on each configuration and prints `signoff/pending` |
-| `make test` | the same build, then the unit tests, then `signoff run` on each configuration and the pending list; CI runs this through `.ci/run` |
+| `make test` | the same build, then the unit tests and the shortest case of the reference study (`make study-quick`), then `signoff run` on each configuration and the pending list; CI runs this through `.ci/run` |
 
 Smaller targets: `make views` (netlists and GDS only), `make gmid` (the gm/ID tables;
 `JOBS=N` caps the ngspice processes), `make gmid-plots` (the charts in `doc/figures/`),
+`make study` (every case of the reference study, its tables in `doc/study/` and its plots in
+`doc/figures/study_*.png`),
 `make unit` (the unit tests only), `make check-layout` (the layout check of the input device on
 the built GDS) and `make second-review` (the short studies behind cases 16 to 18 of
 `doc/design_review.rst`, which CI does not run).
@@ -49,8 +51,8 @@ measured figure as the reason, and is described in the document of the part it t
 
 | Folder | Contents |
 |---|---|
-| `eupyx/` | the tool: typed description, kit modules, SPICE writer, gdstk primitives, ngspice runner, gm/ID tables, layout check |
-| `frontend/` | the channel's cells, currently `csa_input` |
+| `eupyx/` | the tool: typed description, kit modules, SPICE writer, gdstk primitives, ngspice runner, gm/ID tables, pulse shape and ENC equations, pulse measurement, layout check |
+| `frontend/` | the channel's cells (currently `csa_input`), the reference channel and our channel's planned values for the study |
 | `benches/` | ngspice decks that `signoff` runs on the extracted cells |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `views/KIT/` | committed schematic netlists (`eupyx build`) and gm/ID summaries (`eupyx gmid`) |
