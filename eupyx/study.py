@@ -15,6 +15,8 @@ from .measure import MeasureError, measure, read_waveform
 from .shaping import ELECTRON, Channel, enc, shape
 
 STEPS = 20000
+# steps of baseline before the test charge's one-step ramp
+DELAY_STEPS = 100
 NOISE_POINTS_PER_DECADE = 100
 # allowed deviation of ngspice from the equations, as a fraction
 TOLERANCE = {"fwhm_ns": 0.01, "gain_mv_fc": 0.01, "enc_e": 0.02}
@@ -51,12 +53,17 @@ def _value(number: float) -> str:
     return f"{number:.6g}"
 
 
+def injection_time(stop: float, steps: int = STEPS) -> float:
+    """Middle of the test charge's ramp in a deck of `stop` seconds, where the equations' step sits."""
+    return (DELAY_STEPS + 0.5) * stop / steps
+
+
 def deck(channel: Channel, charge: float, stop: float, steps: int = STEPS) -> str:
     """The channel as an ngspice deck: voltage-controlled sources for the amplifiers, the
     series noise as the thermal noise of a resistor in front of the CSA's input."""
     csa, shaper, noise = channel.csa, channel.shaper, channel.noise
     step = stop / steps
-    delay = 100 * step
+    delay = DELAY_STEPS * step
     quiet = "" if noise.resistors else " noisy=0"
     lines = [
         "* ideal-amplifier model of a CSA and CR-RC shaper, written by eupyx study",
@@ -113,13 +120,13 @@ def simulate(case: Case, folder: Path, stop: float) -> dict[str, float]:
     names = ["onoise_total"] + [f"onoise_total_{source}" for source in sources.values()]
     totals = ngspice.run(deck(case.channel, case.charge, stop), folder, names)
     times, values = read_waveform(folder / "pulse.txt")
-    delay = 100 * stop / STEPS
-    pulse = measure(times, values, start=delay + 0.5 * stop / STEPS, polarity=-1 if case.charge < 0 else 1)
+    start = injection_time(stop)
+    pulse = measure(times, values, start=start, polarity=-1 if case.charge < 0 else 1)
     gain = pulse.peak / abs(case.charge) * ELECTRON
     figures = {
         "fwhm_ns": pulse.fwhm * 1e9,
         "gain_mv_fc": pulse.peak / abs(case.charge) * 1e-12,
-        "peak_ns": (pulse.peak_time - delay - 0.5 * stop / STEPS) * 1e9,
+        "peak_ns": (pulse.peak_time - start) * 1e9,
     }
     white = 0.0
     for part, source in sources.items():

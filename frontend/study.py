@@ -9,7 +9,7 @@ import numpy as np
 
 from eupyx.measure import read_waveform
 from eupyx.shaping import enc, gain_per_electron, peak_frequency, shape
-from eupyx.study import Case, StudyError, ngspice_version, run_cases
+from eupyx.study import Case, StudyError, injection_time, ngspice_version, run_cases
 
 from . import planned, reference
 
@@ -177,8 +177,8 @@ def _pulse_axes(axes, entries, out: Path, title: str) -> None:
         line, = axes.plot(times * 1e9, values * 1e3, label=f"{label}, equations")
         simulated = out / case.name.replace("/", "_") / "pulse.txt"
         sim_times, sim_values = read_waveform(simulated)
-        delay = sim_times[100] + (sim_times[1] - sim_times[0]) / 2
-        axes.plot((sim_times - delay) * 1e9, sim_values * 1e3, "--", color=line.get_color(), label=f"{label}, ngspice")
+        start = injection_time(sim_times[-1])
+        axes.plot((sim_times - start) * 1e9, sim_values * 1e3, "--", color=line.get_color(), label=f"{label}, ngspice")
     axes.set_xlim(-50, 1500)
     axes.set_xlabel("time after injection (ns)")
     axes.set_ylabel("output (mV)")
