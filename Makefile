@@ -4,12 +4,13 @@ PY := $(VENV)/bin/python
 CONFIGS := signoff/afe_sky130.toml signoff/afe_sg13g2.toml
 KITS := sky130 sg13g2
 GMID_SOURCES := $(wildcard eupyx/gmid/*.py) $(wildcard eupyx/kits/*.py) eupyx/ngspice.py
+SIZING_SOURCES := $(wildcard eupyx/sizing/*.py) $(wildcard frontend/sizing/*.py) eupyx/shaping.py eupyx/measure.py
 
-.PHONY: all test venv views gmid gmid-plots study study-quick check-layout signoff pending unit second-review clean
+.PHONY: all test venv views gmid gmid-plots sizing sizing-plots study study-quick check-layout signoff agreement agreement-tables pending unit second-review clean
 
-all: views gmid signoff pending
+all: views gmid sizing signoff agreement pending
 
-test: views gmid unit study-quick signoff pending
+test: views gmid sizing unit study-quick signoff agreement pending
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -30,6 +31,24 @@ build/%/gmid/done: $(GMID_SOURCES) $(VENV)/installed
 
 gmid-plots: gmid
 	@for kit in $(KITS); do $(PY) -m eupyx.cli gmid --kit $$kit --plot --chart doc/figures/gmid_$$kit.png || exit 1; done
+
+# sizing records, rebuilt from the gm/ID tables and compared with the committed ones by signoff
+sizing: $(foreach kit,$(KITS),build/sizing/$(kit).toml)
+
+build/sizing/%.toml: build/%/gmid/done $(SIZING_SOURCES)
+	$(PY) -m eupyx.cli size --kit $* --out $@
+
+sizing-plots: gmid
+	@for kit in $(KITS); do $(PY) -m eupyx.cli size --kit $$kit --out build/sizing/$$kit.toml --plot doc/figures/sizing_$$kit.png || exit 1; done
+
+# the sizing's predictions against ngspice; sky130's extracted figures come from signoff's run
+agreement: views gmid
+	$(PY) -m eupyx.cli agree --kit sky130 --values build/signoff/afe_sky130/spec/values.csv
+	$(PY) -m eupyx.cli agree --kit sg13g2
+
+agreement-tables: views gmid
+	$(PY) -m eupyx.cli agree --kit sky130 --values build/signoff/afe_sky130/spec/values.csv --table doc/sizing/agreement_sky130.rst
+	$(PY) -m eupyx.cli agree --kit sg13g2 --table doc/sizing/agreement_sg13g2.rst
 
 # the reference study and our channel's prediction; writes doc/study/*.rst and doc/figures/study_*.png
 study: gmid

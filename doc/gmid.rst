@@ -35,17 +35,21 @@ what that costs). Voltages are magnitudes, so a PMOS reads like an NMOS.
      - 0.1, 0.3, 0.6, 0.9, 1.2, 1.5, 1.8
      - 0.1, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2
    * - VSB (V)
-     - 0, 0.3, 0.6
+     - 0, 0.3, 0.6, 0.9, 1.2
      - 0, 0.2, 0.4
    * - corners
-     - tt at 27 C, ss at 85 C, ff at -40 C
-     - mos_tt at 27 C, mos_ss at 85 C, mos_ff at -40 C
+     - tt at 27 C, ss at 85 C, ff at -40 C, and ss at -40 C
+     - mos_tt at 27 C, mos_ss at 85 C, mos_ff at -40 C, and mos_ss at -40 C
 
 The sky130 models come from ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``. The
 SG13G2 transistors are PSP 103 models compiled to OSDI. We load
 ``$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi`` and ``psp103_nqs.osdi`` from the
 run folder's ``.spiceinit`` and then read ``libs.tech/ngspice/models/cornerMOSlv.lib``, whose
 sections ``mos_tt``, ``mos_ss`` and ``mos_ff`` name both.
+
+The first three corners are the locked ones. The fourth, ss at -40 C (``ss_cold``), is the
+crossing where ``in`` sits lowest, and the sizing reads its headroom there. sky130's VSB reaches
+1.2 V for the CSA's follower, whose source rides on ``csa_out``.
 
 One deck covers every length of a device at one corner. The lengths share their gate, drain and
 body sources, and for each pair of VSB and VDS the deck sweeps the gate and writes the model's

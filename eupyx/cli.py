@@ -1,4 +1,4 @@
-"""Command line: eupyx build | gmid | study."""
+"""Command line: eupyx build | gmid | study | size."""
 
 from __future__ import annotations
 
@@ -19,7 +19,7 @@ def main(argv: list[str] | None = None) -> int:
 
     gmid = commands.add_parser("gmid", help="gm/ID tables of a kit's devices from ngspice sweeps")
     gmid.add_argument("--kit", required=True)
-    gmid.add_argument("--corner", action="append", help="a corner to sweep (repeatable; default: every locked corner)")
+    gmid.add_argument("--corner", action="append", help="a corner to sweep (repeatable; default: every locked corner and ss_cold)")
     gmid.add_argument("--device", action="append", help="a device to sweep (repeatable; default: every device)")
     gmid.add_argument("--jobs", type=int, help="ngspice processes at once (default: the cores)")
     gmid.add_argument("--out", type=Path, help="output folder (default: build/KIT/gmid)")
@@ -31,6 +31,19 @@ def main(argv: list[str] | None = None) -> int:
     study.add_argument("--jobs", type=int, help="ngspice processes at once (default: the cores)")
     study.add_argument("--out", type=Path, default=Path("build/study"), help="run folders (default: build/study)")
     study.add_argument("--doc", type=Path, default=Path("doc"), help="where the tables and plots go (default: doc)")
+
+    size = commands.add_parser("size", help="size M1, its sink and the time constants for least ENC")
+    size.add_argument("--kit", required=True)
+    size.add_argument("--out", type=Path, help="the sizing record (default: frontend/sizing/KIT.toml)")
+    size.add_argument("--plot", type=Path, help="also chart ENC against M1's current and width into this PNG")
+
+    agree = commands.add_parser("agree", help="the sizing's gm, Cgg and ENC against ngspice at tt and ss_hot")
+    agree.add_argument("--kit", required=True)
+    agree.add_argument("--record", type=Path, help="the sizing record (default: frontend/sizing/KIT.toml)")
+    agree.add_argument("--values", type=Path, help="signoff's spec/values.csv, for the extracted input device")
+    agree.add_argument("--pending", type=Path, default=Path("signoff/pending"))
+    agree.add_argument("--out", type=Path, default=Path("build/agreement"))
+    agree.add_argument("--table", type=Path, help="also write the figures as an rst table here")
     arguments = parser.parse_args(argv)
 
     if arguments.command == "build":
@@ -65,6 +78,86 @@ def main(argv: list[str] | None = None) -> int:
 
     if arguments.command == "study":
         return _study(arguments)
+    if arguments.command == "size":
+        return _size(arguments)
+    if arguments.command == "agree":
+        return _agree(arguments)
+    return 0
+
+
+def _agree(arguments) -> int:
+    import datetime
+
+    from frontend.sizing import PLANS
+
+    from .gmid.plan import GmidError
+    from .ngspice import SimulationError
+    from .sizing import SizingError
+    from .sizing.agreement import LIMITS, figures, pending_rows, table, verdict
+    from .sizing.record import read
+    from .study import ngspice_version
+
+    if arguments.kit not in PLANS:
+        print(f"eupyx: no sizing plan for kit {arguments.kit!r}; the kits are: {', '.join(PLANS)}", file=sys.stderr)
+        return 2
+    record_path = arguments.record or Path("frontend/sizing") / f"{arguments.kit}.toml"
+    try:
+        record = read(record_path, arguments.kit)
+        run = f"``make agreement`` on {datetime.date.today().isoformat()} with {ngspice_version()}"
+        found = figures(arguments.kit, PLANS[arguments.kit], record, arguments.out, arguments.values, run)
+        problems = verdict(found, pending_rows(arguments.pending), arguments.kit)
+    except (SizingError, GmidError, KitError, SimulationError, OSError) as error:
+        print(f"eupyx: {error}", file=sys.stderr)
+        return 2
+    for figure in found:
+        state = "agrees" if figure.passed else "MISSES"
+        print(f"{figure.key}: predicted {figure.predicted:.4g}, ngspice {figure.measured:.4g} "
+              f"({figure.deviation * 100:+.1f} %, allowed {LIMITS[figure.quantity] * 100:g} %) {state}")
+    if arguments.table:
+        arguments.table.parent.mkdir(parents=True, exist_ok=True)
+        arguments.table.write_text(table(found, run))
+        print(f"wrote {arguments.table}")
+    for problem in problems:
+        print(f"eupyx: {problem}", file=sys.stderr)
+    return 1 if problems else 0
+
+
+def _size(arguments) -> int:
+    from frontend.sizing import GRIDS, PLANS
+
+    from .gmid.plan import GmidError
+    from .gmid.table import Tables
+    from .sizing import SizingError, evaluate, optimise, violations
+    from .sizing.record import text
+
+    if arguments.kit not in PLANS:
+        print(f"eupyx: no sizing plan for kit {arguments.kit!r}; the kits are: {', '.join(PLANS)}", file=sys.stderr)
+        return 2
+    plan, grid = PLANS[arguments.kit], GRIDS[arguments.kit]
+    out = arguments.out or Path("frontend/sizing") / f"{arguments.kit}.toml"
+    try:
+        tables = Tables(arguments.kit)
+        search = optimise(plan, grid, tables)
+        evaluation = evaluate(plan, search.design, tables)
+        broken = violations(plan, evaluation)
+        if broken:
+            raise SizingError("the chosen design breaks: " + "; ".join(broken))
+        out.parent.mkdir(parents=True, exist_ok=True)
+        partial = out.with_name(out.name + ".partial")
+        partial.write_text(text(plan, search, evaluation))
+        partial.replace(out)
+        print(f"wrote {out}")
+        corner, worst = evaluation.worst()
+        print(f"{arguments.kit}: {search.feasible} of {search.candidates} candidates fit; "
+              f"ENC {evaluation.enc['tt']['total']:.0f} e at tt, {worst:.0f} e at {corner}")
+        if arguments.plot:
+            from .sizing.plot import plot
+
+            currents = [value * 1e-6 for value in range(100, 171, 5)]
+            print(f"wrote {plot(plan, search.design, tables, arguments.plot, currents, grid.input_fingers)}")
+    except (SizingError, GmidError, KitError) as error:
+        print(f"eupyx: {error}", file=sys.stderr)
+        return 2
     return 0
 
 

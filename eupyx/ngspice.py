@@ -83,6 +83,9 @@ def run(deck: str, folder: Path, names: list[str], init: list[str] = ()) -> dict
     for line in output.splitlines():
         if re.match(r"^\s*error\b", line, re.I) or "fatal" in line.lower():
             raise SimulationError(f"ngspice: {line.strip()}; see {folder / 'run.log'}")
+        # an analysis that stops early leaves its vectors short and says so only in passing
+        if re.search(r"simulation\(s\) aborted|timestep too small", line, re.I):
+            raise SimulationError(f"ngspice: {line.strip()}; see {folder / 'run.log'}")
     return figures(output, names)
 
 

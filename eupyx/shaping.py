@@ -20,7 +20,7 @@ TIME_UNIT = 1e-6
 
 BAND = (1e3, 100e6)
 POINTS_PER_DECADE = 400
-SAMPLES = 20000
+SAMPLES = 4000
 
 
 class ShapingError(ValueError):
@@ -60,7 +60,17 @@ class Transfer:
         denominator = self.denominator.trim().coef[::-1]
         if len(numerator) > len(denominator):
             raise ShapingError("transfer has more zeros than poles")
-        _, response = signal.step(signal.lti(numerator, denominator), T=times / TIME_UNIT)
+        scaled = times / TIME_UNIT
+        poles = np.roots(denominator)
+        spread = np.abs(poles[:, None] - poles[None, :])
+        np.fill_diagonal(spread, np.inf)
+        if len(poles) and np.all(spread > 1e-4 * np.abs(poles)[:, None]) and np.all(np.abs(poles) > 1e-9):
+            # distinct poles: H(0) plus one exponential per pole, residue over pole
+            derivative = np.polyder(denominator)
+            weights = np.polyval(numerator, poles) / np.polyval(derivative, poles) / poles
+            start = np.polyval(numerator, 0.0) / np.polyval(denominator, 0.0)
+            return np.real(start + np.exp(np.outer(scaled, poles)) @ weights)
+        _, response = signal.step(signal.lti(numerator, denominator), T=scaled)
         return response
 
 
@@ -95,6 +105,8 @@ class Shaper:
     output_resistance: float = 0.0
     divider: float = 1.0
     buffer: float = 1.0
+    # unity-gain frequency of the amplifier's single pole; 0 for none
+    unity_gain: float = 0.0
 
     @property
     def td(self) -> float:
@@ -111,9 +123,11 @@ class Noise:
     at the input node (A^2/Hz)."""
 
     series_white: float
-    series_flicker_1k: float = 0.0
-    flicker_slope: float = 1.0
+    # flicker terms at the gate: (density at 1 kHz, slope), the density going as 1/f^slope
+    series_flicker: tuple[tuple[float, float], ...] = ()
     parallel: float = 0.0
+    # at the shaper amplifier's non-inverting input
+    shaper_amplifier: float = 0.0
     resistors: bool = True
     temperature: float = 27.0
 
@@ -141,7 +155,8 @@ class Channel:
             for name in names:
                 if not getattr(part, name) > 0:
                     raise ShapingError(f"{type(part).__name__}.{name} must be positive, not {getattr(part, name)!r}")
-        if self.cextra < 0 or self.csa.output_resistance < 0 or self.shaper.output_resistance < 0:
+        if (self.cextra < 0 or self.csa.output_resistance < 0 or self.shaper.output_resistance < 0
+                or self.shaper.unity_gain < 0):
             raise ShapingError("capacitance and output resistances must not be negative")
 
     def at(self, **changes) -> "Channel":
@@ -169,26 +184,31 @@ def _csa(channel: Channel) -> tuple[Polynomial, Polynomial, Polynomial]:
 
 
 # Shaper, nodes: virtual ground g, amplifier output u behind which C3 hangs through Ro.
-#   (w + v2) / Zsi + i3 = g (1/Zsi + 1/R + Yc) - u (k/R + Yc),  Yc = s C3 / (1 + s C3 Ro),  g = -u / A
+#   (w + v2) / Zsi + i3 = g (1/Zsi + 1/R + Yc) - u (k/R + Yc),  Yc = s C3 / (1 + s C3 Ro),
+#   g = va - u / A with va the amplifier's own noise at its other input and 1/A = 1/A0 + s / wu,
 # multiplied by R (1 + s C2 R2)(1 + s C3 Ro).
-def _shaper(channel: Channel) -> tuple[Polynomial, Polynomial, Polynomial]:
+def _shaper(channel: Channel) -> tuple[Polynomial, Polynomial, Polynomial, Polynomial]:
     shaper = channel.shaper
     series = _s(shaper.c2 * shaper.r2) + 1.0
     output = _s(shaper.c3 * shaper.output_resistance) + 1.0
     through_c2 = _s(shaper.c2 * shaper.r_int) * output
     through_c3 = _s(shaper.c3 * shaper.r_int) * series
-    denominator = (through_c2 + series * output + through_c3) / shaper.gain + shaper.divider * series * output + through_c3
+    at_ground = through_c2 + series * output + through_c3
+    inverse_gain = _one(1 / shaper.gain)
+    if shaper.unity_gain:
+        inverse_gain = inverse_gain + _s(1 / (2 * math.pi * shaper.unity_gain))
+    denominator = at_ground * inverse_gain + shaper.divider * series * output + through_c3
     per_input = -through_c2
     per_current = -shaper.r_int * series * output
-    return per_input, per_current, denominator
+    return per_input, per_current, at_ground, denominator
 
 
 def transfers(channel: Channel) -> dict[str, Transfer]:
     """Output voltage per source: `signal` per volt of step on Cinj, `series` per volt at the gate,
     `input` per ampere into the input node, `r2` per volt in series with R2, `r_int` per ampere
-    into the shaper's virtual ground."""
+    into the shaper's virtual ground, `shaper_amplifier` per volt at the shaper amplifier's input."""
     csa_current, csa_series, csa_denominator = _csa(channel)
-    shaper_input, shaper_current, shaper_denominator = _shaper(channel)
+    shaper_input, shaper_current, shaper_amplifier, shaper_denominator = _shaper(channel)
     shaper = Transfer(shaper_input * channel.shaper.buffer, shaper_denominator)
     csa_gain = channel.csa.buffer
     input_current = Transfer(csa_current * csa_gain, csa_denominator) * shaper
@@ -198,6 +218,7 @@ def transfers(channel: Channel) -> dict[str, Transfer]:
         "input": input_current,
         "r2": shaper,
         "r_int": Transfer(shaper_current * channel.shaper.buffer, shaper_denominator),
+        "shaper_amplifier": Transfer(shaper_amplifier * channel.shaper.buffer, shaper_denominator),
     }
 
 
@@ -210,23 +231,33 @@ def pulse(channel: Channel, charge: float, times) -> np.ndarray:
     return transfers(channel)["signal"].step(times) * (charge / channel.cinj)
 
 
-def shape(channel: Channel, charge: float = -20e-15, samples: int = SAMPLES, lead: int = 200,
+def _sampled(step_response: Transfer, charge: float, cinj: float, window: float, samples: int, lead: int):
+    step = window / samples
+    after = np.arange(samples + 1) * step
+    values = np.concatenate([np.zeros(lead), step_response.step(after) * (charge / cinj)])
+    times = np.concatenate([(np.arange(lead) - lead) * step, after])
+    return times, values
+
+
+def shape(channel: Channel, charge: float = -20e-15, samples: int = SAMPLES, lead: int = 50,
           extensions: int = 6) -> tuple[np.ndarray, np.ndarray, Pulse]:
     """The sampled pulse and its measurement. The window starts `lead` samples before the
-    injection and is doubled until the pulse has fallen below half, at most `extensions` times."""
+    injection and is doubled until the pulse has fallen below half, at most `extensions` times;
+    then it is sampled again over three times its trailing half-maximum time."""
     window = _window(channel)
     step_response = transfers(channel)["signal"]
+    polarity = -1 if charge < 0 else 1
     for _ in range(extensions + 1):
-        step = window / samples
-        after = np.arange(samples + 1) * step
-        values = np.concatenate([np.zeros(lead), step_response.step(after) * (charge / channel.cinj)])
-        times = np.concatenate([(np.arange(lead) - lead) * step, after])
+        times, values = _sampled(step_response, charge, channel.cinj, window, samples, lead)
         try:
-            return times, values, measure(times, values, start=0.0, polarity=-1 if charge < 0 else 1)
+            pulse = measure(times, values, start=0.0, polarity=polarity)
         except MeasureError as error:
             if "never returns" not in str(error):
                 raise
             window *= 2
+            continue
+        times, values = _sampled(step_response, charge, channel.cinj, 3 * pulse.trailing_half, samples, lead)
+        return times, values, measure(times, values, start=0.0, polarity=polarity)
     raise ShapingError(f"the pulse does not fall below half within {window / 2 * 1e6:.3g} us")
 
 
@@ -249,15 +280,22 @@ def integrate(density, frequency: np.ndarray) -> float:
     return float(np.trapezoid(density, frequency))
 
 
+def flicker(noise: Noise, frequency: np.ndarray) -> np.ndarray:
+    """The series flicker density at the gate (V^2/Hz)."""
+    return sum(density * (1e3 / frequency) ** slope for density, slope in noise.series_flicker)
+
+
 def noise_densities(channel: Channel, frequency: np.ndarray) -> dict[str, np.ndarray]:
     """Output noise density (V^2/Hz) of each source."""
     noise = channel.noise
     gains = {name: np.abs(transfer.at(frequency)) ** 2 for name, transfer in transfers(channel).items()}
     parts = {"series_white": gains["series"] * noise.series_white}
-    if noise.series_flicker_1k:
-        parts["series_flicker"] = gains["series"] * noise.series_flicker_1k * (1e3 / frequency) ** noise.flicker_slope
+    if noise.series_flicker:
+        parts["series_flicker"] = gains["series"] * flicker(noise, frequency)
     if noise.parallel:
         parts["parallel"] = gains["input"] * noise.parallel
+    if noise.shaper_amplifier:
+        parts["shaper_amplifier"] = gains["shaper_amplifier"] * noise.shaper_amplifier
     if noise.resistors:
         parts["rf"] = gains["input"] * noise.kt4 / channel.csa.rf
         parts["r2"] = gains["r2"] * noise.kt4 * channel.shaper.r2
@@ -281,3 +319,21 @@ def peak_frequency(channel: Channel, band: tuple[float, float] = BAND) -> tuple[
     frequency = frequencies(band)
     gain = np.abs(transfers(channel)["series"].at(frequency)) ** 2
     return float(frequency[np.argmax(gain)]), integrate(gain, frequency) / float(gain.max())
+
+
+def noise_indices(channel: Channel, slopes=(1.0,), band: tuple[float, float] = BAND) -> dict:
+    """ENC squared in electrons squared per unit density: `series_white` per V^2/Hz at the gate,
+    `series_flicker` per V^2/Hz at 1 kHz for each slope, and `fixed` for the channel's own
+    resistors, parallel source and shaper amplifier, with the pulse's FWHM."""
+    frequency = frequencies(band)
+    _, _, pulse = shape(channel)
+    gain = pulse.peak / 20e-15 * ELECTRON
+    series = np.abs(transfers(channel)["series"].at(frequency)) ** 2
+    fixed = {name: density for name, density in noise_densities(channel, frequency).items()
+             if name not in ("series_white", "series_flicker")}
+    return {
+        "series_white": integrate(series, frequency) / gain ** 2,
+        "series_flicker": [integrate(series * (1e3 / frequency) ** slope, frequency) / gain ** 2 for slope in slopes],
+        "fixed": sum(integrate(density, frequency) for density in fixed.values()) / gain ** 2,
+        "fwhm": pulse.fwhm,
+    }

@@ -10,7 +10,9 @@ def _number(value: float) -> str:
 
 
 def _size(kit, value: float) -> str:
-    return _number(round(value * kit.SPICE_SCALE, 6))
+    """A length on the nanometre grid, in micrometres, with the unit suffix where the kit's models take metres."""
+    micrometres = _number(round(value * 1e6, 6))
+    return micrometres if kit.SPICE_SCALE == 1e6 else f"{micrometres}u"
 
 
 def device_lines(cell: Cell, kit) -> list[str]:

@@ -12,7 +12,7 @@ import numpy as np
 
 from . import ngspice
 from .measure import MeasureError, measure, read_waveform
-from .shaping import ELECTRON, Channel, enc, shape
+from .shaping import ELECTRON, Channel, enc, flicker, shape
 
 STEPS = 20000
 # steps of baseline before the test charge's one-step ramp
@@ -21,7 +21,7 @@ NOISE_POINTS_PER_DECADE = 100
 # allowed deviation of ngspice from the equations, as a fraction
 TOLERANCE = {"fwhm_ns": 0.01, "gain_mv_fc": 0.01, "enc_e": 0.02}
 # per-source noise totals, by the resistor that carries the source in the deck
-SOURCES = {"series_white": "rn", "rf": "rf", "r2": "r2", "r_int": "rint"}
+SOURCES = {"series_white": "rn", "rf": "rf", "r2": "r2", "r_int": "rint", "shaper_amplifier": "ramplifier"}
 
 
 class StudyError(RuntimeError):
@@ -87,11 +87,21 @@ def deck(channel: Channel, charge: float, stop: float, steps: int = STEPS) -> st
         f"c2 w m {_value(shaper.c2)}",
         f"r2 m g {_value(shaper.r2)}{quiet}",
     ]
-    if shaper.output_resistance:
-        lines += [f"eshaper u 0 g 0 {_value(-shaper.gain)}", f"rshaper u y {_value(shaper.output_resistance)} noisy=0",
-                  f"c3 y g {_value(shaper.c3)}"]
+    reference = "0"
+    if noise.shaper_amplifier:
+        reference = "va"
+        lines.append(f"ramplifier va 0 {_value(noise.shaper_amplifier / noise.kt4)}")
+    if shaper.unity_gain:
+        # the single pole as an RC behind the gain, buffered
+        pole = shaper.gain / (2 * math.pi * shaper.unity_gain)
+        lines += [f"eshaper ua 0 {reference} g {_value(shaper.gain)}", "rpole ua ub 1k noisy=0",
+                  f"cpole ub 0 {_value(pole / 1e3)}", "epole u 0 ub 0 1"]
     else:
-        lines += [f"eshaper u 0 g 0 {_value(-shaper.gain)}", f"c3 u g {_value(shaper.c3)}"]
+        lines.append(f"eshaper u 0 {reference} g {_value(shaper.gain)}")
+    if shaper.output_resistance:
+        lines += [f"rshaper u y {_value(shaper.output_resistance)} noisy=0", f"c3 y g {_value(shaper.c3)}"]
+    else:
+        lines.append(f"c3 u g {_value(shaper.c3)}")
     lines += [
         f"eintegrator ud 0 u 0 {_value(shaper.divider)}",
         f"rint ud g {_value(shaper.r_int)}{quiet}",
@@ -111,7 +121,12 @@ def deck(channel: Channel, charge: float, stop: float, steps: int = STEPS) -> st
 
 
 def _sources(channel: Channel) -> dict[str, str]:
-    return SOURCES if channel.noise.resistors else {"series_white": "rn"}
+    wanted = {"series_white"}
+    if channel.noise.resistors:
+        wanted |= {"rf", "r2", "r_int"}
+    if channel.noise.shaper_amplifier:
+        wanted.add("shaper_amplifier")
+    return {part: source for part, source in SOURCES.items() if part in wanted}
 
 
 def simulate(case: Case, folder: Path, stop: float) -> dict[str, float]:
@@ -136,13 +151,12 @@ def simulate(case: Case, folder: Path, stop: float) -> dict[str, float]:
         raise StudyError(f"{case.name}: the sources' noise does not add up to ngspice's total")
     noise = case.channel.noise
     total = white
-    if noise.series_flicker_1k:
+    if noise.series_flicker:
         frequency, density = read_waveform(folder / "series.txt")
         gain_squared = density ** 2 / noise.series_white
-        flicker = float(np.trapezoid(gain_squared * noise.series_flicker_1k * (1e3 / frequency) ** noise.flicker_slope,
-                                     frequency))
-        figures["enc_series_flicker_e"] = math.sqrt(flicker) / gain
-        total += flicker
+        power = float(np.trapezoid(gain_squared * flicker(noise, frequency), frequency))
+        figures["enc_series_flicker_e"] = math.sqrt(power) / gain
+        total += power
     figures["enc_e"] = math.sqrt(total) / gain
     return figures
 

@@ -1,14 +1,20 @@
-"""The CSA input device M1 with its end dummies and guard rings."""
+"""The CSA input device M1 with its end dummies and guard rings, as the kit's sizing record sizes it."""
+
+from pathlib import Path
 
 from eupyx.circuit import Cell, Mos, Port, Ring
+from eupyx.sizing.record import read
 
-# hand sizing, doc/csa.rst
-FINGERS = 40
-FINGER_WIDTH = 7.5e-6
-LENGTH = 0.5e-6
+RECORDS = Path(__file__).resolve().parent / "sizing"
+
+
+def sized(kit_name: str) -> dict:
+    """M1's fingers, finger width, length and current from `eupyx size`."""
+    return read(RECORDS / f"{kit_name}.toml", kit_name)["input"]
 
 
 def csa_input(kit) -> Cell:
+    size = sized(kit.NAME)
     m1 = Mos(
         name="M1",
         device="pfet",
@@ -16,9 +22,9 @@ def csa_input(kit) -> Cell:
         gate="gate",
         source="source",
         body="vdd",
-        width=FINGER_WIDTH,
-        length=LENGTH,
-        fingers=FINGERS,
+        width=size["finger_width_um"] / 1e6,
+        length=size["length_um"] / 1e6,
+        fingers=size["fingers"],
         dummies=1,
     )
     return Cell(

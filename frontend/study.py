@@ -131,11 +131,12 @@ def reference_tables(results, run: str) -> str:
 
 
 PARTS = (
-    ("series_white", "series white (M1 and the devices carrying its current)", "series_white"),
-    ("series_flicker", "M1 flicker", None),
+    ("series_white", "series white of M1 and the devices carrying its current", "series_white"),
+    ("series_flicker", "series flicker", None),
     ("rf", "Rf", "rf"),
     ("r2", "R2", None),
     ("r_int", "R_int", None),
+    ("shaper_amplifier", "shaper amplifier", "shaper_amplifier"),
 )
 
 
@@ -159,14 +160,14 @@ def channel_tables(results, run: str) -> str:
         rows.append(("ENC at 10 pF, R2 and R_int together (e)", _number(planned.BUDGET["shaper_resistors"]),
                      _number(np.hypot(predicted[first]["enc_r2_e"], predicted[first]["enc_r_int_e"])),
                      _number(np.hypot(simulated[first]["enc_r2_e"], simulated[first]["enc_r_int_e"]))))
-        rows.append(("ENC at 10 pF, total without the shaper amplifier (e)", f"{planned.BUDGET['total']} with it",
+        rows.append(("ENC at 10 pF, total (e)", _number(planned.BUDGET["total"]),
                      _number(predicted[first]["enc_e"]), _number(simulated[first]["enc_e"])))
         last = f"{kit}/code1/cd100"
         rows.append(("ENC at 100 pF (e)", "--", _number(predicted[last]["enc_e"]), _number(simulated[last]["enc_e"])))
         rows.append(("ENC slope, 10 to 100 pF (e/pF)", "--", _number(_slope(predicted, f"{kit}/code1"), 1),
                      _number(_slope(simulated, f"{kit}/code1"), 1)))
-        text.append(f"M1 on {kit}: {planned.describe(kit)}.\n")
-        text.append(_table(f"Our channel on {kit} at its planned values, ideal amplifiers, 20 fC, tt",
+        text.append(f"On {kit}: {planned.describe(kit)}.\n")
+        text.append(_table(f"Our channel on {kit} as sized, 20 fC, tt",
                            ("Figure", "Architecture", "Equations", "ngspice"), rows))
     return "\n".join(text)
 
@@ -221,7 +222,7 @@ def plot(results, out: Path, figures: Path) -> list[Path]:
 
     figure, (left, right) = plt.subplots(1, 2, figsize=(11, 4.2))
     _pulse_axes(left, [(f"code {code}", known[f"sky130/code{code}/cd10"]) for code in planned.CODES], out,
-                "Our channel on sky130, planned values, 20 fC at 10 pF")
+                "Our channel on sky130 as sized, 20 fC at 10 pF")
     for kit in KITS:
         line, = right.plot(sweep * 1e12, [enc(planned.channel(kit, 1, cd))["total"] for cd in sweep],
                            label=f"{kit}, equations")
@@ -230,7 +231,7 @@ def plot(results, out: Path, figures: Path) -> list[Path]:
     right.axhline(800, color="grey", linestyle=":", label="limit at 10 pF, 800 e")
     right.set_xlabel("Cd (pF)")
     right.set_ylabel("ENC (e rms)")
-    right.set_title("Our channel, code 1, ideal amplifiers", loc="left", fontsize="medium")
+    right.set_title("Our channel as sized, code 1, tt", loc="left", fontsize="medium")
     right.grid(True, alpha=0.3)
     right.legend(fontsize="x-small")
     figure.tight_layout()

@@ -4,7 +4,7 @@ import pytest
 
 from eupyx.circuit import Cell, DescriptionError, Instance, Mos, Port, Ring
 from eupyx.kits import KitError, load
-from frontend.csa_input import csa_input
+from frontend.csa_input import csa_input, sized
 
 
 def mos(**changes):
@@ -14,11 +14,13 @@ def mos(**changes):
     return Mos(**values)
 
 
-def test_input_device_matches_the_plan():
+def test_input_device_matches_the_sizing_record():
     cell = csa_input(load("sky130"))
     device = cell.devices[0]
-    assert math.isclose(device.total_width, 300e-6)
-    assert device.length == 0.5e-6
+    size = sized("sky130")
+    assert device.fingers == size["fingers"]
+    assert math.isclose(device.total_width, size["fingers"] * size["finger_width_um"] * 1e-6)
+    assert math.isclose(device.length, size["length_um"] * 1e-6)
     assert cell.port_names == ("gate", "drain", "source", "vdd", "vss")
 
 

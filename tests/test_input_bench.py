@@ -7,6 +7,7 @@ import pytest
 
 from eupyx import ngspice
 from eupyx.kits import load
+from frontend.csa_input import sized
 from tests.cases import input_op
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -34,8 +35,8 @@ def second(built, bench, tmp_path_factory):
     return ngspice.run(f"{title}\n{head}{rest}", folder, ["op_gm_ms", "op_cgg_pf", "sweep_gm_ms"])
 
 
-def test_bench_sits_at_the_operating_point(bench):
-    assert bench["idrain_ua"] == pytest.approx(150, rel=0.01)
+def test_bench_sits_at_the_sized_operating_point(bench):
+    assert bench["idrain_ua"] == pytest.approx(sized("sky130")["current_ua"], rel=0.01)
 
 
 def test_gm_agrees_with_the_device_and_a_dc_sweep(bench, second):
@@ -49,8 +50,10 @@ def test_cgg_agrees_with_the_device(bench, second):
 
 
 def test_cgg_agrees_with_a_hand_calculation(bench):
-    # saturation: two thirds of the channel plus both overlaps, over 300 um by 0.5 um
-    width, length = 300e-6, 0.5e-6
+    # saturation: two thirds of the channel plus both overlaps, 300 um by 0.7 um as sized
+    size = sized("sky130")
+    width, length = size["fingers"] * size["finger_width_um"] * 1e-6, size["length_um"] * 1e-6
+    assert (width, length) == pytest.approx((300e-6, 0.7e-6))
     hand = (2 / 3 * COX * width * length + OVERLAP * width) * 1e12
-    assert math.isclose(hand, 0.85, rel_tol=0.01)
+    assert math.isclose(hand, 1.17, rel_tol=0.01)
     assert bench["cgg_pf"] == pytest.approx(hand, rel=0.3)

@@ -2,6 +2,7 @@ import pytest
 
 from eupyx.checks.layout import LayoutError, check_input_device, main
 from eupyx.kits import load
+from frontend.csa_input import sized
 from tests.cases import layout_cases as cases
 
 KIT = load("sky130")
@@ -40,7 +41,8 @@ def test_missing_dummy_fails(gds, tmp_path, side):
 @pytest.mark.parametrize("side", ["left", "right"])
 def test_dummy_one_grid_longer_fails(gds, tmp_path, side):
     path = cases.damaged(gds, tmp_path / f"{side}.gds", cases.dummy_lengthened, side, 0.005)
-    assert faults(path) == [f"dummy at the {side} end is 0.505 um long, the gates 0.500 um"]
+    length = sized("sky130")["length_um"]
+    assert faults(path) == [f"dummy at the {side} end is {length + 0.005:.3f} um long, the gates {length:.3f} um"]
 
 
 def test_contacts_just_within_reach_pass(gds, tmp_path):

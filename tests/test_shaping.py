@@ -59,7 +59,7 @@ def test_series_flicker_enc_against_the_cr_rc_index():
     # ENC^2 = e^2 / 2 Af Cin^2 for a density of Af / f
     cin = 12e-12
     expected = math.e * math.sqrt(1e-15 * 1e3 / 2) * cin / ELECTRON
-    assert enc(cr_rc(series_flicker_1k=1e-15), WIDE)["series_flicker"] == pytest.approx(expected, rel=0.01)
+    assert enc(cr_rc(series_flicker=((1e-15, 1.0),)), WIDE)["series_flicker"] == pytest.approx(expected, rel=0.01)
 
 
 def test_parallel_enc_against_the_cr_rc_index():
@@ -128,3 +128,25 @@ def test_a_pulse_that_stays_up_past_every_extension_fails(monkeypatch):
     monkeypatch.setattr(shaping, "_window", lambda channel: TAU / 10)
     with pytest.raises(ShapingError, match="does not fall below half"):
         shape(cr_rc(), extensions=2)
+
+
+def test_shaper_amplifier_noise_sees_one_plus_the_feedback_over_the_input_impedance():
+    channel = cr_rc()
+    frequency = 1e6
+    s = 2j * math.pi * frequency
+    shaper = channel.shaper
+    feedback = shaper.r_int / (1 + s * shaper.r_int * shaper.c3)
+    series = shaper.r2 + 1 / (s * shaper.c2)
+    expected = 1 + feedback / series
+    assert transfers(channel)["shaper_amplifier"].at(frequency) == pytest.approx(expected, rel=1e-4)
+
+
+def test_noise_indices_give_the_same_enc_as_the_sources():
+    channel = cr_rc(series_flicker=((1e-15, 0.9), (2e-15, 1.1)), resistors=True, shaper_amplifier=1e-16)
+    indices = shaping.noise_indices(channel, slopes=(0.9, 1.1))
+    parts = enc(channel)
+    assert indices["series_white"] * 1e-18 == pytest.approx(parts["series_white"] ** 2, rel=1e-6)
+    flicker = indices["series_flicker"][0] * 1e-15 + indices["series_flicker"][1] * 2e-15
+    assert flicker == pytest.approx(parts["series_flicker"] ** 2, rel=1e-6)
+    fixed = sum(parts[name] ** 2 for name in ("rf", "r2", "r_int", "shaper_amplifier"))
+    assert indices["fixed"] == pytest.approx(fixed, rel=1e-6)

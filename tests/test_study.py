@@ -1,6 +1,7 @@
 """The study's deck, its agreement check and one ngspice case per kind of noise source."""
 
 import math
+from dataclasses import replace
 
 import pytest
 
@@ -54,15 +55,20 @@ def test_the_series_resistor_carries_the_series_density():
 
 
 def test_without_output_resistance_the_amplifiers_drive_their_nodes():
-    text = deck(planned.channel("sky130"), -20e-15, 1e-6)
+    channel = planned.channel("sky130")
+    channel = channel.at(csa=replace(channel.csa, output_resistance=0.0), shaper=replace(channel.shaper, unity_gain=0.0))
+    text = deck(channel, -20e-15, 1e-6)
     assert "ecsa x 0 gate 0" in text and "rcsa" not in text and "c3 u g" in text
 
 
 # ngspice against the equations, every kind of figure
 
 def test_our_channel_agrees_with_ngspice_in_every_noise_part(tmp_path):
-    predicted, simulated = run_case(Case("sky130/code1/cd10", planned.channel("sky130")), tmp_path)
-    for part in ("series_white", "series_flicker", "rf", "r2", "r_int"):
+    channel = planned.channel("sky130")
+    channel = channel.at(noise=replace(channel.noise, shaper_amplifier=(12e-9) ** 2),
+                         shaper=replace(channel.shaper, unity_gain=50e6))
+    predicted, simulated = run_case(Case("sky130/code1/cd10", channel), tmp_path)
+    for part in ("series_white", "series_flicker", "rf", "r2", "r_int", "shaper_amplifier"):
         key = f"enc_{part}_e"
         assert simulated[key] == pytest.approx(predicted[key], rel=0.01), part
     assert compare(predicted, simulated) == []

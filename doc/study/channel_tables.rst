@@ -2,9 +2,9 @@
 
 Run: ``make study`` on 2026-12-23 with ngspice-45.
 
-M1 on sky130: pfet_01v8 300/0.5 um at 150 uA: gm 2.28 mS, Cgg 0.723 pF, white 2.45 nV/rtHz, flicker 28.2 nV/rtHz at 1 kHz.
+On sky130: pfet_01v8 300/0.7 um at 155 uA (gm 2.21 mS, Cgg 1.01 pF, white 2.57 nV/rtHz), sink 640/2 um over 0.55 V, td 35 ns, tf 2 us, C2 3.8 pF, C3 0.8 pF.
 
-.. list-table:: Our channel on sky130 at its planned values, ideal amplifiers, 20 fC, tt
+.. list-table:: Our channel on sky130 as sized, 20 fC, tt
    :header-rows: 1
 
    * - Figure
@@ -13,64 +13,68 @@ M1 on sky130: pfet_01v8 300/0.5 um at 150 uA: gm 2.28 mS, Cgg 0.723 pF, white 2.
      - ngspice
    * - gain at code 1 (mV/fC)
      - 4.3
-     - 3.99
-     - 3.99
+     - 4.20
+     - 4.20
    * - FWHM at code 0, ti = 120 ns (ns)
      - --
-     - 208
-     - 208
+     - 207
+     - 207
    * - FWHM at code 1, ti = 450 ns (ns)
      - 380
-     - 405
-     - 405
+     - 396
+     - 396
    * - FWHM at code 2, ti = 870 ns (ns)
      - --
-     - 565
-     - 565
+     - 553
+     - 553
    * - FWHM at code 3, ti = 1200 ns (ns)
      - --
-     - 658
-     - 658
-   * - ENC at 10 pF, series white (M1 and the devices carrying its current) (e)
+     - 646
+     - 646
+   * - ENC at 10 pF, series white of M1 and the devices carrying its current (e)
      - 590
-     - 578
-     - 578
-   * - ENC at 10 pF, M1 flicker (e)
+     - 502
+     - 502
+   * - ENC at 10 pF, series flicker (e)
      - --
-     - 141
-     - 141
+     - 136
+     - 136
    * - ENC at 10 pF, Rf (e)
      - 210
-     - 209
-     - 209
+     - 207
+     - 207
    * - ENC at 10 pF, R2 (e)
      - --
-     - 320
-     - 320
+     - 163
+     - 163
    * - ENC at 10 pF, R_int (e)
      - --
-     - 159
-     - 159
+     - 105
+     - 105
+   * - ENC at 10 pF, shaper amplifier (e)
+     - 100
+     - 173
+     - 173
    * - ENC at 10 pF, R2 and R_int together (e)
      - 150
-     - 357
-     - 357
-   * - ENC at 10 pF, total without the shaper amplifier (e)
-     - 650 with it
-     - 725
-     - 725
+     - 194
+     - 194
+   * - ENC at 10 pF, total (e)
+     - 650
+     - 617
+     - 617
    * - ENC at 100 pF (e)
      - --
-     - 4860
-     - 4860
+     - 3124
+     - 3124
    * - ENC slope, 10 to 100 pF (e/pF)
      - --
-     - 45.9
-     - 45.9
+     - 27.9
+     - 27.9
 
-M1 on sg13g2: sg13_lv_pmos 800/0.3 um at 150 uA: gm 3.84 mS, Cgg 1.53 pF, white 2.26 nV/rtHz, flicker 45.3 nV/rtHz at 1 kHz.
+On sg13g2: sg13_lv_pmos 1400/0.25 um at 160 uA (gm 4.39 mS, Cgg 2.19 pF, white 2.09 nV/rtHz), sink 640/4 um over 0.15 V, td 30 ns, tf 1.5 us, C2 3.8 pF, C3 0.8 pF.
 
-.. list-table:: Our channel on sg13g2 at its planned values, ideal amplifiers, 20 fC, tt
+.. list-table:: Our channel on sg13g2 as sized, 20 fC, tt
    :header-rows: 1
 
    * - Figure
@@ -79,57 +83,61 @@ M1 on sg13g2: sg13_lv_pmos 800/0.3 um at 150 uA: gm 3.84 mS, Cgg 1.53 pF, white 
      - ngspice
    * - gain at code 1 (mV/fC)
      - 3.8
-     - 3.99
-     - 3.99
+     - 4.21
+     - 4.21
    * - FWHM at code 0, ti = 120 ns (ns)
      - --
-     - 208
-     - 208
+     - 197
+     - 197
    * - FWHM at code 1, ti = 450 ns (ns)
      - 380
-     - 405
-     - 405
+     - 368
+     - 368
    * - FWHM at code 2, ti = 870 ns (ns)
      - --
-     - 565
-     - 565
+     - 501
+     - 501
    * - FWHM at code 3, ti = 1200 ns (ns)
      - --
-     - 658
-     - 658
-   * - ENC at 10 pF, series white (M1 and the devices carrying its current) (e)
+     - 577
+     - 577
+   * - ENC at 10 pF, series white of M1 and the devices carrying its current (e)
      - 590
-     - 568
-     - 568
-   * - ENC at 10 pF, M1 flicker (e)
+     - 454
+     - 454
+   * - ENC at 10 pF, series flicker (e)
      - --
-     - 241
-     - 241
+     - 210
+     - 210
    * - ENC at 10 pF, Rf (e)
      - 210
-     - 209
-     - 209
+     - 232
+     - 232
    * - ENC at 10 pF, R2 (e)
      - --
-     - 320
-     - 320
+     - 157
+     - 157
    * - ENC at 10 pF, R_int (e)
      - --
-     - 159
-     - 159
+     - 105
+     - 105
+   * - ENC at 10 pF, shaper amplifier (e)
+     - 100
+     - 178
+     - 178
    * - ENC at 10 pF, R2 and R_int together (e)
      - 150
-     - 357
-     - 357
-   * - ENC at 10 pF, total without the shaper amplifier (e)
-     - 650 with it
-     - 743
-     - 743
+     - 189
+     - 189
+   * - ENC at 10 pF, total (e)
+     - 650
+     - 610
+     - 610
    * - ENC at 100 pF (e)
      - --
-     - 4775
-     - 4775
+     - 2985
+     - 2985
    * - ENC slope, 10 to 100 pF (e/pF)
      - --
-     - 44.8
-     - 44.8
+     - 26.4
+     - 26.4

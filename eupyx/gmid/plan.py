@@ -67,7 +67,7 @@ def plan(kit_name: str, corners=None, devices=None) -> Plan:
     result = Plan(
         kit=kit,
         devices=tuple(Device(name, *kit.GMID_DEVICES[name]) for name in choose(devices, kit.GMID_DEVICES, "device", kit_name)),
-        corners=tuple(Corner(name, *kit.CORNERS[name]) for name in choose(corners, kit.CORNERS, "corner", kit_name)),
+        corners=tuple(Corner(name, *kit.GMID_CORNERS[name]) for name in choose(corners, kit.GMID_CORNERS, "corner", kit_name)),
         width=kit.GMID_WIDTH,
         lengths=tuple(kit.GMID_LENGTHS),
         vgs=tuple(round(index * kit.GMID_VGS_STEP, 6) for index in range(steps + 1)),

@@ -304,8 +304,8 @@ class Tables:
     def device(self, device: str, corner: str) -> DeviceTable:
         if device not in self.kit.GMID_DEVICES:
             raise GmidError(f"unknown device {device!r} for kit {self.kit_name}; the devices are: {', '.join(self.kit.GMID_DEVICES)}")
-        if corner not in self.kit.CORNERS:
-            raise GmidError(f"unknown corner {corner!r} for kit {self.kit_name}; the corners are: {', '.join(self.kit.CORNERS)}")
+        if corner not in self.kit.GMID_CORNERS:
+            raise GmidError(f"unknown corner {corner!r} for kit {self.kit_name}; the corners are: {', '.join(self.kit.GMID_CORNERS)}")
         key = (device, corner)
         if key not in self._tables:
             path = self.folder / full_name(device, corner)

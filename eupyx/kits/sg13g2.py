@@ -19,10 +19,16 @@ MODEL_LIBRARY = "libs.tech/ngspice/models/cornerMOSlv.lib"
 
 # the PSP transistor models are compiled Verilog-A, loaded by ngspice before the deck is read;
 # the kit's cornerMOSlv.lib names both the quasi-static and the NQS (RF) model
-OSDI = ("libs.tech/ngspice/osdi/psp103.osdi", "libs.tech/ngspice/osdi/psp103_nqs.osdi")
+OSDI = ("libs.tech/ngspice/osdi/psp103.osdi", "libs.tech/ngspice/osdi/psp103_nqs.osdi",
+        "libs.tech/ngspice/osdi/r3_cmc.osdi")
+RESISTOR_LIBRARY = "libs.tech/ngspice/models/cornerRES.lib"
+# resistor sections by locked corner: typical, and worst and best case with the MOS corners
+RESISTOR_CORNERS = {"tt": "res_typ", "ss_hot": "res_wcs", "ff_cold": "res_bcs"}
 
 # locked corners: process and temperature
 CORNERS = {"tt": ("tt", 27.0), "ss_hot": ("ss", 85.0), "ff_cold": ("ff", -40.0)}
+# gm/ID tables also at the crossing where the input sits lowest, for the headroom of the sizing
+GMID_CORNERS = {**CORNERS, "ss_cold": ("ss", -40.0)}
 
 
 def model_lines(pdk_root, process: str) -> list[str]:
@@ -34,7 +40,24 @@ def spice_init(pdk_root) -> list[str]:
 
 
 def model_files(pdk_root) -> list[str]:
-    return [f"{pdk_root}/{PDK}/{path}" for path in (MODEL_LIBRARY, *OSDI)]
+    return [f"{pdk_root}/{PDK}/{path}" for path in (MODEL_LIBRARY, RESISTOR_LIBRARY, *OSDI)]
+
+
+def resistor_lines(pdk_root, corner: str) -> list[str]:
+    return [f".lib {pdk_root}/{PDK}/{RESISTOR_LIBRARY} {RESISTOR_CORNERS[corner]}"]
+
+
+# degeneration resistor: rppd, an r3_cmc device with its own noise; 260 ohm per square and
+# 35 ohm um at each head, for a 1 um wide strip
+DEGENERATION_WIDTH = 1.0
+
+
+def resistor_line(name: str, nets: str, resistance: float) -> str:
+    """A degeneration resistor of about `resistance` between the first two of `nets` (third: body)."""
+    length = (resistance - 2 * 35.0 / DEGENERATION_WIDTH) * DEGENERATION_WIDTH / 260.0
+    if length < 0.5:
+        raise ValueError(f"{resistance:g} ohm is too small for a {DEGENERATION_WIDTH} um rppd resistor")
+    return f"{name} {nets} rppd w={DEGENERATION_WIDTH:g}u l={length:.4g}u"
 
 
 # gm/ID sweeps: the model is valid from 0.13 to 10 um in length and 0.15 to 10 um in width

@@ -22,6 +22,8 @@ MODEL_LIBRARY = "libs.tech/combined/sky130.lib.spice"
 
 # locked corners: process and temperature
 CORNERS = {"tt": ("tt", 27.0), "ss_hot": ("ss", 85.0), "ff_cold": ("ff", -40.0)}
+# gm/ID tables also at the crossing where the input sits lowest, for the headroom of the sizing
+GMID_CORNERS = {**CORNERS, "ss_cold": ("ss", -40.0)}
 
 
 def model_lines(pdk_root, process: str) -> list[str]:
@@ -46,12 +48,32 @@ GMID_WIDTH = 5e-6
 GMID_LENGTHS = (0.15e-6, 0.25e-6, 0.35e-6, 0.5e-6, 0.7e-6, 1e-6, 2e-6, 4e-6)
 GMID_VGS_STEP = 0.02
 GMID_VDS = (0.1, 0.3, 0.6, 0.9, 1.2, 1.5, 1.8)
-GMID_VSB = (0.0, 0.3, 0.6)
+# up to 1.2 V for the CSA's follower, whose source rides on csa_out
+GMID_VSB = (0.0, 0.3, 0.6, 0.9, 1.2)
 GMID_NOISE_GM_ID = (4.0, 8.0, 12.0, 16.0, 20.0, 24.0)
 
 
 def mos_line(name: str, nets: str, model: str, width: float, length: float) -> str:
     return f"{name} {nets} {model} w={width * SPICE_SCALE:.6g} l={length * SPICE_SCALE:.6g}"
+
+
+# degeneration resistor: high_po, whose plain r models give thermal noise; its head and body
+# from the kit's model, R = 345.8 / (w + 0.156) + 325 (l + 0.247) / w with w and l in um
+DEGENERATION_WIDTH = 1.41
+
+
+def resistor_line(name: str, nets: str, resistance: float) -> str:
+    """A degeneration resistor of about `resistance` between the first two of `nets` (third: body)."""
+    width = DEGENERATION_WIDTH - 0.001
+    length = (resistance - 345.8312 / (width + 0.1558)) * width / 325.0 - 0.247
+    if length < 0.5:
+        raise ValueError(f"{resistance:g} ohm is too small for a {DEGENERATION_WIDTH} um high_po resistor")
+    return f"{name} {nets} sky130_fd_pr__res_high_po w={DEGENERATION_WIDTH} l={length:.4g}"
+
+
+def resistor_lines(pdk_root, corner: str) -> list[str]:
+    """Resistor models beyond the transistors' library: none, the combined library holds them."""
+    return []
 
 
 def op_vector(instance: str, model: str, parameter: str) -> str:

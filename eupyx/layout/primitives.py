@@ -92,7 +92,8 @@ def mos_array(drawing: Drawing, mos: Mos) -> MosGeometry:
     drawing.rect("li", bar)
     # the gate's met1 reaches down past the bar to take a row of vias to its met2 bus
     gate = drawing.rect("met1", Box(bar.x0, bar_y0 - 0.37, bar.x1, licon_bar.y1 + r.met1_end_enclosure_mcon))
-    drawing.cuts("mcon", Box(bar.x0, licon_bar.y0, bar.x1, licon_bar.y1), r.mcon, r.mcon_spacing)
+    drawing.cuts("mcon", Box(bar.x0 + r.met1_enclosure_mcon, licon_bar.y0, bar.x1 - r.met1_enclosure_mcon, licon_bar.y1),
+                 r.mcon, r.mcon_spacing)
     drawing.cuts("via", gate.grow(-r.met_end_enclosure_via), r.via, r.via_spacing)
     drawing.rect("met2", gate)
 

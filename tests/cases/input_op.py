@@ -1,6 +1,8 @@
 """Second simulation of the input device: operating-point gm and Cgg of each finger, and gm from a DC sweep."""
 
-FINGERS = 40
+from frontend.csa_input import sized
+
+FINGERS = sized("sky130")["fingers"]
 DEVICE = "@m.xdut.xm1_{finger}.msky130_fd_pr__pfet_01v8[{what}]"
 
 

@@ -1,0 +1,299 @@
+"""The sizing's predictions against ngspice at the sized operating point."""
+
+from __future__ import annotations
+
+import csv
+import fnmatch
+import math
+import os
+import re
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+from .. import ngspice, spice
+from ..gmid.table import Tables
+from ..kits import load
+from ..measure import MeasureError, measure, read_waveform
+from ..shaping import ELECTRON, Noise, ShapingError, enc
+from .model import Corner, Design, Plan, SizingError, first_stage, sink_current
+
+ROOT = Path(__file__).resolve().parents[2]
+# allowed deviation of ngspice from the prediction, as a fraction
+LIMITS = {"gm": 0.05, "cgg": 0.10, "enc": 0.15}
+CORNERS = ("tt", "ss_hot")
+PENDING_PREFIX = "eupyx:agreement:"
+# the tables' finger width, so that the bench's sink sits in the tables' width bin
+SINK_FINGER = 5e-6
+# the agreement bench's CSA: transimpedance and its pole
+TRANSIMPEDANCE = 1e8
+POLE = 10e3
+
+
+@dataclass(frozen=True)
+class Figure:
+    kit: str
+    quantity: str
+    corner: str
+    netlist: str
+    predicted: float
+    measured: float
+    run: str
+
+    @property
+    def key(self) -> str:
+        suffix = "" if self.netlist == "schematic" else f"_{self.netlist}"
+        return f"{self.kit}/{self.quantity}_{self.corner}{suffix}"
+
+    @property
+    def deviation(self) -> float:
+        return deviation(self.predicted, self.measured)
+
+    @property
+    def passed(self) -> bool:
+        return abs(self.deviation) <= LIMITS[self.quantity]
+
+
+def deviation(predicted: float, measured: float) -> float:
+    """Measured over predicted, less one; both must be finite and positive."""
+    for name, value in (("predicted", predicted), ("measured", measured)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise SizingError(f"{name} figure {value!r} is not a positive number")
+    return measured / predicted - 1
+
+
+def design_of(record: dict) -> Design:
+    size, sink, shaping = record["input"], record["sink"], record["shaping"]
+    return Design(
+        input_length=size["length_um"] * 1e-6,
+        input_fingers=size["fingers"],
+        input_current=size["current_ua"] * 1e-6,
+        sink_drop=sink["drop_v"],
+        sink_length=sink["length_um"] * 1e-6,
+        sink_width=sink["width_um"] * 1e-6,
+        td=shaping["td_ns"] * 1e-9,
+        tf=shaping["tf_us"] * 1e-6,
+    )
+
+
+def corner_of(plan: Plan, name: str) -> Corner:
+    """The plan's corner with nominal passives, as the bench holds the sized values."""
+    for corner in plan.corners:
+        if corner.name == name:
+            return replace(corner, time_factor=1.0, capacitance_factor=1.0)
+    raise SizingError(f"no corner {name!r} in the plan for {plan.kit}")
+
+
+def predicted_enc(plan: Plan, design: Design, corner: Corner, tables: Tables) -> float:
+    """The model of the agreement bench: M1 and the sink, the bench's one-pole loop, an ideal
+    CR-RC and noisy resistors."""
+    from .model import channel
+
+    found, _ = first_stage(plan, design, corner, tables)
+    gain = found.m1.gm * TRANSIMPEDANCE
+    cin = plan.cd + plan.cinj + found.m1.cgg
+    feedback = plan.cf / (cin + plan.cf)
+    rise = 1 / (2 * math.pi * gain * feedback * POLE)
+    bench_plan = replace(plan, wiring=0.0, csa_gain=gain, csa_rise=rise, shaper_gain=1e6, shaper_unity_gain=0.0,
+                         shaper_amplifier=0.0)
+    white = {name: value for name, value in found.white.items() if name in ("m1", "sink", "sink_resistor")}
+    flicker = tuple(value for name, value in found.flicker.items() if name in ("m1", "sink"))
+    noise = Noise(series_white=sum(white.values()), series_flicker=flicker, temperature=corner.temperature)
+    try:
+        return enc(channel(bench_plan, design.td, design.tf, corner, found.m1.cgg, noise))["total"]
+    except ShapingError as error:
+        raise SizingError(str(error)) from None
+
+
+def _header(kit, corner: Corner, includes: list[Path]) -> str:
+    process, temperature = kit.CORNERS[corner.name]
+    head = ngspice.header(kit, process, temperature, corner.supply, includes)
+    return head + "\n".join(kit.resistor_lines(os.environ["PDK_ROOT"], corner.name)) + "\n"
+
+
+def _with_parameters(deck: str, values: dict[str, float]) -> str:
+    """The deck with each named .param default replaced."""
+    for name, value in values.items():
+        deck, count = re.subn(rf"(?m)(^\.param\b.*\s){name}=\S+", rf"\g<1>{name}={value:.6g}", deck)
+        if count != 1:
+            raise SizingError(f"bench has no single .param default for {name}")
+    return deck
+
+
+def input_netlist(kit_name: str, folder: Path) -> Path:
+    """The schematic netlist of csa_input at the record's size."""
+    from frontend.csa_input import csa_input
+
+    kit = load(kit_name)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "csa_input.spice"
+    path.write_text(spice.netlist(csa_input(kit), kit, "frontend/csa_input.py"))
+    return path
+
+
+def sink_netlist(kit_name: str, record: dict, folder: Path) -> Path:
+    kit = load(kit_name)
+    sink = record["sink"]
+    fingers = round(sink["width_um"] * 1e-6 / SINK_FINGER)
+    model = kit.DEVICES["nfet"]
+    lines = ["* the sized sink and its degeneration resistor", ".subckt sink drain gate vss"]
+    lines += [kit.mos_line(f"XS{index}", "drain gate source vss", model, SINK_FINGER, sink["length_um"] * 1e-6)
+              for index in range(fingers)]
+    lines += [kit.resistor_line("XR", "source vss vss", sink["resistance_ohm"]), ".ends sink", ""]
+    path = folder / "sink.spice"
+    path.write_text("\n".join(lines))
+    return path
+
+
+def input_bench(kit_name: str, record: dict, corner: Corner, folder: Path, vsg: float) -> dict[str, float]:
+    kit = load(kit_name)
+    netlist = input_netlist(kit_name, folder)
+    deck = ngspice.with_header(ROOT / "benches" / "input.sp", _header(kit, corner, [netlist]))
+    deck = _with_parameters(deck, {"idrain": record["input"]["current_ua"] * 1e-6, "vsg": vsg})
+    return ngspice.run(deck, folder, ["idrain_ua", "gm_ms", "cgg_pf"], init=ngspice.init_lines(kit))
+
+
+def enc_bench(kit_name: str, record: dict, corner: Corner, folder: Path, tables: Tables, plan: Plan) -> float:
+    """ENC of the agreement bench: .noise over the charge gain per electron from the same deck."""
+    kit = load(kit_name)
+    design = design_of(record)
+    found, _ = first_stage(plan, design, corner, tables)
+    includes = [input_netlist(kit_name, folder), sink_netlist(kit_name, record, folder)]
+    the_sink = _sink(plan, design, corner, tables)
+    the_sink_gm = _sink_gm(plan, design, corner, tables)
+    shaping = record["shaping"]
+    values = {
+        "idrain": design.input_current,
+        "isink": sink_current(plan, design.input_current),
+        "cf": shaping["cf_pf"] * 1e-12, "rf": shaping["rf_mohm"] * 1e6, "c2": shaping["c2_pf"] * 1e-12,
+        "r2": shaping["r2_kohm"] * 1e3, "c3": shaping["c3_pf"] * 1e-12, "rint": shaping["r_int_kohm"] * 1e3,
+        "vin": corner.supply - found.m1.vsg,
+        "vsinkgate": record["sink"]["drop_v"] + the_sink.vgs,
+        # the gate's pull on the sink's current, through its degeneration
+        "gmsink": the_sink_gm / (1 + the_sink_gm * design.sink_drop / sink_current(plan, design.input_current)),
+        "vfold": _drain_node(plan, design, corner, tables),
+        "rt": TRANSIMPEDANCE,
+        "fpole": POLE,
+    }
+    deck = ngspice.with_header(ROOT / "benches" / "agreement.sp", _header(kit, corner, includes))
+    deck = _with_parameters(deck, values)
+    figures = ngspice.run(deck, folder, ["isink_ua", "ifold_ua", "onoise_total"], init=ngspice.init_lines(kit))
+    # M1 and the branch source feed the sink and the fold node's holding source
+    drain = figures["isink_ua"] + figures["ifold_ua"] - (values["isink"] - values["idrain"]) * 1e6
+    if not math.isclose(drain, design.input_current * 1e6, rel_tol=0.01):
+        raise SizingError(f"agreement bench: M1 carries {drain:.1f} uA, not {design.input_current * 1e6:.1f} uA")
+    try:
+        times, samples = read_waveform(folder / "pulse.txt")
+        pulse = measure(times, samples, start=100e-9 + 0.2e-9, polarity=-1)
+    except MeasureError as error:
+        raise SizingError(f"agreement bench: {error}") from None
+    gain = pulse.peak / 20e-15 * ELECTRON
+    return figures["onoise_total"] / gain
+
+
+def _sink(plan, design, corner, tables):
+    from .model import sink
+
+    return sink(plan, corner, design.sink_drop, design.sink_length, design.sink_width,
+                sink_current(plan, design.input_current), tables)
+
+
+def _sink_gm(plan, design, corner, tables) -> float:
+    point = tables.lookup(plan.sink_device, corner.name, design.sink_length, plan.sink_vds, vsb=design.sink_drop,
+                          id_w=sink_current(plan, design.input_current) / design.sink_width, noise=False)
+    return point.gm_w * design.sink_width
+
+
+def _drain_node(plan, design, corner, tables) -> float:
+    """M1's drain as the model places it: the fold node over the sink, or the mirror's diode."""
+    from .model import branch
+
+    if plan.topology == "folded":
+        return design.sink_drop + _sink(plan, design, corner, tables).vdsat + plan.saturation_margin
+    return branch(corner, plan.mirror, tables).vgs
+
+
+def extracted(path: Path, kit: str) -> dict[tuple[str, str], float]:
+    """signoff's input_gm and input_cgg by corner, from its values.csv."""
+    if not path.is_file():
+        raise SizingError(f"{path} is missing; run signoff run signoff/afe_{kit}.toml first")
+    found = {}
+    with path.open() as handle:
+        for row in csv.DictReader(handle):
+            if row.get("row") in ("input_gm", "input_cgg") and row.get("netlist") == "layout":
+                try:
+                    found[(row["row"].removeprefix("input_"), row["where"])] = float(row["value"])
+                except (TypeError, ValueError):
+                    raise SizingError(f"{path}: unreadable value in {row}") from None
+    return found
+
+
+def figures(kit_name: str, plan: Plan, record: dict, out: Path, values: Path | None, run: str) -> list[Figure]:
+    """Every agreement figure of a kit at tt and ss_hot."""
+    tables = Tables(kit_name)
+    design = design_of(record)
+    found = []
+    layout = extracted(values, kit_name) if values is not None else {}
+    for name in CORNERS:
+        corner = corner_of(plan, name)
+        stage, _ = first_stage(plan, design, corner, tables)
+        bench = input_bench(kit_name, record, corner, out / kit_name / name / "input", stage.m1.vsg)
+        if not math.isclose(bench["idrain_ua"], design.input_current * 1e6, rel_tol=0.01):
+            raise SizingError(f"input bench at {name}: M1 carries {bench['idrain_ua']:.1f} uA, not "
+                              f"{design.input_current * 1e6:.1f} uA")
+        found.append(Figure(kit_name, "gm", name, "schematic", stage.m1.gm * 1e3, bench["gm_ms"], run))
+        found.append(Figure(kit_name, "cgg", name, "schematic", stage.m1.cgg * 1e12, bench["cgg_pf"], run))
+        if values is not None:
+            for quantity, model in (("gm", stage.m1.gm * 1e3), ("cgg", stage.m1.cgg * 1e12)):
+                if (quantity, name) not in layout:
+                    raise SizingError(f"{values} has no input_{quantity} at {name}")
+                found.append(Figure(kit_name, quantity, name, "extracted", model, layout[(quantity, name)],
+                                    "signoff run"))
+        measured = enc_bench(kit_name, record, corner, out / kit_name / name / "enc", tables, plan)
+        found.append(Figure(kit_name, "enc", name, "schematic", predicted_enc(plan, design, corner, tables),
+                            measured, run))
+    return found
+
+
+def pending_rows(path: Path) -> dict[str, str]:
+    rows = {}
+    for line in Path(path).read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            key, _, reason = line.strip().partition(" ")
+            rows[key] = reason.strip()
+    return rows
+
+
+def verdict(found: list[Figure], pending: dict[str, str], kit: str) -> list[str]:
+    """Problems: a miss with no pending row, and a pending row of this kit under which nothing misses."""
+    problems = []
+    rows = {key.removeprefix(PENDING_PREFIX): key for key in pending if key.startswith(PENDING_PREFIX)}
+    for figure in found:
+        if not figure.passed and not any(fnmatch.fnmatchcase(figure.key, pattern) for pattern in rows):
+            problems.append(f"{figure.key}: predicted {figure.predicted:.4g}, ngspice {figure.measured:.4g} "
+                            f"({figure.deviation * 100:+.1f} %, allowed {LIMITS[figure.quantity] * 100:g} %) "
+                            f"and no pending row {PENDING_PREFIX}{figure.key}")
+    for pattern, key in rows.items():
+        if not pattern.startswith(f"{kit}/"):
+            continue
+        if not any(fnmatch.fnmatchcase(figure.key, pattern) and not figure.passed for figure in found):
+            problems.append(f"{key}: nothing under it misses, so the row must be dropped")
+    return problems
+
+
+NAMES = {"gm": ("gm", "mS"), "cgg": ("Cgg", "pF"), "enc": ("ENC", "e")}
+
+
+def table(found: list[Figure], run: str) -> str:
+    """The agreement figures as a list-table, for the sizing document."""
+    lines = [".. Written by eupyx agree (make agreement); do not edit.", "", f"Run: {run}.", "",
+             f".. list-table:: Agreement on {found[0].kit}" if found else ".. list-table:: Agreement",
+             "   :header-rows: 1", "",
+             "   * - Figure", "     - Corner", "     - Netlist", "     - Predicted", "     - ngspice", "     - Deviation",
+             "     - Allowed"]
+    for figure in found:
+        name, unit = NAMES[figure.quantity]
+        source = figure.netlist if figure.run == run else f"{figure.netlist} ({figure.run})"
+        lines += [f"   * - {name} ({unit})", f"     - {figure.corner}", f"     - {source}",
+                  f"     - {figure.predicted:.4g}", f"     - {figure.measured:.4g}",
+                  f"     - {figure.deviation * 100:+.1f} %", f"     - {LIMITS[figure.quantity] * 100:g} %"]
+    return "\n".join(lines) + "\n"
