@@ -39,8 +39,9 @@ Benches and figures
      - Status
    * - input
      - gm_ms, cgg_pf
-     - of ``csa_input`` at 150 uA with its drain at 0.4 V: drain current per gate volt at 1 kHz,
-       and the imaginary part of the gate admittance over 2 pi f at 1 MHz, wiring included
+     - of ``csa_input`` at the sized current (``.param idrain=155u``) with its drain at 0.4 V:
+       drain current per gate volt at 1 kHz, and the imaginary part of the gate admittance over
+       2 pi f at 1 MHz, wiring included
      - built
    * - csa
      - gain_mv_fc, decay_us
@@ -99,3 +100,21 @@ uses, with ``noisy=1``, into its run folder and includes it after ``$SIGNOFF_HEA
 covers xhigh_po (Rf, R2, R_int) and the poly resistor that degenerates the sink under M1. Its
 result is compared once with hand calculations of 4kT/R for Rf, R_int and the degeneration
 resistor.
+
+Input bench on SG13G2
+---------------------
+
+The input bench servos M1's gate from ``vdd - vsg`` (``.param vsg=1``). On SG13G2 the PSP
+model settles on a false solution, with a negative gm and a gate current, when the servo starts
+a volt away, so ``eupyx agree`` passes the sizing's predicted Vsg (about 0.34 V) and the deck
+also sets it as a ``.nodeset``.
+
+Agreement bench
+---------------
+
+``benches/agreement.sp`` is the sizing's own bench, which ``eupyx agree`` runs outside
+``signoff`` (``doc/sizing.rst``). It holds the schematic ``csa_input`` and the sized sink with
+its degeneration resistor, written per kit into the run folder, in an ideal CSA loop with an
+ideal CR-RC. Newton steps in the deck's control section set the sink's gate for its current,
+one transient of 5000 fixed steps gives the charge gain, and ``.noise`` from 1 kHz to 100 MHz
+gives the output noise. M1 must come out within 1 % of its sized current, or the run fails.

@@ -37,24 +37,21 @@ substrate ring. The CSA places it as one instance with ``source`` and ``vdd`` ti
 Sizing
 ~~~~~~
 
-The current budget gives M1 150 uA of the 245 uA nominal total. The series white noise budget
-of 590 e at 14 pF of input capacitance asks for a gm of about 2.2 mS, which is a gm/ID of
-about 14.7 /V. That places M1 in moderate inversion, where a wider device buys little more gm
-but adds gate capacitance, so we take the narrowest device that reaches it.
+M1's size and current come from the sizing record ``frontend/sizing/sky130.toml``, which
+``eupyx size`` writes (``doc/sizing.rst``). The record gives 40 fingers of 7.5/0.7 um (300 um)
+at 155 uA. The step before the sizing had 300/0.5 um at 150 uA by hand. The sizing keeps the
+width and lengthens the channel to 0.7 um, because the headroom at the top of a 100 fC pulse
+asks for Vsg of about 1.06 V at tt. The longer channel also lowers the flicker noise, which goes
+as 1/(W L). The table's prediction at tt is 2.205 mS and 1.014 pF, with Vsg = 1.061 V.
 
-We keep L at 0.5 um rather than the minimum. The longer channel lowers the flicker noise, which
-goes as 1/(W L), and keeps the output conductance low enough for the fold node. At L = 0.5 um a
-DC sweep of pfet_01v8 at tt gives 2.28 mS at 150 uA for W = 300 um, with Vsg = 1.02 V.
-
-The 300 um are drawn as 40 fingers of 7.5 um. An even finger count puts source diffusion at
-both ends of the array, so the dummies, whose gates and diffusions are all tied to ``source``,
-sit next to source and carry no current. The dummies give the outer fingers the same poly
-neighbourhood as the inner ones.
+An even finger count puts source diffusion at both ends of the array, so the dummies, whose
+gates and diffusions are all tied to ``source``, sit next to source and carry no current. The
+dummies give the outer fingers the same poly neighbourhood as the inner ones.
 
 A hand calculation of the gate capacitance, with the model card's oxide (4.23 nm, so Cox = 8.16 fF/um2) and
 overlap capacitance (52.5 pF/m on each side), is two thirds of Cox W L plus both overlaps:
 
-   Cgg = 2/3 x 8.16 fF/um2 x 300 um x 0.5 um + 2 x 0.0525 fF/um x 300 um = 0.85 pF.
+   Cgg = 2/3 x 8.16 fF/um2 x 300 um x 0.7 um + 2 x 0.0525 fF/um x 300 um = 1.17 pF.
 
 The simulated figure is lower, because the model's effective oxide under inversion is thicker
 than toxe. The unit test ``tests/test_input_bench.py`` holds the input bench at tt on the
@@ -65,12 +62,13 @@ Operating point and figures
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The input bench (``benches/input.sp``) holds the drain at 0.4 V, near the fold node, and servos
-the gate until the drain current is 150 uA. gm is the drain current per gate volt at 1 kHz and
-Cgg is the imaginary part of the gate admittance over 2 pi f at 1 MHz. The figures below are from
-``signoff run signoff/afe_sky130.toml`` on the extracted layout (capacitance only), and the
-schematic figure at tt is from the unit test's run of the same deck.
+the gate until the drain current is the sized 155 uA. gm is the drain current per gate volt at
+1 kHz and Cgg is the imaginary part of the gate admittance over 2 pi f at 1 MHz. The extracted
+figures below are from ``signoff run signoff/afe_sky130.toml`` on the extracted layout
+(capacitance only) on 2026-12-23, and the schematic figure at tt is from a run of the same deck
+on ``views/sky130/csa_input.spice`` that day.
 
-.. list-table:: Input device at 150 uA, drain at 0.4 V
+.. list-table:: Input device at 155 uA, drain at 0.4 V
    :header-rows: 1
 
    * - Corner
@@ -78,29 +76,30 @@ schematic figure at tt is from the unit test's run of the same deck.
      - gm (mS)
      - Cgg (pF)
    * - tt, 1.80 V, 27 C, schematic
-     - 1.018
-     - 2.284
-     - 0.719
+     - 1.069
+     - 2.215
+     - 1.021
    * - tt, 1.80 V, 27 C, extracted
-     - 1.018
-     - 2.284
-     - 0.761
+     - 1.069
+     - 2.215
+     - 1.073
    * - ss, 1.62 V, 85 C, extracted
-     - 0.932
-     - 2.001
-     - 0.731
+     - 0.989
+     - 1.945
+     - 1.034
    * - ff, 1.98 V, -40 C, extracted
-     - 1.120
-     - 2.793
-     - 0.809
+     - 1.163
+     - 2.681
+     - 1.132
 
-The extracted wiring adds about 40 fF to the gate at tt. Magic reports 171 fF of wiring over all
-nets of the cell. ``in`` therefore sits at vdd minus 0.93 to 1.12 V over the locked corners.
+The extracted wiring adds about 50 fF to the gate at tt. ``in`` therefore sits at vdd minus
+0.99 to 1.16 V over the locked corners. The sizing predicted 2.205 mS and 1.014 pF at tt from
+the gm/ID tables, and ``make agreement`` holds these figures against that prediction.
 
 Layout
 ~~~~~~
 
-The fingers stand vertically on one diffusion strip with a pitch of 0.95 um (0.45 um of
+The fingers stand vertically on one diffusion strip with a pitch of 1.15 um (0.45 um of
 contacted diffusion between gates). Every source and drain strip has a column of contacts up
 to a met1 strip. A met2 bus over the lower half of the device joins the source strips, and one
 over the upper half joins the drain strips. The active gates meet in a contacted poly bar below
@@ -109,7 +108,7 @@ above the diffusion and tied in li to the outer source strips.
 
 The n-well guard ring is n+ tap, 0.41 um wide, 0.8 um outside the device, contacted every
 0.34 um to an li and a met1 ring. The n-well ends 0.2 um outside it. The substrate ring is p+
-tap of the same width, 0.5 um outside the n-well. The cell is 45.5 um by 14.0 um. The gate,
+tap of the same width, 0.5 um outside the n-well. The cell is 53.9 um by 14.0 um. The gate,
 drain and source pins are on met2, so the CSA can route them across the rings, and ``vdd`` and
 ``vss`` are pinned on the rings' met1.
 

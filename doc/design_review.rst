@@ -3,8 +3,9 @@ Design review of the plan
 
 Before any design work the plan of the front end went through a design review by readers who
 had only the requirements and the plan, and who reported only faults they could show with a
-failing case. A later review of the revised CSA gave faults 11 to 15, and a second reading of
-the plan gave cases 16 to 18. The table keeps each case, how the plan was changed and what covers it. The
+failing case. A later review of the revised CSA gave faults 11 to 15, a second reading of
+the plan gave cases 16 to 18, and a probe in the short studies behind them gave case 19. The
+table keeps each case, how the plan was changed and what covers it. The
 last column says where the covering test or run stands. Most of them arrive with a later step
 of the plan (numbered as in its order of work), and until then the matching rows stay in
 ``signoff/pending``.
@@ -160,3 +161,33 @@ of the plan (numbered as in its order of work), and until then the matching rows
      - ``studies/second_review`` (``sky130_poly_noise``, ``sky130_sink_noise``), sky130 noise
        bench
      - step 6
+   * - 19
+     - The plan's 40/1 um nfet_01v8 sink with 0.15 V across its degeneration adds flicker of 0.78
+       of M1's white noise power at 1 MHz and 5.4 at 100 kHz, and with its white noise and
+       resistor the series ENC is 790 e at tt where M1 alone gives 580 e.
+     - high
+     - A large sink with about 0.45 V across its degeneration, td as long as the FWHM allows,
+       and an ENC model that carries the white and flicker noise of every device carrying M1's
+       current and the sink's gate headroom.
+     - sizing model and agreement bench (``doc/sizing.rst``), the CSA's noise against the model,
+       noise bench at every corner
+     - step 4 on paper; CSA and noise bench in steps 2 and 6
+
+On the model side, the sizing's ENC model (``eupyx/sizing/model.py``, ``doc/sizing.rst``) now
+covers four of these cases. The figures are the sky130 record's at tt unless named.
+
+- Case 8: the PMOS load of the fold branch is in the model at 20 uA and gm/ID 12, and adds
+  151 e of the 617 e.
+- Case 15: the same load, and the sink's degeneration resistor (144 e) as 4kT R gm^2 over the
+  degeneration loop squared, next to the sink's own white noise (58 e).
+- Case 16: SG13G2's first stage is modelled as the degenerated sink (140 uA, 0.15 V) and the 1:1
+  mirror of 20 uA (92 e of 610 e), with the mirror's diode setting M1's drain.
+- Case 19: the sink's white and flicker noise come from the tables, and its gate must stay
+  0.25 V under vdd at every locked corner and at ss, -40 C. The search chose 640/2 um with
+  0.55 V across 3.14 kOhm, whose flicker is 14 e. The 80/8 um sink of the case is off the tables
+  (their longest length is 4 um); an 80/4 um sink with 0.65 V across it breaks the gate margin,
+  as a unit test shows.
+
+The agreement bench holds M1 and the sized sink in ngspice against the model, within 1.5 % on
+ENC at tt and ss_hot on both kits. The covering runs on the channel itself (the CSA's noise and
+the noise bench) come with steps 2 and 6.

@@ -6,13 +6,13 @@ Detector with Performance of High Spatial Resolution" (JAEA, 2012). We take its 
 (Section 3.2), its integrator settings (Table 3.1), its detector capacitances of 10 and 100 pF
 and its 20 fC test charge. This study writes the reference's channel as equations in our own
 symbols, runs the same circuit in ngspice with ideal amplifiers, and sets both against the
-reference's figures. It then applies the same equations to our own channel at the architecture's
-planned values, which gives the first prediction that the shaper will be held against. The
-reference's figures are context for our design, not pass marks.
+reference's figures. It then applies the same equations to our own channel as the sizing record
+sizes it, which gives the prediction that the shaper will be held against. The reference's
+figures are context for our design, not pass marks.
 
 The equations are in ``eupyx/shaping.py`` and the pulse measurement in ``eupyx/measure.py``.
 The sizing's ENC model uses the same code. ``make study`` runs every case, writes the tables
-below into ``doc/study/`` and the plots into ``doc/figures/study_*.png``, and takes about 20 s
+below into ``doc/study/`` and the plots into ``doc/figures/study_*.png``, and takes about 6 s
 on two cores. CI runs the unit tests and the shortest case (``make study-quick``, the reference at
 ti = 450 ns and 10 pF).
 
@@ -181,40 +181,47 @@ give the figures of the other readings.
 Our channel
 -----------
 
-Our channel at the architecture's planned values has Cf = 0.8 pF, Rf = 2.5 MOhm (tf = 2 us),
-C2 = 1.9 pF, C3 = 0.4 pF, td = 70 ns, ti of 120, 450, 870 and 1200 ns at codes 0 to 3, and ideal
-amplifiers. M1 carries 150 uA at tt, and its gm, Cgg, gamma and flicker come from the gm/ID
-tables (``make gmid``). The devices that carry M1's current add the architecture's factor of
-1.35 to its white noise power. The wiring is 0.08 pF, the rest of the architecture's 12.6 pF
-at 10 pF after the sky130 M1's Cgg, on both kits. The shaper amplifier's own noise (100 e in the
-budget) has no planned density yet and is left out. The sizing record will replace these values
-(``frontend/planned.py``).
+The same equations give our own channel's prediction, which the shaper will be held against.
+The channel is taken from the sizing record where it exists (``doc/sizing.rst``), and both kits
+now have one: M1, the sink and td and tf from the record, Cf = 0.8 pF, C2 = 3.8 pF and
+C3 = 0.8 pF, ti of 120, 450, 870 and 1200 ns at codes 0 to 3, and amplifiers of gain 10^4 with
+the sizing plan's CSA rise of 30 ns and shaper amplifier of 30 MHz and 10 nV/rtHz. The series
+noise is M1's and that of the devices that carry its current, from the gm/ID tables
+(``frontend/planned.py``). The architecture's column gives its own figures where it has one.
 
 .. include:: study/channel_tables.rst
 
 .. figure:: figures/study_channel.png
 
-   Our channel at its planned values with ideal amplifiers: pulses at the four codes on sky130
-   (SG13G2's are the same, since only M1 differs) and ENC against Cd. Written by
-   ``make study``.
+   Our channel as sized: pulses at the four codes on sky130 and ENC against Cd on both kits.
+   Written by ``make study``.
 
-Three things follow for the sizing and the shaper.
+A first run of this study on 2026-12-23, before the sizing record existed, took the
+architecture's values instead (M1 300/0.5 um at 150 uA, C2 = 1.9 pF, C3 = 0.4 pF, td = 70 ns,
+tf = 2 us, ideal amplifiers and the architecture's factor of 1.35 on M1's white noise for the
+other devices). Its tables are in commit b1e1aa7, which added this document. It found three things
+that the sizing then took up.
 
-- R2's thermal noise is the second-largest part, 320 e at 10 pF, and the architecture's 150 e
-  for the shaper's resistors counted only R_int's kT/C3 (159 e here). With R2 the channel reads
-  725 e on sky130 and 743 e on SG13G2 before the shaper amplifier, against the target of 650 e
-  at tt. R2's part scales as Cf sqrt(R2) = Cf sqrt(td/C2), so the sizing must take a larger C2
-  and C3 at the same ratio, or a smaller Cf, and carry R2 in the ENC model.
-- The FWHM at code 1 is 405 ns, not the 380 ns planned, because td is 70 ns rather than the
-  47 ns of the 380 ns model. At ss_hot every time constant grows by 1.10 on sky130, which gives
-  about 445 ns, more than the 435 ns that leaves 15 ns to the 450 ns limit. The sizing must
-  shorten td or ti before the amplifiers' rise widens the pulse further.
-- The gain is 4.0 mV/fC on both kits, inside sky130's tt window of 3.4 to 5.0 mV/fC. SG13G2's
-  nominal is 3.8 mV/fC, so its C2/C3 will differ once it is sized.
+- R2's thermal noise was the second-largest part, 320 e at 10 pF, where the architecture's
+  150 e for the shaper's resistors counted only R_int's kT/C3 (159 e then). The channel read
+  725 e on sky130 and 743 e on SG13G2 before the shaper amplifier. R2's part scales as
+  Cf sqrt(R2) = Cf sqrt(td/C2), so the sizing doubled C2 and C3 at the same ratio and carries R2
+  in its ENC model. It is 163 e now.
+- The FWHM at code 1 was 405 ns, because td was 70 ns rather than the 47 ns of the
+  architecture's 380 ns model, and at ss_hot it would have been about 445 ns, past 435 ns.
+  The sizing holds the FWHM inside 265 to 435 ns at every locked corner.
+- The gain was 4.0 mV/fC on both kits. It is 4.2 mV/fC as sized, inside sky130's tt window of
+  3.4 to 5.0 mV/fC and SG13G2's of 3.3 to 5.2 mV/fC.
+
+As sized, the channel reads 617 e on sky130 and 610 e on SG13G2 at tt, against the target of 650 e. The
+shaper amplifier's part (173 and 178 e) is above the architecture's 100 e, because its noise
+reaches ``out`` with a gain near one up to its own bandwidth, above the band the shaper passes.
+At 100 pF the CSA's rise slows with Cin, so the pulse widens to about 650 ns and the gain falls
+to 2.7 mV/fC.
 
 What was not done
 -----------------
 
 The reference's transistor-level channel was not rebuilt, so its FWHM and bandwidth are compared
-only with the ideal-amplifier model. The shaper amplifier's noise and the amplifiers' rise times
-are not in our channel's prediction, and the prediction is at tt only.
+only with the ideal-amplifier model. Our channel's prediction is at tt only, and its amplifiers'
+rise and noise are the sizing plan's estimates until the CSA and the shaper are designed.

@@ -103,7 +103,7 @@ def _agree(arguments) -> int:
     record_path = arguments.record or Path("frontend/sizing") / f"{arguments.kit}.toml"
     try:
         record = read(record_path, arguments.kit)
-        run = f"``make agreement`` on {datetime.date.today().isoformat()} with {ngspice_version()}"
+        run = f"``eupyx agree --kit {arguments.kit}`` on {datetime.date.today().isoformat()} with {ngspice_version()}"
         found = figures(arguments.kit, PLANS[arguments.kit], record, arguments.out, arguments.values, run)
         problems = verdict(found, pending_rows(arguments.pending), arguments.kit)
     except (SizingError, GmidError, KitError, SimulationError, OSError) as error:

@@ -80,13 +80,21 @@ def run(deck: str, folder: Path, names: list[str], init: list[str] = ()) -> dict
     (folder / "run.log").write_text(output)
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode}; see {folder / 'run.log'}")
+    failure = failed_line(output)
+    if failure is not None:
+        raise SimulationError(f"ngspice: {failure}; see {folder / 'run.log'}")
+    return figures(output, names)
+
+
+def failed_line(output: str) -> str | None:
+    """The first line of ngspice output that reports an error or an analysis stopped early."""
     for line in output.splitlines():
         if re.match(r"^\s*error\b", line, re.I) or "fatal" in line.lower():
-            raise SimulationError(f"ngspice: {line.strip()}; see {folder / 'run.log'}")
+            return line.strip()
         # an analysis that stops early leaves its vectors short and says so only in passing
         if re.search(r"simulation\(s\) aborted|timestep too small", line, re.I):
-            raise SimulationError(f"ngspice: {line.strip()}; see {folder / 'run.log'}")
-    return figures(output, names)
+            return line.strip()
+    return None
 
 
 def with_header(bench: Path, head: str) -> str:

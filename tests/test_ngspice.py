@@ -1,6 +1,6 @@
 import pytest
 
-from eupyx.ngspice import SimulationError, figures
+from eupyx.ngspice import SimulationError, failed_line, figures
 
 
 def test_figures_are_read():
@@ -69,3 +69,16 @@ def test_deck_that_ngspice_rejects_fails(tmp_path):
             ".control\necho \"anything = 1\"\nop\n.endc\n.end\n")
     with pytest.raises(SimulationError, match="ngspice"):
         run(deck, tmp_path / "run", ["anything"])
+
+
+@pytest.mark.parametrize("line", [
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-12, timestep = 1.25e-22: trouble with node \"x\"",
+    "tran simulation(s) aborted",
+    "Error: no such vector v(out)",
+])
+def test_an_analysis_that_stops_early_is_a_failure(line):
+    assert failed_line(f"Circuit: deck\n{line}\nonoise_total = 1e-4\n") == line.strip()
+
+
+def test_a_clean_run_has_no_failed_line():
+    assert failed_line("Circuit: deck\nNo. of Data Rows : 20001\nonoise_total = 1e-4\n") is None

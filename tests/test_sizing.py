@@ -252,3 +252,11 @@ def test_the_degeneration_resistors_give_their_value(tmp_path):
                 ".control\nop\nlet r_ohm = 0.1 / (-i(v1))\nprint r_ohm\n.endc\n.end\n")
         found = ngspice.run(deck, tmp_path / name, ["r_ohm"], init=ngspice.init_lines(kit))
         assert found["r_ohm"] == pytest.approx(3000, rel=0.03), name
+
+
+def test_the_agreement_table_lists_every_figure_and_its_run():
+    found = _figures("enc") + [Figure("sky130", "gm", "tt", "extracted", 2.2, 2.21, "signoff run")]
+    text = agreement.table(found, "the run")
+    assert "Run: the run." in text
+    assert text.count("   * - ") == len(found) + 1
+    assert "extracted (signoff run)" in text and "+50.0 %" in text

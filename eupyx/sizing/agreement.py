@@ -247,7 +247,7 @@ def figures(kit_name: str, plan: Plan, record: dict, out: Path, values: Path | N
                 if (quantity, name) not in layout:
                     raise SizingError(f"{values} has no input_{quantity} at {name}")
                 found.append(Figure(kit_name, quantity, name, "extracted", model, layout[(quantity, name)],
-                                    "signoff run"))
+                                    f"signoff run signoff/afe_{kit_name}.toml"))
         measured = enc_bench(kit_name, record, corner, out / kit_name / name / "enc", tables, plan)
         found.append(Figure(kit_name, "enc", name, "schematic", predicted_enc(plan, design, corner, tables),
                             measured, run))
@@ -285,7 +285,7 @@ NAMES = {"gm": ("gm", "mS"), "cgg": ("Cgg", "pF"), "enc": ("ENC", "e")}
 
 def table(found: list[Figure], run: str) -> str:
     """The agreement figures as a list-table, for the sizing document."""
-    lines = [".. Written by eupyx agree (make agreement); do not edit.", "", f"Run: {run}.", "",
+    lines = [".. Written by eupyx agree --table (make agreement-tables); do not edit.", "", f"Run: {run}.", "",
              f".. list-table:: Agreement on {found[0].kit}" if found else ".. list-table:: Agreement",
              "   :header-rows: 1", "",
              "   * - Figure", "     - Corner", "     - Netlist", "     - Predicted", "     - ngspice", "     - Deviation",

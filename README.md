@@ -7,8 +7,10 @@ CR-RC shaper with a 2-bit integrator select and power-down. One typed descriptio
 for IHP SG13G2 later.
 
 What is built so far is the CSA's input device `csa_input` on sky130A: M1 as 40 fingers of
-7.5/0.5 um pfet_01v8 with a dummy at each end, an n-well guard ring tied to `vdd` and an outer
-substrate ring tied to `vss`. Its sizing is in `doc/csa.rst`. The gm/ID tables of both kits'
+7.5/0.7 um pfet_01v8 with a dummy at each end, an n-well guard ring tied to `vdd` and an outer
+substrate ring tied to `vss`. `eupyx size` sizes M1, the sink under it and the shaping time
+constants of each kit for least ENC (`doc/sizing.rst`), and `csa_input` takes its size from that
+record (`doc/csa.rst`). The gm/ID tables of both kits'
 transistors, from ngspice sweeps at the three locked corners, are described in `doc/gmid.rst`.
 Everything not yet built or met is listed in `signoff/pending`, which every run prints.
 
@@ -18,13 +20,15 @@ On a fresh machine, from the project's root:
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: installs the Python dependencies into `.venv`, builds every view and both kits' gm/ID tables into `build/`, runs `signoff run` on each configuration and prints `signoff/pending` |
-| `make test` | the same build, then the unit tests and the shortest case of the reference study (`make study-quick`), then `signoff run` on each configuration and the pending list; CI runs this through `.ci/run` |
+| `make` | the main job: installs the Python dependencies into `.venv`, builds every view, both kits' gm/ID tables and sizing records into `build/`, runs `signoff run` on each configuration, checks the sizing against ngspice (`make agreement`) and prints `signoff/pending` |
+| `make test` | the same build, then the unit tests and the shortest case of the reference study (`make study-quick`), then `signoff run` on each configuration, the agreement check and the pending list; CI runs this through `.ci/run` |
 
 Smaller targets: `make views` (netlists and GDS only), `make gmid` (the gm/ID tables;
 `JOBS=N` caps the ngspice processes), `make gmid-plots` (the charts in `doc/figures/`),
 `make study` (every case of the reference study, its tables in `doc/study/` and its plots in
-`doc/figures/study_*.png`),
+`doc/figures/study_*.png`), `make sizing` (the sizing records into `build/sizing/`),
+`make sizing-plots` (ENC against M1's current and width, `doc/figures/sizing_*.png`),
+`make agreement-tables` (the agreement check, also writing its tables into `doc/sizing/`),
 `make unit` (the unit tests only), `make check-layout` (the layout check of the input device on
 the built GDS) and `make second-review` (the short studies behind cases 16 to 18 of
 `doc/design_review.rst`, which CI does not run).
@@ -51,8 +55,8 @@ measured figure as the reason, and is described in the document of the part it t
 
 | Folder | Contents |
 |---|---|
-| `eupyx/` | the tool: typed description, kit modules, SPICE writer, gdstk primitives, ngspice runner, gm/ID tables, pulse shape and ENC equations, pulse measurement, layout check |
-| `frontend/` | the channel's cells (currently `csa_input`), the reference channel and our channel's planned values for the study |
+| `eupyx/` | the tool: typed description, kit modules, SPICE writer, gdstk primitives, ngspice runner, gm/ID tables, pulse shape and ENC equations, pulse measurement, sizing and its agreement check, layout check |
+| `frontend/` | the channel's cells (currently `csa_input`), the sizing plans and records (`frontend/sizing/`), and the reference channel and our own for the study |
 | `benches/` | ngspice decks that `signoff` runs on the extracted cells |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `views/KIT/` | committed schematic netlists (`eupyx build`) and gm/ID summaries (`eupyx gmid`) |
