@@ -38,9 +38,9 @@ Sizing
 ~~~~~~
 
 M1's size and current come from the sizing record ``frontend/sizing/sky130.toml``, which
-``eupyx size`` writes (``doc/sizing.rst``). The record gives 40 fingers of 7.5/0.7 um (300 um)
-at 155 uA. The step before the sizing had 300/0.5 um at 150 uA by hand. The sizing keeps the
-width and lengthens the channel to 0.7 um, because the headroom at the top of a 100 fC pulse
+``eupyx size`` writes (``doc/sizing.rst``). The record gives 40 fingers of 7.5/0.7 um (300 um) at
+155 uA. The step before the sizing had 300/0.5 um at 150 uA from a first estimate. The sizing keeps
+the width and lengthens the channel to 0.7 um, because the headroom at the top of a 100 fC pulse
 asks for Vsg of about 1.06 V at tt. The longer channel also lowers the flicker noise, which goes
 as 1/(W L). The table's prediction at tt is 2.205 mS and 1.014 pF, with Vsg = 1.061 V.
 

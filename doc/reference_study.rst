@@ -213,11 +213,11 @@ that the sizing then took up.
 - The gain was 4.0 mV/fC on both kits. It is 4.2 mV/fC as sized, inside sky130's tt window of
   3.4 to 5.0 mV/fC and SG13G2's of 3.3 to 5.2 mV/fC.
 
-As sized, the channel reads 617 e on sky130 and 610 e on SG13G2 at tt, against the target of 650 e. The
-shaper amplifier's part (173 and 178 e) is above the architecture's 100 e, because its noise
-reaches ``out`` with a gain near one up to its own bandwidth, above the band the shaper passes.
-At 100 pF the CSA's rise slows with Cin, so the pulse widens to about 650 ns and the gain falls
-to 2.7 mV/fC.
+As sized, the channel reads 617 e on sky130 and 610 e on SG13G2 at tt, against the target of
+650 e. The shaper amplifier's part (173 and 178 e) is above the architecture's 100 e, because its
+noise reaches ``out`` with a gain near one up to its own bandwidth, above the band the shaper
+passes. At 100 pF the CSA's rise slows with Cin, so the pulse widens to about 650 ns and the
+gain falls to 2.7 mV/fC.
 
 What was not done
 -----------------

@@ -166,8 +166,8 @@ For speed the search fits each index as a quadratic in M1's Cgg (at 0.2, 2 and 4
 interpolates the flicker index between slopes of 0.6 to 1.4. The chosen point is then evaluated
 again without either shortcut, and that evaluation is what the record holds.
 
-A point worked by hand
-~~~~~~~~~~~~~~~~~~~~~~
+A hand calculation of one point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 For the sized sky130 M1 at tt, gm1 = 2.205 mS and gamma1 = 0.879, so
 en^2 = 4kT gamma1 / gm1 = 1.658e-20 x 0.879 / 2.205e-3 = 6.61e-18 V^2/Hz (2.57 nV/rtHz). The
