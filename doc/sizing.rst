@@ -131,7 +131,7 @@ shaper's virtual ground, and the shaper amplifier's input noise). The indices I 
 numerically by ``eupyx/shaping.py``, the code the reference study checks against ngspice: each
 is the integral from 1 kHz to 100 MHz of the squared transfer from that source to ``out``, over
 the squared peak of the 20 fC pulse per electron at the same Cd. The transfers carry tf, td and
-ti, the CSA's rise (a single pole of 30 ns at Cd = 10 pF, slower at larger Cd), the amplifiers'
+ti, the CSA's rise (a single pole of 30 ns at Cd = 10 pF and tt, slower at larger Cd), the amplifiers'
 gain of 10^4 and the shaper amplifier's unity-gain frequency of 30 MHz. The passives move with
 each corner's factors: time constants by 1.10 and 0.88 on sky130 and 1.20 and 0.79 on SG13G2 at
 ss_hot and ff_cold, capacitors by 1.13 and 0.87 (sky130) and 1.10 and 0.90 (SG13G2).
@@ -246,10 +246,13 @@ The grid
      - the same
 
 A run that allowed sinks of 1280 um and td down to 20 ns lowered the worst-corner ENC by 0.8 %
-on sky130 and 0.03 % on SG13G2, for twice the sink's gate area, so the grid stops at 640 um. The sky130 grid has 30128 candidates, of which 5729 meet every constraint,
-and the SG13G2 grid 41223 with 6786. The candidate of least worst-corner ENC is kept, the first
-of equal ones. Two repeated runs of each on two cores of this machine (``taskset -c 4,5``) took
-14 and 18 s on sky130 and 12 and 11 s on SG13G2, and each rewrote its record byte for byte.
+on sky130 and 0.03 % on SG13G2, for twice the sink's gate area, so the grid stops at 640 um. The
+sky130 grid has 30128 candidates whose operating points lie on the tables, of which 5729 meet
+every constraint, and the SG13G2 grid 41223 with 6786. A candidate off the tables (a gm/ID
+outside the noise subset, for example) is left out. The candidate of least worst-corner ENC is
+kept, the first of equal ones. Two repeated runs of each on two cores of this machine (``taskset
+-c 4,5``) took 14 and 18 s on sky130 and 12 and 11 s on SG13G2, and each rewrote its record byte
+for byte.
 
 Agreement with ngspice
 ----------------------
@@ -280,7 +283,8 @@ What the model leaves out
 
 The NMOS cascode, the follower and the output stage add no noise in the model, and the sink's
 gate is driven from an ideal source, so the bias network's noise is not in it either. The CSA's
-rise is 30 ns at every corner, where the real loop's will follow gm1 and its compensation. The
+rise moves with each corner's time factor like the passives (33 ns at ss_hot on sky130), where
+the real loop's will follow gm1 and its compensation. The
 shaper amplifier's noise and bandwidth are estimates until the shaper is designed. Mismatch is
 not in the model. The top-of-swing margins of 2 to 8 mV at tt and ss_hot rest on the tables'
 follower Vgs and must be confirmed on the CSA's operating points, with the crossings that the
