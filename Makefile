@@ -6,7 +6,7 @@ KITS := sky130 sg13g2
 GMID_SOURCES := $(wildcard eupyx/gmid/*.py) $(wildcard eupyx/kits/*.py) eupyx/ngspice.py
 SIZING_SOURCES := $(wildcard eupyx/sizing/*.py) $(wildcard frontend/sizing/*.py) eupyx/shaping.py eupyx/measure.py
 
-.PHONY: all test venv views gmid gmid-plots sizing sizing-plots study study-quick check-layout signoff agreement agreement-tables pending unit second-review clean
+.PHONY: all test venv views gmid gmid-plots sizing sizing-plots study study-quick check-layout signoff agreement agreement-tables pending unit second-review csa-core-study clean
 
 all: views gmid sizing signoff agreement pending
 
@@ -68,6 +68,10 @@ signoff: views gmid
 
 second-review:
 	bash studies/second_review/run.sh
+
+# loop gain and reset settling of the CSA core at the sized point, outside CI
+csa-core-study: views
+	bash studies/csa_core/run.sh
 
 pending:
 	@echo "Open items (signoff/pending):"

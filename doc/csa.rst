@@ -130,3 +130,82 @@ sink keeps 0.21 V of saturation margin at 85 C and 0.25 V at -40 C. These figure
 ``bash studies/second_review/run.sh`` (decks ``sg13g2_first_stage`` and
 ``sg13g2_first_stage_headroom``) and are design review case 16. The cell is built with steps 9
 and 10, where the other corners are run.
+
+Core and reset study
+--------------------
+
+Before the cell is drawn, ``studies/csa_core`` holds the CSA core at the sized point as a
+plain deck: ``csa_input``, the 640/2 um sink over 3.14 kOhm of high_po, an nfet_01v8 7/0.5 um
+cascode, a 110/4 um PMOS load under a 75/1 um PMOS cascode, a 20/0.5 um lvt follower on a
+20 uA sink, and 2 pF from the high-impedance node to ground. The bias comes from replicas fed
+by ideal currents, and the cascode gates from ideal sources, so the study says nothing yet about
+the bias network. Rf and Cf are ideal. ``make csa-core-study`` runs it (about 2.5 minutes) and
+prints the loop gain, measured by Middlebrook's double injection between the follower's output
+and the feedback network, and the settling of ``in`` from the supply with the reset closed.
+The figures below are from that run on 2026-12-23.
+
+.. list-table:: Loop gain in amplification and with four reset options (tt unless named)
+   :header-rows: 1
+
+   * - State
+     - Cd 10 pF: UGF, phase margin
+     - Cd 100 pF: UGF, phase margin
+     - ss_hot, 10 and 100 pF
+   * - amplification
+     - 7.9 MHz, 80 deg
+     - 1.0 MHz, 85 deg
+     - 80 and 87 deg
+   * - reset, 2/0.15 um switch across Cf
+     - 21 MHz, 0.7 deg
+     - 7.5 MHz, 0.2 deg
+     - 2.4 and 1.3 deg
+   * - reset, 0.5/4 um switch across Cf
+     - 8.0 MHz, 67 deg
+     - 1.6 MHz, 38 deg
+     - 71 and 44 deg
+   * - reset, 0.5/20 um switch across Cf
+     - 7.7 MHz, 77 deg
+     - 1.1 MHz, 65 deg
+     - 78 and 70 deg
+   * - reset, Cf shorted and the follower bypassed, its sink off
+     - 15 MHz, 58 deg
+     - 2.4 MHz, 85 deg
+     - 69 and 91 deg
+
+A low-resistance switch across Cf leaves no phase margin at all, as design review case 13
+predicted. With Cf shorted the loop's feedback factor is one, and the follower's output pole,
+loaded by the whole input capacitance, sits below the crossover. A resistive switch keeps the
+amplification state's crossover, because above 1/(2 pi R Cf) the feedback factor falls back to
+Cf/Cin, and the 0.5/20 um switch gives 65 deg or more in every case. Extra capacitance on the
+high-impedance node does not help a resistive switch: 4 pF with the 0.5/4 um switch took the
+100 pF margin from 38 to 22 deg, because it moves the crossover into the band where the
+feedback factor still falls.
+
+.. list-table:: Settling of ``in`` to 0.9 mV from the supply with the reset closed, tt
+   :header-rows: 1
+
+   * - Reset
+     - Cd 10 pF
+     - Cd 100 pF
+   * - 2/0.15 um switch
+     - 3.8 us
+     - over 20 us
+   * - 0.5/4 um switch
+     - 3.7 us
+     - 12.7 us
+   * - 0.5/20 um switch
+     - 8.0 us
+     - over 20 us
+
+The stable resistive reset settles too slowly for the wake budget (2 us to bias-ready). Part of
+every settling time is slewing, since the follower's 20 uA sink is all that pulls ``csa_out``
+and the input node down from the supply (about 1.5 V/us at 10 pF). Bypassing the follower is
+stable and fast, but it holds ``in`` where ``hiz`` equals ``in``, which takes the NMOS cascode
+out of saturation. ``in`` then sits 0.3 mV (tt) to 3.2 mV (ss_hot) off its amplification point,
+more than the 0.9 mV residual allows.
+
+No option studied meets the phase margins in both states, the wake budget and the residual
+together. The next candidates are a two-phase reset (the bypass for the fast part, then a
+resistive switch alone for the last millivolts), and a follower sink raised during reset for
+the slewing. The 0.42/20 um nfet_01v8 first tried as the resistive switch is refused by the kit
+at ss and 85 C (its bin gives a negative pclm), so the study uses 0.5/20 um.

@@ -1,0 +1,99 @@
+#!/usr/bin/env bash
+# Runs the CSA core study under build/studies/csa_core and prints one line per case.
+set -euo pipefail
+
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
+study="$root/studies/csa_core"
+build="$root/build/studies/csa_core"
+
+fail() {
+    echo "run.sh: $*" >&2
+    exit 1
+}
+
+command -v ngspice > /dev/null || fail "ngspice is not on PATH"
+[[ -n "${PDK_ROOT:-}" ]] || fail "PDK_ROOT is not set"
+library="$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+[[ -f "$library" ]] || fail "$library is missing"
+netlist="$root/views/sky130/csa_input.spice"
+[[ -f "$netlist" ]] || fail "$netlist is missing"
+
+# reset options: the lines each adds to the bench. The high-R switch is 0.5/20 um because the
+# kit refuses a 0.42/20 um nfet_01v8 at ss and 85 C (its bin gives a negative pclm).
+declare -A options=(
+    [amplification]=""
+    [reset_low_r]="Xs1 x vdd in vss sky130_fd_pr__nfet_01v8 w=2 l=0.15"
+    [reset_high_r]="Xs1 x vdd in vss sky130_fd_pr__nfet_01v8 w=0.5 l=20"
+    [reset_mid_r]="Xs1 x vdd in vss sky130_fd_pr__nfet_01v8 w=0.5 l=4"
+    [reset_bypass]="Xs1 x vdd in vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+Xs2 hiz vdd y vss sky130_fd_pr__nfet_01v8 w=2 l=0.15"
+)
+# the follower's sink is switched off while the follower is bypassed
+declare -A follower=([amplification]=10u [reset_low_r]=10u [reset_mid_r]=10u [reset_high_r]=10u [reset_bypass]=0)
+# corners: process, temperature, supply, PMOS cascode gate
+declare -A corners=([tt]="tt 27 1.8 0.55" [ss_hot]="ss 85 1.62 0.45")
+
+mkdir -p "$build"
+printf '%-14s %-7s %5s %8s %8s %8s %10s %7s\n' case corner cd in_v hiz_v loop_db ugf_mhz pm_deg
+for name in amplification reset_low_r reset_mid_r reset_high_r reset_bypass; do
+    for corner in tt ss_hot; do
+        read -r process temp vdd vcp <<< "${corners[$corner]}"
+        for cd in 10p 100p; do
+            folder="$build/${name}_${corner}_${cd}"
+            mkdir -p "$folder"
+            {
+                echo "* csa core study: $name at $corner, cd $cd"
+                echo ".lib $library $process"
+                echo ".include $netlist"
+                echo ".temp $temp"
+                echo ".include $study/core.cir"
+                echo ".param vdd=$vdd cd=$cd vcp=$vcp vcn=1.6 ifol=${follower[$name]}"
+                sed '1,2d' "$study/bench.cir"
+                echo "${options[$name]}"
+                cat "$study/loop.ctl"
+            } > "$folder/deck.sp"
+            (cd "$folder" && ngspice -b deck.sp > run.log 2>&1) || fail "ngspice failed; see $folder/run.log"
+            if grep -qiE "^error|simulation\(s\) aborted|timestep too small" "$folder/run.log"; then
+                fail "ngspice reported an error; see $folder/run.log"
+            fi
+            value() {
+                local found
+                found=$(grep -E "^$1 += " "$folder/run.log" | tail -n 1 | awk '{print $3}')
+                [[ -n "$found" ]] || fail "$1 was not printed; see $folder/run.log"
+                echo "$found"
+            }
+            printf '%-14s %-7s %5s %8.4f %8.4f %8.1f %10.2f %7.1f\n' "$name" "$corner" "$cd" \
+                "$(value in_v)" "$(value hiz_v)" "$(value loop_db)" \
+                "$(awk -v f="$(value ugf_hz)" 'BEGIN {print f / 1e6}')" "$(value pm_deg)"
+        done
+    done
+done
+
+# settling of in with each reset switch closed, at tt
+echo
+printf '%-14s %5s %10s\n' case cd settle_us
+for name in reset_low_r reset_mid_r reset_high_r; do
+    for cd in 10p 100p; do
+        folder="$build/settle_${name}_${cd}"
+        mkdir -p "$folder"
+        {
+            echo "* csa core study: settling with $name, cd $cd"
+            echo ".lib $library tt"
+            echo ".include $netlist"
+            echo ".temp 27"
+            echo ".include $study/core.cir"
+            echo ".param vdd=1.8 cd=$cd vcp=0.55 vcn=1.6 ifol=10u"
+            sed '1,2d' "$study/bench.cir"
+            echo "${options[$name]}"
+            cat "$study/settle.ctl"
+        } > "$folder/deck.sp"
+        (cd "$folder" && ngspice -b deck.sp > run.log 2>&1) || fail "ngspice failed; see $folder/run.log"
+        if grep -qiE "^error|simulation\(s\) aborted|timestep too small" "$folder/run.log"; then
+            fail "ngspice reported an error; see $folder/run.log"
+        fi
+        settle=$(grep -E "^settle_s += " "$folder/run.log" | tail -n 1 | awk '{print $3}')
+        [[ -n "$settle" ]] || fail "settle_s was not printed; see $folder/run.log"
+        # a last crossing near the end of the 20 us run means that in never settled
+        printf '%-14s %5s %10s\n' "$name" "$cd" "$(awk -v s="$settle" 'BEGIN {if (s > 19.5e-6) print "over 20"; else printf "%.2f", s * 1e6}')"
+    done
+done

@@ -30,7 +30,8 @@ Smaller targets: `make views` (netlists and GDS only), `make gmid` (the gm/ID ta
 `make sizing-plots` (ENC against M1's current and width, `doc/figures/sizing_*.png`),
 `make agreement-tables` (the agreement check, also writing its tables into `doc/sizing/`),
 `make unit` (the unit tests only), `make check-layout` (the layout check of the input device on
-the built GDS) and `make second-review` (the short studies behind cases 16 to 18 of
+the built GDS), `make csa-core-study` (loop gain and reset settling of the CSA core, `doc/csa.rst`)
+and `make second-review` (the short studies behind cases 16 to 18 of
 `doc/design_review.rst`, which CI does not run).
 
 The unit tests list their expected failures (`XFAIL`). Each is a listed miss, with its
