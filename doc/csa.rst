@@ -204,8 +204,43 @@ stable and fast, but it holds ``in`` where ``hiz`` equals ``in``, which takes th
 out of saturation. ``in`` then sits 0.3 mV (tt) to 3.2 mV (ss_hot) off its amplification point,
 more than the 0.9 mV residual allows.
 
-No option studied meets the phase margins in both states, the wake budget and the residual
-together. The next candidates are a two-phase reset (the bypass for the fast part, then a
-resistive switch alone for the last millivolts), and a follower sink raised during reset for
-the slewing. The 0.42/20 um nfet_01v8 first tried as the resistive switch is refused by the kit
-at ss and 85 C (its bin gives a negative pclm), so the study uses 0.5/20 um.
+No single-switch option meets the phase margins in both states, the wake budget and the residual
+together. A two-phase reset does better: the bypass with Cf shorted for the first 100 ns, then
+the 0.5/20 um switch alone until 3 us, then open. In the study the follower's sink is held off
+by an ideal switch in the first phase.
+
+.. list-table:: Two-phase reset: error of ``in`` against its amplification point
+   :header-rows: 1
+
+   * - Corner, Cd
+     - after the bypass
+     - settled to 0.9 mV after
+     - before opening
+     - after opening
+   * - tt, 10 pF
+     - 0.36 mV
+     - 0.44 us
+     - 0.019 mV
+     - 0.003 mV
+   * - tt, 100 pF
+     - 0.36 mV
+     - 0.69 us
+     - 0.021 mV
+     - 0.004 mV
+   * - ss_hot, 10 pF
+     - 3.13 mV
+     - 2.16 us
+     - 0.31 mV
+     - 0.000 mV
+   * - ss_hot, 100 pF
+     - 3.14 mV
+     - not within 2.9 us
+     - 1.83 mV
+     - 0.24 mV
+
+At 10 pF, where the wake row binds, the two-phase reset leaves at most 0.31 mV at the release,
+but the second phase takes 2.2 us at ss_hot, so the bias-ready and wake timing must allow for
+it. The study has not yet covered the bias network, the switches' charge injection with a
+dummy, the real Rf and Cf, or the PMOS cascode's gate bias at the top of a 100 fC pulse. The
+0.42/20 um nfet_01v8 first tried as the resistive switch is refused by the kit at ss and 85 C
+(its bin gives a negative pclm), so the study uses 0.5/20 um.

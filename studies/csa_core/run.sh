@@ -97,3 +97,43 @@ for name in reset_low_r reset_mid_r reset_high_r; do
         printf '%-14s %5s %10s\n' "$name" "$cd" "$(awk -v s="$settle" 'BEGIN {if (s > 19.5e-6) print "over 20"; else printf "%.2f", s * 1e6}')"
     done
 done
+
+# two-phase reset, against the amplification point of the first table; fine_us is the last time
+# before the release that in crosses 0.9 mV of that point
+echo
+printf '%-7s %5s %14s %10s %16s %15s\n' corner cd coarse_err_mv fine_us before_open_mv after_open_mv
+for corner in tt ss_hot; do
+    read -r process temp vdd vcp <<< "${corners[$corner]}"
+    for cd in 10p 100p; do
+        target=$(grep -E "^in_v += " "$build/amplification_${corner}_${cd}/run.log" | tail -n 1 | awk '{print $3}')
+        [[ -n "$target" ]] || fail "no amplification point for $corner at $cd"
+        folder="$build/twophase_${corner}_${cd}"
+        mkdir -p "$folder"
+        {
+            echo "* csa core study: two-phase reset at $corner, cd $cd"
+            echo ".lib $library $process"
+            echo ".include $netlist"
+            echo ".temp $temp"
+            echo ".include $study/core.cir"
+            echo ".param vdd=$vdd cd=$cd vcp=$vcp vcn=1.6 ifol=10u target=$target"
+            sed '1,2d' "$study/bench.cir"
+            sed '1,3d' "$study/twophase.cir"
+            cat "$study/twophase.ctl"
+        } > "$folder/deck.sp"
+        (cd "$folder" && ngspice -b deck.sp > run.log 2>&1) || fail "ngspice failed; see $folder/run.log"
+        if grep -qiE "^error|simulation\(s\) aborted|timestep too small" "$folder/run.log"; then
+            fail "ngspice reported an error; see $folder/run.log"
+        fi
+        value() {
+            local found
+            found=$(grep -E "^$1 += " "$folder/run.log" | tail -n 1 | awk '{print $3}')
+            [[ -n "$found" ]] || fail "$1 was not printed; see $folder/run.log"
+            echo "$found"
+        }
+        printf '%-7s %5s %14.2f %10s %16.3f %15.3f\n' "$corner" "$cd" \
+            "$(awk -v e="$(value coarse_err)" 'BEGIN {print e * 1e3}')" \
+            "$(awk -v t="$(value fine_s)" -v e="$(value before_err)" 'BEGIN {if (e >= 0.9e-3) print "unsettled"; else printf "%.2f", (t - 101e-9) * 1e6}')" \
+            "$(awk -v e="$(value before_err)" 'BEGIN {print e * 1e3}')" \
+            "$(awk -v e="$(value after_err)" 'BEGIN {print e * 1e3}')"
+    done
+done
