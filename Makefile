@@ -70,7 +70,7 @@ second-review:
 	bash studies/second_review/run.sh
 
 # loop gain and reset settling of the CSA core at the sized point, outside CI
-csa-core-study: views
+csa-core-study: views gmid
 	bash studies/csa_core/run.sh
 
 pending:

@@ -139,7 +139,7 @@ plain deck: ``csa_input``, the 640/2 um sink over 3.14 kOhm of high_po, an nfet_
 cascode, a 110/4 um PMOS load under a 75/1 um PMOS cascode, a 20/0.5 um lvt follower on a
 20 uA sink, and 2 pF from the high-impedance node to ground. The bias comes from replicas fed
 by ideal currents, and the cascode gates from ideal sources, so the study says nothing yet about
-the bias network. Rf and Cf are ideal. ``make csa-core-study`` runs it (about 2.5 minutes) and
+the bias network. Rf and Cf are ideal. ``make csa-core-study`` runs it (about 3 minutes) and
 prints the loop gain, measured by Middlebrook's double injection between the follower's output
 and the feedback network, and the settling of ``in`` from the supply with the reset closed.
 The figures below are from that run on 2026-12-23.
@@ -237,6 +237,13 @@ by an ideal switch in the first phase.
      - not within 2.9 us
      - 1.83 mV
      - 0.24 mV
+
+The study also runs the core's noise at tt and 10 pF, in amplification with an ideal CR-RC of
+the sized td and ti behind it, noiseless shaper resistors and the bias lines filtered by ideal
+capacitors. It reads 692 e, with a gain of 4.61 mV/fC. The sizing model of the same set-up
+(``studies/csa_core/model_enc.py``: M1, the sink and its resistor and the PMOS load from the
+tables, Rf, and a loop whose rise matches the study's 7.9 MHz crossover) gives 643 e, 7.6 %
+under it. The cascodes, the follower and the wiring are not in the model.
 
 At 10 pF, where the wake row binds, the two-phase reset leaves at most 0.31 mV at the release,
 but the second phase takes 2.2 us at ss_hot, so the bias-ready and wake timing must allow for

@@ -191,3 +191,11 @@ covers four of these cases. The figures are the sky130 record's at tt unless nam
 The agreement bench holds M1 and the sized sink in ngspice against the model, within 1.5 % on
 ENC at tt and ss_hot on both kits. The covering runs on the channel itself (the CSA's noise and
 the noise bench) come with steps 2 and 6.
+
+One finding bears on a planted fault that is not built yet. The plan's shaper-resistor fault
+leaves one R_int contact out of the layout and expects LVS to catch it. When Magic reads GDS it
+ignores licon inside urpm, so a resistor drawn without its head contacts still extracts as a
+connected device, and neither DRC deck flags it (an extraction run of a hand-drawn xhigh_po
+without head contacts, made while the resistor primitive was researched and not committed).
+The fault's patch must therefore remove something that the extraction sees, such as the mcon
+or the li over one head, and the resistor generator must always draw the head contacts itself.

@@ -137,3 +137,30 @@ for corner in tt ss_hot; do
             "$(awk -v e="$(value after_err)" 'BEGIN {print e * 1e3}')"
     done
 done
+
+# noise of the core with an ideal CR-RC, amplification at tt and 10 pF
+folder="$build/noise_tt_10p"
+mkdir -p "$folder"
+{
+    echo "* csa core study: noise at tt, cd 10p"
+    echo ".lib $library tt"
+    echo ".include $netlist"
+    echo ".temp 27"
+    echo ".include $study/core.cir"
+    echo ".param vdd=1.8 cd=10p vcp=0.55 vcn=1.6 ifol=10u"
+    sed '1,2d' "$study/bench.cir" | grep -v '^Cinj '
+    sed '1,3d' "$study/noise.cir"
+    cat "$study/noise.ctl"
+} > "$folder/deck.sp"
+(cd "$folder" && ngspice -b deck.sp > run.log 2>&1) || fail "ngspice failed; see $folder/run.log"
+if grep -qiE "^error|simulation\(s\) aborted|timestep too small" "$folder/run.log"; then
+    fail "ngspice reported an error; see $folder/run.log"
+fi
+peak=$(grep -E "^peak_v += " "$folder/run.log" | tail -n 1 | awk '{print $3}')
+noise=$(grep -E "^onoise_total += " "$folder/run.log" | tail -n 1 | awk '{print $3}')
+[[ -n "$peak" && -n "$noise" ]] || fail "peak_v or onoise_total was not printed; see $folder/run.log"
+echo
+awk -v p="$peak" -v n="$noise" 'BEGIN {printf "noise at tt, 10 pF: gain %.3f mV/fC, output noise %.1f uV, ENC %.0f e\n", p / 20e-15 * 1e-12, n * 1e6, n / (p / 20e-15 * 1.602176634e-19)}'
+python="$root/.venv/bin/python"
+[[ -x "$python" ]] || fail "$python is missing; run make venv"
+"$python" "$study/model_enc.py" || fail "the sizing model did not run"
