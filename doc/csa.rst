@@ -4,7 +4,7 @@ Charge-sensitive amplifier
 The CSA is a single-ended amplifier around its input device M1, a common-source PMOS with its
 source at ``vdd`` and its gate on the detector node ``in``. The first stage is a folded cascode
 and the output stage is an lvt NMOS follower inside the loop. This page holds the hand sizing of
-each part as it is built. So far only the input device is built.
+each part as it is built. So far the input device and the feedback network are built.
 
 Input device ``csa_input``
 --------------------------
@@ -130,6 +130,53 @@ sink keeps 0.21 V of saturation margin at 85 C and 0.25 V at -40 C. These figure
 ``bash studies/second_review/run.sh`` (decks ``sg13g2_first_stage`` and
 ``sg13g2_first_stage_headroom``) and are design review case 16. The cell is built with steps 9
 and 10, where the other corners are run.
+
+Feedback network ``csa_feedback``
+---------------------------------
+
+``csa_feedback`` holds Cf in parallel with Rf between ``out`` and ``in``, inside a substrate ring
+tied to ``vss``. Both values come from the sizing record (0.8 pF and 2.5 MOhm), and the cell is
+the first to use the MIM and xhigh_po primitives, so ``signoff`` proves them in DRC, LVS and
+extraction.
+
+.. list-table:: Ports of ``csa_feedback``
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - out
+     - inout
+     - CSA output, the MIM's bottom plate (met3)
+   * - in
+     - inout
+     - CSA input, the MIM's top plate (met4)
+   * - vss
+     - supply
+     - substrate ring, and the resistor's body terminal
+
+The MIM primitive draws a rectangular capm over a met3 bottom plate that extends 0.2 um beyond
+it, with a via3 array on a 0.4 um pitch at least 0.3 um inside the capm edge, under a met4 top
+plate. Magic reads the capm's x extent as W and its y extent as L, and netgen compares both to
+1 %, so the schematic follows the drawn orientation. Cf is a 19.85 um square, 800 fF at the
+nominal 2.0 fF/um2 and 0.15 um of edge growth. The top plate sees less substrate, so it takes
+``in``.
+
+The xhigh_po primitive draws a 0.35 um poly serpentine with legs 0.48 um apart under the 66/13
+resistor marker. Each head reaches 2.08 um past the marker and holds a 0.19 by 2.0 um licon slot
+under li, mcon and met1, and urpm, psdm and npc are each one solid rectangle over the whole
+snake. Magic takes the length along the marker's centre line, with half a width per corner
+square, and the leg count and span are chosen so that this length is the one asked for. Rf is
+17 legs and 338.965 um (2.50 MOhm nominal). The generator always draws both head contacts,
+because Magic ignores a missing licon inside urpm and no check would catch it. Magic names the
+head next to the MIM ``r0``, so the netlist lists the resistor's ends in that order, and the
+``_0p35`` model takes its length alone.
+
+``signoff run signoff/afe_sky130.toml`` on 2026-12-23 passed the cell's drc, lvs (2 devices
+and 3 ports) and pex (50.2 fF of wiring) items, and extracted ``l=19.85 w=19.85`` for Cf and
+``l=338.965`` for Rf. The cell is about 39 by 28.7 um. ``tests/test_primitives.py`` checks each
+rule the primitives use on the built cell and on copies damaged just past the limit, and the
+refusal of sizes the primitives cannot draw.
 
 Core and reset study
 --------------------

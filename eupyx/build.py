@@ -13,7 +13,7 @@ import gdstk
 from . import spice
 from .circuit import Cell
 from .kits import load
-from .layout.primitives import guarded_mos
+from .layout.primitives import guarded_mos, parallel_rc
 
 # fixed GDS time stamps, so a rebuild gives the same bytes
 _EPOCH = datetime.datetime(2000, 1, 1)
@@ -27,10 +27,12 @@ class Entry:
 
 
 def catalogue() -> dict[str, Entry]:
+    from frontend.csa_feedback import csa_feedback
     from frontend.csa_input import csa_input
 
     return {
         "csa_input": Entry(csa_input, "frontend/csa_input.py", guarded_mos),
+        "csa_feedback": Entry(csa_feedback, "frontend/csa_feedback.py", parallel_rc),
     }
 
 

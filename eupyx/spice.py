@@ -2,7 +2,7 @@
 
 from __future__ import annotations
 
-from .circuit import Capacitor, Cell, Instance, Mos, Resistor, Switch
+from .circuit import Capacitor, Cell, DescriptionError, Instance, Mos, Resistor, Switch
 
 
 def _number(value: float) -> str:
@@ -39,7 +39,15 @@ def device_lines(cell: Cell, kit) -> list[str]:
         elif isinstance(device, Resistor):
             model = kit.DEVICES[device.device]
             body = f" {device.body}" if device.body else ""
-            size = f"W={_size(kit, device.width)} L={_size(kit, device.length)}"
+            fixed = kit.FIXED_WIDTH_RESISTORS
+            if model in fixed:
+                if abs(device.width - fixed[model]) > 1e-12:
+                    raise DescriptionError(
+                        f"{device.name}: {model} is {_size(kit, fixed[model])} um wide, not {_size(kit, device.width)} um"
+                    )
+                size = f"L={_size(kit, device.length)}"
+            else:
+                size = f"W={_size(kit, device.width)} L={_size(kit, device.length)}"
             lines.append(f"X{device.name} {device.plus} {device.minus}{body} {model} {size}")
         elif isinstance(device, Instance):
             lines.append(f"X{device.name} {' '.join(device.nets)} {device.cell.name}")

@@ -15,6 +15,9 @@ DEVICES = {
     "poly_resistor": "rhigh",
 }
 
+# resistor models whose width the kit fixes: none here
+FIXED_WIDTH_RESISTORS: dict[str, float] = {}
+
 MODEL_LIBRARY = "libs.tech/ngspice/models/cornerMOSlv.lib"
 
 # the PSP transistor models are compiled Verilog-A, loaded by ngspice before the deck is read;

@@ -1,5 +1,6 @@
 """sky130A: device names, units, supply, layers and the drawing rules our primitives use."""
 
+import math
 from dataclasses import dataclass
 
 NAME = "sky130"
@@ -17,6 +18,10 @@ DEVICES = {
     "mim": "sky130_fd_pr__cap_mim_m3_1",
     "poly_resistor": "sky130_fd_pr__res_xhigh_po_0p35",
 }
+
+# resistor models whose width the kit fixes; their instances take L alone, and a W= is a
+# property error in netgen
+FIXED_WIDTH_RESISTORS = {"sky130_fd_pr__res_xhigh_po_0p35": 0.35e-6}
 
 MODEL_LIBRARY = "libs.tech/combined/sky130.lib.spice"
 
@@ -109,6 +114,13 @@ LAYERS = {
     "met1": (68, 20),
     "via": (68, 44),
     "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "capm": (89, 44),
+    "polyres": (66, 13),
+    "urpm": (79, 20),
     "boundary": (235, 4),
 }
 
@@ -116,11 +128,15 @@ LABELS = {
     "li": (67, 5),
     "met1": (68, 5),
     "met2": (69, 5),
+    "met3": (70, 5),
+    "met4": (71, 5),
 }
 
 PINS = {
     "met1": (68, 16),
     "met2": (69, 16),
+    "met3": (70, 16),
+    "met4": (71, 16),
 }
 
 
@@ -162,6 +178,84 @@ class Rules:
     met2_width: float = 0.14
     met2_spacing: float = 0.14
     met2_wide_spacing: float = 0.28
+    via2: float = 0.2
+    via2_spacing: float = 0.2
+    met2_enclosure_via2: float = 0.04
+    met2_end_enclosure_via2: float = 0.085
+    met3_enclosure_via2: float = 0.065
+    met3_width: float = 0.3
+    met3_spacing: float = 0.3
+    via3: float = 0.2
+    via3_spacing: float = 0.2
+    met3_enclosure_via3: float = 0.06
+    met3_end_enclosure_via3: float = 0.09
+    met4_enclosure_via3: float = 0.065
+    met4_width: float = 0.3
+    met4_spacing: float = 0.3
+    # MIM: capm.1, capm.3, capm.4, and capm.2b_a for other met3 from the plate grown by 0.14
+    capm_width: float = 1.0
+    met3_enclosure_capm: float = 0.14
+    capm_enclosure_via3: float = 0.14
+    bottom_plate_spacing: float = 1.2
+    # xhigh_po: poly past the body to hold the 0.19 x 2.0 um head slot, legs as the kit's snake,
+    # implants around the poly as the kit draws them
+    resistor_head: float = 2.08
+    head_slot: float = 0.19
+    head_slot_length: float = 2.0
+    resistor_leg_spacing: float = 0.48
+    urpm_enclosure: float = 0.2
+    urpm_width: float = 1.27
+    resistor_psdm_enclosure: float = 0.11
+    resistor_npc_enclosure: float = 0.095
 
 
 RULES = Rules()
+
+
+# MIM, nominal: C = MIM_AREA_CAP (W + MIM_DW)(L + MIM_DW), in fF/um2 and um
+MIM_AREA_CAP = 2.0
+MIM_DW = 0.15
+# xhigh_po at 0.35 um, nominal: each head, and the body per um of its length less XHIGH_PO_DL
+XHIGH_PO_HEAD = 111.9
+XHIGH_PO_BODY = 7376.0
+XHIGH_PO_DL = 0.0592
+# the kit's generator stops at 0.5 um
+XHIGH_PO_MIN_LENGTH = 0.5
+
+
+def _on_grid(micrometres: float) -> float:
+    return round(round(micrometres / RULES.grid) * RULES.grid, 6)
+
+
+def mim_side(capacitance: float) -> float:
+    """The side in metres of a square MIM of `capacitance` farads, on the grid."""
+    if not capacitance > 0:
+        raise ValueError(f"a MIM of {capacitance:g} F is not a capacitor")
+    side = _on_grid(math.sqrt(capacitance * 1e15 / MIM_AREA_CAP) - MIM_DW)
+    if side < RULES.capm_width:
+        raise ValueError(
+            f"{capacitance * 1e15:g} fF needs a MIM {side:g} um wide, under capm's minimum of {RULES.capm_width} um"
+        )
+    return side * 1e-6
+
+
+def mim_capacitance(width: float, length: float) -> float:
+    """Nominal capacitance in farads of a MIM of `width` by `length` metres."""
+    return MIM_AREA_CAP * (width * 1e6 + MIM_DW) * (length * 1e6 + MIM_DW) * 1e-15
+
+
+def xhigh_po_length(resistance: float) -> float:
+    """Body length in metres of a 0.35 um xhigh_po resistor of `resistance` ohms, on the grid."""
+    body = resistance - 2 * XHIGH_PO_HEAD
+    length = _on_grid(body / XHIGH_PO_BODY + XHIGH_PO_DL)
+    if length < XHIGH_PO_MIN_LENGTH:
+        raise ValueError(
+            f"{resistance:g} ohm is too small for a 0.35 um xhigh_po resistor: its two heads take "
+            f"{2 * XHIGH_PO_HEAD:g} ohm and its body must be at least {XHIGH_PO_MIN_LENGTH} um long"
+        )
+    return length * 1e-6
+
+
+def xhigh_po_resistance(length: float) -> float:
+    """Nominal resistance in ohms of a 0.35 um xhigh_po resistor `length` metres long."""
+    return 2 * XHIGH_PO_HEAD + XHIGH_PO_BODY * (length * 1e6 - XHIGH_PO_DL)

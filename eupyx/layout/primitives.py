@@ -1,10 +1,11 @@
-"""Own transistor, tap-ring and via primitives for sky130A, drawn with gdstk."""
+"""Own transistor, tap-ring, via, MIM and poly-resistor primitives for sky130A, drawn with gdstk."""
 
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 
-from ..circuit import Cell, DescriptionError, Mos, Ring
+from ..circuit import Capacitor, Cell, DescriptionError, Mos, Resistor, Ring
 from .geometry import Box, Drawing
 
 # contacted diffusion between two gates
@@ -162,6 +163,224 @@ def guarded_mos(cell: Cell, kit) -> Drawing:
             inner = well.grow(SUBSTRATE_GAP)
         else:
             inner = outer.grow(kit.RULES.implant_enclosure)
+        drawing.pin("met1", ring.net, side)
+    drawing.rect("boundary", drawing.extent)
+    return drawing
+
+
+# met3 beyond capm and met4 inside it, and the via3 array's inset, as the kit's generator draws them
+PLATE_MARGIN = 0.2
+TOP_PLATE_INSET = 0.2
+VIA3_INSET = 0.3
+# terminal pads beyond each resistor head, the gap from the resistor to the MIM, and the
+# track width of the terminal wiring
+PAD = 1.0
+MIM_GAP = 2.0
+TRACK = 1.0
+# a snake's legs are at least this long, so two legs span more than a bar's notch is wide
+SHORTEST_SNAKE_LEG = 3.0
+
+
+@dataclass
+class MimGeometry:
+    capm: Box
+    bottom: Box
+    top: Box
+
+
+def mim_capacitor(drawing: Drawing, capacitor: Capacitor, x: float = 0.0, y: float = 0.0) -> MimGeometry:
+    """A sky130_fd_pr__cap_mim_m3_1 with its capm corner at (x, y): met3 plate, capm, via3 array and met4."""
+    r = drawing.kit.RULES
+    if capacitor.device != "mim":
+        raise DescriptionError(f"{capacitor.name}: {capacitor.device!r} is not a MIM capacitor")
+    width = round(capacitor.width * 1e6, 6)
+    length = round(capacitor.length * 1e6, 6)
+    for side in (width, length):
+        if side < r.capm_width:
+            raise DescriptionError(f"{capacitor.name}: capm {side} um is under its minimum width of {r.capm_width} um")
+        if abs(drawing.snap(side) - side) > 1e-9:
+            raise DescriptionError(f"{capacitor.name}: capm {side} um is off the {r.grid} um grid")
+
+    # Magic takes W along x and L along y
+    capm = drawing.rect("capm", Box(x, y, x + width, y + length))
+    bottom = drawing.rect("met3", capm.grow(PLATE_MARGIN))
+    top = drawing.rect("met4", capm.grow(-TOP_PLATE_INSET))
+    if not drawing.cuts("via3", capm.grow(-VIA3_INSET), r.via3, r.via3_spacing):
+        raise DescriptionError(f"{capacitor.name}: no via3 fits on a {width} x {length} um capm")
+    return MimGeometry(capm, bottom, top)
+
+
+@dataclass
+class ResistorGeometry:
+    heads: tuple[Box, Box]
+    outward: tuple[int, int]
+    legs: int
+    length: float
+    extent: Box
+
+
+def serpentine(length: float, width: float, spacing: float, longest: float, grid: float) -> tuple[int, float, float]:
+    """Legs, leg span and extra length of the first leg for a resistor body `length` um long.
+
+    Magic takes the body's length along its centre line, with half a width for every corner
+    square, so a snake of n legs of span s is n (s - 2w) + 2w + (n - 1)(spacing + w) long.
+    """
+    if length <= longest:
+        return 1, length, 0.0
+    if longest < SHORTEST_SNAKE_LEG:
+        raise DescriptionError(f"resistor legs of {longest} um are under the {SHORTEST_SNAKE_LEG} um a serpentine needs")
+    legs = 2
+    while (length - 2 * width - (legs - 1) * (spacing + width)) / legs + 2 * width > longest:
+        legs += 1
+    span = (length - 2 * width - (legs - 1) * (spacing + width)) / legs + 2 * width
+    span = math.floor(round(span / grid, 6)) * grid
+    extra = length - (legs * (span - 2 * width) + 2 * width + (legs - 1) * (spacing + width))
+    return legs, round(span, 6), round(extra, 6)
+
+
+def xhigh_resistor(drawing: Drawing, resistor: Resistor, longest: float) -> ResistorGeometry:
+    """A 0.35 um xhigh_po serpentine of legs up to `longest` um, its first leg at the origin."""
+    kit = drawing.kit
+    r = kit.RULES
+    if resistor.device != "poly_resistor":
+        raise DescriptionError(f"{resistor.name}: {resistor.device!r} is not the xhigh_po resistor")
+    model = kit.DEVICES[resistor.device]
+    fixed = kit.FIXED_WIDTH_RESISTORS[model]
+    if abs(resistor.width - fixed) > 1e-12:
+        raise DescriptionError(
+            f"{resistor.name}: {model} is drawn {fixed * 1e6:g} um wide, not {resistor.width * 1e6:g} um"
+        )
+    width = round(fixed * 1e6, 6)
+    length = round(resistor.length * 1e6, 6)
+    if abs(drawing.snap(length) - length) > 1e-9:
+        raise DescriptionError(f"{resistor.name}: length {length} um is off the {r.grid} um grid")
+    legs, span, extra = serpentine(length, width, r.resistor_leg_spacing, longest, r.grid)
+    pitch = width + r.resistor_leg_spacing
+
+    # body: legs and the bars between them, top after even legs and bottom after odd ones
+    body = []
+    for leg in range(legs):
+        x0 = leg * pitch
+        body.append(Box(x0, -extra if leg == 0 else 0, x0 + width, span))
+    for bend in range(legs - 1):
+        y0 = span - width if bend % 2 == 0 else 0
+        body.append(Box(bend * pitch, y0, (bend + 1) * pitch + width, y0 + width))
+    for box in body:
+        drawing.rect("poly", box)
+        drawing.rect("polyres", box)
+
+    # heads beyond the free ends of the first and last legs
+    last = (legs - 1) * pitch
+    last_up = legs % 2 == 1
+    ends = [(Box(0, -extra - r.resistor_head, width, -extra), -1)]
+    if last_up:
+        ends.append((Box(last, span, last + width, span + r.resistor_head), 1))
+    else:
+        ends.append((Box(last, -r.resistor_head, last + width, 0), -1))
+    heads = []
+    for poly, outward in ends:
+        drawing.rect("poly", poly)
+        heads.append(_resistor_head(drawing, poly, outward, resistor.name))
+
+    # implants as one solid rectangle each over the whole snake; per leg they leave notches
+    poly = Box(0, ends[0][0].y0, last + width, ends[1][0].y1 if last_up else span)
+    urpm = poly.grow(r.urpm_enclosure)
+    urpm = urpm.grow(max(0.0, (r.urpm_width - urpm.width) / 2), max(0.0, (r.urpm_width - urpm.height) / 2))
+    drawing.rect("urpm", urpm)
+    drawing.rect("psdm", poly.grow(r.resistor_psdm_enclosure))
+    drawing.rect("npc", poly.grow(r.resistor_npc_enclosure))
+
+    extracted = length if legs == 1 else legs * (span - 2 * width) + 2 * width + (legs - 1) * pitch + extra
+    return ResistorGeometry(
+        (heads[0], heads[1]), (ends[0][1], ends[1][1]), legs, round(extracted, 6), urpm
+    )
+
+
+def _resistor_head(drawing: Drawing, poly: Box, outward: int, name: str) -> Box:
+    """The contacted head: licon slot, li, mcon and met1.
+
+    The slot is drawn every time. Magic reads a head without it as connected all the same, so
+    neither DRC nor LVS would see it left out."""
+    r = drawing.kit.RULES
+    inset = (poly.width - r.head_slot) / 2
+    end = poly.y0 if outward < 0 else poly.y1
+    reach = r.head_slot_length + r.poly_enclosure_licon + r.li_enclosure_licon
+
+    def along(near: float, far: float, grow: float = 0.0) -> Box:
+        a, b = end - outward * near, end - outward * far
+        return Box(poly.x0 + grow, min(a, b), poly.x1 - grow, max(a, b))
+
+    drawing.rect("licon", along(r.poly_enclosure_licon, r.poly_enclosure_licon + r.head_slot_length, inset))
+    li = drawing.rect("li", along(0, reach))
+    met1 = drawing.rect("met1", li)
+    region = li.grow(-(li.width - r.mcon) / 2, -r.met1_end_enclosure_mcon)
+    if not drawing.cuts("mcon", region, r.mcon, r.mcon_spacing):
+        raise DescriptionError(f"{name}: no mcon fits on the resistor head")
+    return met1
+
+
+def via_stack(drawing: Drawing, pad: Box, top: str) -> None:
+    """Pads from met1 up to `top`, each pair joined by as many cuts as fit."""
+    r = drawing.kit.RULES
+    layers = ["met1", "met2", "met3", "met4"]
+    cuts = {
+        "met2": ("via", r.via, r.via_spacing, r.met_end_enclosure_via),
+        "met3": ("via2", r.via2, r.via2_spacing, r.met2_end_enclosure_via2),
+        "met4": ("via3", r.via3, r.via3_spacing, r.met3_end_enclosure_via3),
+    }
+    drawing.rect("met1", pad)
+    for layer in layers[1:layers.index(top) + 1]:
+        cut, size, spacing, enclosure = cuts[layer]
+        drawing.cuts(cut, pad.grow(-enclosure), size, spacing)
+        drawing.rect(layer, pad)
+
+
+def parallel_rc(cell: Cell, kit) -> Drawing:
+    """A MIM and an xhigh_po serpentine in parallel, side by side in a substrate ring.
+
+    The resistor's first head takes the top plate's net through a via stack and a met4 track,
+    its last head, by the MIM, the bottom plate's through met3, so the two nets never share a
+    layer. Magic names the last head r0."""
+    capacitors = [device for device in cell.devices if isinstance(device, Capacitor)]
+    resistors = [device for device in cell.devices if isinstance(device, Resistor)]
+    if len(capacitors) != 1 or len(resistors) != 1 or len(cell.devices) != 2:
+        raise DescriptionError(f"cell {cell.name}: a parallel RC holds exactly one capacitor and one resistor")
+    capacitor, resistor = capacitors[0], resistors[0]
+    if {capacitor.top, capacitor.bottom} != {resistor.plus, resistor.minus} or capacitor.top == capacitor.bottom:
+        raise DescriptionError(f"cell {cell.name}: {capacitor.name} and {resistor.name} are not in parallel")
+    if not any(ring.kind == "substrate" for ring in cell.rings):
+        raise DescriptionError(f"cell {cell.name}: a parallel RC needs its substrate ring")
+
+    drawing = Drawing(cell.name, kit)
+    plate = round(capacitor.length * 1e6, 6)
+    snake = xhigh_resistor(drawing, resistor, plate)
+    right = max(head.x1 for head in snake.heads)
+    mim = mim_capacitor(drawing, capacitor, drawing.snap(right + MIM_GAP), 0.0)
+
+    # pads beyond the heads, pushed apart so two heads at the same end keep clear of each other
+    pads = []
+    for index, (head, outward) in enumerate(zip(snake.heads, snake.outward)):
+        x0 = head.x1 - PAD if index == 0 else head.x0
+        y0 = head.y0 - PAD if outward < 0 else head.y1
+        pads.append(Box(x0, y0, x0 + PAD, y0 + PAD))
+    top_pad, bottom_pad = pads
+
+    # top plate: met4 along the pad's row under the resistor, then up into the plate
+    via_stack(drawing, top_pad, "met4")
+    column = mim.capm.x0 + PAD
+    row = drawing.rect("met4", Box(top_pad.x0, top_pad.y0, column + TRACK, top_pad.y1))
+    drawing.rect("met4", Box(column, row.y0, column + TRACK, mim.top.y0 + TRACK))
+
+    # bottom plate: met3 from the pad to the plate's nearest corner
+    via_stack(drawing, bottom_pad, "met3")
+    middle = min(max(bottom_pad.center[1], mim.bottom.y0 + TRACK / 2), mim.bottom.y1 - TRACK / 2)
+    corner = Box(mim.bottom.x0, middle - TRACK / 2, mim.bottom.x0 + TRACK, middle + TRACK / 2)
+    tab = drawing.rect("met3", bottom_pad.union(corner))
+
+    drawing.pin("met4", capacitor.top, row)
+    drawing.pin("met3", capacitor.bottom, Box(bottom_pad.x0, bottom_pad.y0, tab.x1, bottom_pad.y1))
+    for ring in cell.rings:
+        _, side = tap_ring(drawing, ring, drawing.extent.grow(RING_MARGIN))
         drawing.pin("met1", ring.net, side)
     drawing.rect("boundary", drawing.extent)
     return drawing

@@ -10,7 +10,8 @@ What is built so far is the CSA's input device `csa_input` on sky130A: M1 as 40 
 7.5/0.7 um pfet_01v8 with a dummy at each end, an n-well guard ring tied to `vdd` and an outer
 substrate ring tied to `vss`. `eupyx size` sizes M1, the sink under it and the shaping time
 constants of each kit for least ENC (`doc/sizing.rst`), and `csa_input` takes its size from that
-record (`doc/csa.rst`). The gm/ID tables of both kits'
+record (`doc/csa.rst`), as does `csa_feedback`, the CSA's Cf (MIM) in parallel with Rf (xhigh_po
+serpentine). The gm/ID tables of both kits'
 transistors, from ngspice sweeps at the three locked corners, are described in `doc/gmid.rst`.
 Everything not yet built or met is listed in `signoff/pending`, which every run prints.
 
@@ -57,7 +58,7 @@ measured figure as the reason, and is described in the document of the part it t
 | Folder | Contents |
 |---|---|
 | `eupyx/` | the tool: typed description, kit modules, SPICE writer, gdstk primitives, ngspice runner, gm/ID tables, pulse shape and ENC equations, pulse measurement, sizing and its agreement check, layout check |
-| `frontend/` | the channel's cells (currently `csa_input`), the sizing plans and records (`frontend/sizing/`), and the reference channel and our own for the study |
+| `frontend/` | the channel's cells (currently `csa_input` and `csa_feedback`), the sizing plans and records (`frontend/sizing/`), and the reference channel and our own for the study |
 | `benches/` | ngspice decks that `signoff` runs on the extracted cells |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `views/KIT/` | committed schematic netlists (`eupyx build`) and gm/ID summaries (`eupyx gmid`) |
