@@ -11,6 +11,23 @@ fail() {
     exit 1
 }
 
+# run the deck in a folder and stop on any ngspice error
+run_deck() {
+    local folder=$1
+    (cd "$folder" && ngspice -b deck.sp > run.log 2>&1) || fail "ngspice failed; see $folder/run.log"
+    if grep -qiE "^error|simulation\(s\) aborted|timestep too small" "$folder/run.log"; then
+        fail "ngspice reported an error; see $folder/run.log"
+    fi
+}
+
+# the last 'name = value' line of a run
+value() {
+    local found
+    found=$(grep -E "^$2 += " "$1/run.log" | tail -n 1 | awk '{print $3}')
+    [[ -n "$found" ]] || fail "$2 was not printed; see $1/run.log"
+    echo "$found"
+}
+
 command -v ngspice > /dev/null || fail "ngspice is not on PATH"
 [[ -n "${PDK_ROOT:-}" ]] || fail "PDK_ROOT is not set"
 library="$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
@@ -52,19 +69,14 @@ for name in amplification reset_low_r reset_mid_r reset_high_r reset_bypass; do
                 echo "${options[$name]}"
                 cat "$study/loop.ctl"
             } > "$folder/deck.sp"
-            (cd "$folder" && ngspice -b deck.sp > run.log 2>&1) || fail "ngspice failed; see $folder/run.log"
-            if grep -qiE "^error|simulation\(s\) aborted|timestep too small" "$folder/run.log"; then
-                fail "ngspice reported an error; see $folder/run.log"
-            fi
-            value() {
-                local found
-                found=$(grep -E "^$1 += " "$folder/run.log" | tail -n 1 | awk '{print $3}')
-                [[ -n "$found" ]] || fail "$1 was not printed; see $folder/run.log"
-                echo "$found"
-            }
+            run_deck "$folder"
+            in_v=$(value "$folder" in_v)
+            hiz_v=$(value "$folder" hiz_v)
+            loop_db=$(value "$folder" loop_db)
+            ugf=$(value "$folder" ugf_hz)
+            pm=$(value "$folder" pm_deg)
             printf '%-14s %-7s %5s %8.4f %8.4f %8.1f %10.2f %7.1f\n' "$name" "$corner" "$cd" \
-                "$(value in_v)" "$(value hiz_v)" "$(value loop_db)" \
-                "$(awk -v f="$(value ugf_hz)" 'BEGIN {print f / 1e6}')" "$(value pm_deg)"
+                "$in_v" "$hiz_v" "$loop_db" "$(awk -v f="$ugf" 'BEGIN {print f / 1e6}')" "$pm"
         done
     done
 done
@@ -87,12 +99,8 @@ for name in reset_low_r reset_mid_r reset_high_r; do
             echo "${options[$name]}"
             cat "$study/settle.ctl"
         } > "$folder/deck.sp"
-        (cd "$folder" && ngspice -b deck.sp > run.log 2>&1) || fail "ngspice failed; see $folder/run.log"
-        if grep -qiE "^error|simulation\(s\) aborted|timestep too small" "$folder/run.log"; then
-            fail "ngspice reported an error; see $folder/run.log"
-        fi
-        settle=$(grep -E "^settle_s += " "$folder/run.log" | tail -n 1 | awk '{print $3}')
-        [[ -n "$settle" ]] || fail "settle_s was not printed; see $folder/run.log"
+        run_deck "$folder"
+        settle=$(value "$folder" settle_s)
         # a last crossing near the end of the 20 us run means that in never settled
         printf '%-14s %5s %10s\n' "$name" "$cd" "$(awk -v s="$settle" 'BEGIN {if (s > 19.5e-6) print "over 20"; else printf "%.2f", s * 1e6}')"
     done
@@ -120,21 +128,15 @@ for corner in tt ss_hot; do
             sed '1,3d' "$study/twophase.cir"
             cat "$study/twophase.ctl"
         } > "$folder/deck.sp"
-        (cd "$folder" && ngspice -b deck.sp > run.log 2>&1) || fail "ngspice failed; see $folder/run.log"
-        if grep -qiE "^error|simulation\(s\) aborted|timestep too small" "$folder/run.log"; then
-            fail "ngspice reported an error; see $folder/run.log"
-        fi
-        value() {
-            local found
-            found=$(grep -E "^$1 += " "$folder/run.log" | tail -n 1 | awk '{print $3}')
-            [[ -n "$found" ]] || fail "$1 was not printed; see $folder/run.log"
-            echo "$found"
-        }
+        run_deck "$folder"
+        coarse=$(value "$folder" coarse_err)
+        fine=$(value "$folder" fine_s)
+        before=$(value "$folder" before_err)
+        after=$(value "$folder" after_err)
         printf '%-7s %5s %14.2f %10s %16.3f %15.3f\n' "$corner" "$cd" \
-            "$(awk -v e="$(value coarse_err)" 'BEGIN {print e * 1e3}')" \
-            "$(awk -v t="$(value fine_s)" -v e="$(value before_err)" 'BEGIN {if (e >= 0.9e-3) print "unsettled"; else printf "%.2f", (t - 101e-9) * 1e6}')" \
-            "$(awk -v e="$(value before_err)" 'BEGIN {print e * 1e3}')" \
-            "$(awk -v e="$(value after_err)" 'BEGIN {print e * 1e3}')"
+            "$(awk -v e="$coarse" 'BEGIN {print e * 1e3}')" \
+            "$(awk -v t="$fine" -v e="$before" 'BEGIN {if (e >= 0.9e-3) print "unsettled"; else printf "%.2f", (t - 101e-9) * 1e6}')" \
+            "$(awk -v e="$before" 'BEGIN {print e * 1e3}')" "$(awk -v e="$after" 'BEGIN {print e * 1e3}')"
     done
 done
 
@@ -152,13 +154,9 @@ mkdir -p "$folder"
     sed '1,3d' "$study/noise.cir"
     cat "$study/noise.ctl"
 } > "$folder/deck.sp"
-(cd "$folder" && ngspice -b deck.sp > run.log 2>&1) || fail "ngspice failed; see $folder/run.log"
-if grep -qiE "^error|simulation\(s\) aborted|timestep too small" "$folder/run.log"; then
-    fail "ngspice reported an error; see $folder/run.log"
-fi
-peak=$(grep -E "^peak_v += " "$folder/run.log" | tail -n 1 | awk '{print $3}')
-noise=$(grep -E "^onoise_total += " "$folder/run.log" | tail -n 1 | awk '{print $3}')
-[[ -n "$peak" && -n "$noise" ]] || fail "peak_v or onoise_total was not printed; see $folder/run.log"
+run_deck "$folder"
+peak=$(value "$folder" peak_v)
+noise=$(value "$folder" onoise_total)
 echo
 awk -v p="$peak" -v n="$noise" 'BEGIN {printf "noise at tt, 10 pF: gain %.3f mV/fC, output noise %.1f uV, ENC %.0f e\n", p / 20e-15 * 1e-12, n * 1e6, n / (p / 20e-15 * 1.602176634e-19)}'
 python="$root/.venv/bin/python"
