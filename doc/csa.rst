@@ -186,7 +186,7 @@ plain deck: ``csa_input``, the 640/2 um sink over 3.14 kOhm of high_po, an nfet_
 cascode, a 110/4 um PMOS load under a 75/1 um PMOS cascode, a 20/0.5 um lvt follower on a
 20 uA sink, and 2 pF from the high-impedance node to ground. The bias comes from replicas fed
 by ideal currents, and the cascode gates from ideal sources, so the study says nothing yet about
-the bias network. Rf and Cf are ideal. ``make csa-core-study`` runs it (about 3 minutes) and
+the bias network. Rf and Cf are ideal. ``make csa-core-study`` runs it (about 6 minutes on four cores) and
 prints the loop gain, measured by Middlebrook's double injection between the follower's output
 and the feedback network, and the settling of ``in`` from the supply with the reset closed.
 The figures below are from that run on 2026-12-23.
@@ -292,9 +292,73 @@ capacitors. It reads 692 e, with a gain of 4.61 mV/fC. The sizing model of the s
 tables, Rf, and a loop whose rise matches the study's 7.9 MHz crossover) gives 643 e, 7.6 %
 under it. The cascodes, the follower and the wiring are not in the model.
 
+The headroom at the top of a 100 fC pulse depends on the PMOS cascode's gate. The study steps
+``csa_out`` with 10 and 100 fC at 10 pF and compares the larger step with ten times the smaller
+one, over that gate's voltage.
+
+.. list-table:: Linearity of the 100 fC step (%) against the PMOS cascode's gate
+   :header-rows: 1
+
+   * - Corner
+     - 0.3 V
+     - 0.4 V
+     - 0.5 V
+     - 0.55 V
+     - 0.6 V
+     - 0.65 V
+     - 0.7 V
+     - 0.8 V
+     - 0.9 V
+   * - tt, 1.80 V, 27 C
+     - -1.6
+     - -1.6
+     - -0.6
+     - -0.3
+     - -0.2
+     - -0.1
+     - 0.0
+     - 0.9
+     - 3.0
+   * - ss, 1.62 V, 85 C
+     - -4.4
+     - -4.6
+     - -1.8
+     - -0.8
+     - -0.3
+     - 0.0
+     - 0.5
+     - 2.0
+     - -0.3
+   * - ss, 1.62 V, -40 C
+     - 0.1
+     - 0.2
+     - 1.4
+     - 2.6
+     - 3.2
+     - -3.0
+     - -34.0
+     - -89.3
+     - -89.8
+   * - ff, 1.98 V, -40 C
+     - -0.9
+     - -0.7
+     - -0.1
+     - -0.0
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.2
+     - 1.8
+
+Within 0.5 %, the gate's window is 0.55 to 0.7 V at tt, 0.6 to 0.7 V at ss_hot, 0.3 to 0.4 V at
+ss and -40 C, and 0.5 to 0.8 V at ff_cold. The windows at 1.62 V, hot and cold, do not overlap,
+so a fixed gate voltage cannot serve every corner. The bias network must derive the gate from a
+replica of the load and the cascode, so that it follows their Vsg with process and temperature.
+The earlier tables hold the gate at 0.55 V (tt) and 0.45 V (ss_hot).
+
 At 10 pF, where the wake row binds, the two-phase reset leaves at most 0.31 mV at the release,
 but the second phase takes 2.2 us at ss_hot, so the bias-ready and wake timing must allow for
 it. The study has not yet covered the bias network, the switches' charge injection with a
-dummy, the real Rf and Cf, or the PMOS cascode's gate bias at the top of a 100 fC pulse. The
+dummy, or the real Rf and Cf. The
 0.42/20 um nfet_01v8 first tried as the resistive switch is refused by the kit at ss and 85 C
 (its bin gives a negative pclm), so the study uses 0.5/20 um.

@@ -140,6 +140,41 @@ for corner in tt ss_hot; do
     done
 done
 
+# linearity of the csa_out step, 100 fC against ten times 10 fC, in amplification at 10 pF, over
+# the PMOS cascode's gate; the bias network must keep that gate inside each corner's window
+declare -A swing_corners=([tt]="tt 27 1.8" [ss_hot]="ss 85 1.62" [ss_cold]="ss -40 1.62" [ff_cold]="ff -40 1.98")
+gates=(0.3 0.4 0.5 0.55 0.6 0.65 0.7 0.8 0.9)
+echo
+printf '%-8s' "vcp (V)"
+printf ' %6s' "${gates[@]}"
+printf '   linearity of the 100 fC step (%%)\n'
+for corner in tt ss_hot ss_cold ff_cold; do
+    read -r process temp vdd <<< "${swing_corners[$corner]}"
+    printf '%-8s' "$corner"
+    for vcp in "${gates[@]}"; do
+        declare -A step=()
+        for qin in 10f 100f; do
+            folder="$build/swing_${corner}_${vcp}_${qin}"
+            mkdir -p "$folder"
+            {
+                echo "* csa core study: $qin step at $corner, vcp $vcp"
+                echo ".lib $library $process"
+                echo ".include $netlist"
+                echo ".temp $temp"
+                echo ".include $study/core.cir"
+                echo ".param vdd=$vdd cd=10p vcp=$vcp vcn=1.6 ifol=10u qin=$qin"
+                sed '1,2d' "$study/bench.cir" | grep -v '^Cinj '
+                sed '1d' "$study/swing.cir"
+                cat "$study/swing.ctl"
+            } > "$folder/deck.sp"
+            run_deck "$folder"
+            step[$qin]=$(value "$folder" step_v)
+        done
+        printf ' %6.1f' "$(awk -v a="${step[10f]}" -v b="${step[100f]}" 'BEGIN {print (b / (10 * a) - 1) * 100}')"
+    done
+    echo
+done
+
 # noise of the core with an ideal CR-RC, amplification at tt and 10 pF
 folder="$build/noise_tt_10p"
 mkdir -p "$folder"
