@@ -175,6 +175,36 @@ for corner in tt ss_hot ss_cold ff_cold; do
     echo
 done
 
+# the same step with the gate from a replica: a 2/1 um PMOS diode at 1.37 uA
+echo
+printf '%-8s %10s %12s\n' corner vcp_v linearity
+for corner in tt ss_hot ss_cold ff_cold; do
+    read -r process temp vdd <<< "${swing_corners[$corner]}"
+    declare -A step=()
+    for qin in 10f 100f; do
+        folder="$build/swing_${corner}_replica_${qin}"
+        mkdir -p "$folder"
+        {
+            echo "* csa core study: $qin step at $corner, gate from the replica"
+            echo ".lib $library $process"
+            echo ".include $netlist"
+            echo ".temp $temp"
+            echo ".include $study/core.cir"
+            echo ".param vdd=$vdd cd=10p vcn=1.6 ifol=10u qin=$qin"
+            sed '1,2d' "$study/bench.cir" | grep -v '^Cinj ' | grep -v '^Vcp '
+            echo "Xreplica vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1"
+            echo "Ireplica vcp 0 1.37u"
+            sed '1d' "$study/swing.cir"
+            sed 's/^op$/op\nlet vcp_v = v(vcp)\nprint vcp_v/' "$study/swing.ctl"
+        } > "$folder/deck.sp"
+        run_deck "$folder"
+        step[$qin]=$(value "$folder" step_v)
+        gate=$(value "$folder" vcp_v)
+    done
+    printf '%-8s %10.3f %11.2f%%\n' "$corner" "$gate" \
+        "$(awk -v a="${step[10f]}" -v b="${step[100f]}" 'BEGIN {print (b / (10 * a) - 1) * 100}')"
+done
+
 # noise of the core with an ideal CR-RC, amplification at tt and 10 pF
 folder="$build/noise_tt_10p"
 mkdir -p "$folder"
