@@ -185,7 +185,9 @@ Before the cell is drawn, ``studies/csa_core`` holds the CSA core at the sized p
 plain deck: ``csa_input``, the 640/2 um sink over 3.14 kOhm of high_po, an nfet_01v8 7/0.5 um
 cascode, a 110/4 um PMOS load under a 75/1 um PMOS cascode, a 20/0.5 um lvt follower on a
 20 uA sink, and 2 pF from the high-impedance node to ground. The bias comes from replicas fed
-by ideal currents, and the cascode gates from ideal sources, so the study says nothing yet about
+by ideal currents: the sink's gate from two sink fingers over 64 times its resistor, the PMOS
+load's from one load finger, and the PMOS cascode's from a 2/1 um diode at 1.37 uA (see the
+linearity below). The NMOS cascode's gate is an ideal 1.6 V, so the study says little yet about
 the bias network. Rf and Cf are ideal. ``make csa-core-study`` runs it (about 8 minutes on six cores) and
 prints the loop gain, measured by Middlebrook's double injection between the follower's output
 and the feedback network, and the settling of ``in`` from the supply with the reset closed.
@@ -199,34 +201,32 @@ The figures below are from that run on 2026-12-23.
      - Cd 100 pF: UGF, phase margin
      - ss_hot, 10 and 100 pF
    * - amplification
-     - 7.9 MHz, 80 deg
-     - 1.0 MHz, 85 deg
-     - 80 and 87 deg
+     - 7.8 MHz, 80 deg
+     - 0.99 MHz, 85 deg
+     - 80 and 86 deg
    * - reset, 2/0.15 um switch across Cf
-     - 21 MHz, 0.7 deg
-     - 7.5 MHz, 0.2 deg
-     - 2.4 and 1.3 deg
+     - 21 MHz, -0.7 deg
+     - 7.5 MHz, 0.0 deg
+     - 1.6 and 1.0 deg
    * - reset, 0.5/4 um switch across Cf
-     - 8.0 MHz, 67 deg
-     - 1.6 MHz, 38 deg
-     - 71 and 44 deg
+     - 7.9 MHz, 67 deg
+     - 1.6 MHz, 37 deg
+     - 70 and 43 deg
    * - reset, 0.5/20 um switch across Cf
-     - 7.7 MHz, 77 deg
+     - 7.6 MHz, 77 deg
      - 1.1 MHz, 65 deg
-     - 78 and 70 deg
+     - 78 and 69 deg
    * - reset, Cf shorted and the follower bypassed, its sink off
-     - 15 MHz, 58 deg
-     - 2.4 MHz, 85 deg
-     - 69 and 91 deg
+     - 16 MHz, 58 deg
+     - 2.5 MHz, 84 deg
+     - 69 and 90 deg
 
 A low-resistance switch across Cf leaves no phase margin at all, as design review case 13
 predicted. With Cf shorted the loop's feedback factor is one, and the follower's output pole,
 loaded by the whole input capacitance, sits below the crossover. A resistive switch keeps the
 amplification state's crossover, because above 1/(2 pi R Cf) the feedback factor falls back to
-Cf/Cin, and the 0.5/20 um switch gives 65 deg or more in every case. Extra capacitance on the
-high-impedance node does not help a resistive switch: 4 pF with the 0.5/4 um switch took the
-100 pF margin from 38 to 22 deg, because it moves the crossover into the band where the
-feedback factor still falls.
+Cf/Cin, and the 0.5/20 um switch gives 65 deg or more in every case. The low-resistance switch
+never settles within the 20 us run, because the loop oscillates.
 
 .. list-table:: Settling of ``in`` to 0.9 mV from the supply with the reset closed, tt
    :header-rows: 1
@@ -235,20 +235,20 @@ feedback factor still falls.
      - Cd 10 pF
      - Cd 100 pF
    * - 2/0.15 um switch
-     - 3.8 us
+     - over 20 us
      - over 20 us
    * - 0.5/4 um switch
      - 3.7 us
-     - 12.7 us
+     - 12.6 us
    * - 0.5/20 um switch
-     - 8.0 us
+     - 7.9 us
      - over 20 us
 
 The stable resistive reset settles too slowly for the wake budget (2 us to bias-ready). Part of
 every settling time is slewing, since the follower's 20 uA sink is all that pulls ``csa_out``
 and the input node down from the supply (about 1.5 V/us at 10 pF). Bypassing the follower is
 stable and fast, but it holds ``in`` where ``hiz`` equals ``in``, which takes the NMOS cascode
-out of saturation. ``in`` then sits 0.3 mV (tt) to 3.2 mV (ss_hot) off its amplification point,
+out of saturation. ``in`` then sits 0.5 mV (tt) to 2.9 mV (ss_hot) off its amplification point,
 more than the 0.9 mV residual allows.
 
 No single-switch option meets the phase margins in both states, the wake budget and the residual
@@ -265,32 +265,33 @@ by an ideal switch in the first phase.
      - before opening
      - after opening
    * - tt, 10 pF
-     - 0.36 mV
-     - 0.44 us
-     - 0.019 mV
+     - 0.44 mV
+     - 0.17 us
+     - 0.011 mV
      - 0.003 mV
    * - tt, 100 pF
-     - 0.36 mV
-     - 0.69 us
-     - 0.021 mV
-     - 0.004 mV
+     - 0.44 mV
+     - 0.66 us
+     - 0.017 mV
+     - 0.003 mV
    * - ss_hot, 10 pF
-     - 3.13 mV
-     - 2.16 us
-     - 0.31 mV
+     - 2.92 mV
+     - 2.00 us
+     - 0.23 mV
      - 0.000 mV
    * - ss_hot, 100 pF
-     - 3.14 mV
+     - 2.92 mV
      - not within 2.9 us
-     - 1.83 mV
-     - 0.24 mV
+     - 1.02 mV
+     - 0.040 mV
 
 The study also runs the core's noise at tt and 10 pF, in amplification with an ideal CR-RC of
 the sized td and ti behind it, noiseless shaper resistors and the bias lines filtered by ideal
-capacitors. It reads 692 e, with a gain of 4.61 mV/fC. The sizing model of the same set-up
+capacitors. It reads 716 e, with a gain of 4.60 mV/fC. The sizing model of the same set-up
 (``studies/csa_core/model_enc.py``: M1, the sink and its resistor and the PMOS load from the
-tables, Rf, and a loop whose rise matches the study's 7.9 MHz crossover) gives 643 e, 7.6 %
-under it. The cascodes, the follower and the wiring are not in the model.
+tables, Rf, and a loop whose rise matches a 7.9 MHz crossover) gives 643 e, 10 % under it,
+inside the 15 % that the sizing's agreement allows. The cascodes, the follower and the wiring
+are not in the model.
 
 The headroom at the top of a 100 fC pulse depends on the PMOS cascode's gate. The study steps
 ``csa_out`` with 10 and 100 fC at 10 pF and compares the larger step with ten times the smaller
@@ -375,12 +376,10 @@ replica, so that it follows the devices' Vsg with process and temperature. A sin
      - 0.796
      - 0.20 %
 
-The loop-gain and reset tables above hold the gate at 0.55 V (tt) and 0.45 V (ss_hot), which
-sit inside and below the windows. Their margins and settling times were not rerun with the
-replica.
+Every other table of the study takes the cascode's gate from this diode.
 
-At 10 pF, where the wake row binds, the two-phase reset leaves at most 0.31 mV at the release,
-but the second phase takes 2.2 us at ss_hot, so the bias-ready and wake timing must allow for
+At 10 pF, where the wake row binds, the two-phase reset leaves at most 0.23 mV at the release,
+but the second phase takes 2.0 us at ss_hot, so the bias-ready and wake timing must allow for
 it. The study has not yet covered the bias network, the switches' charge injection with a
 dummy, or the real Rf and Cf. The
 0.42/20 um nfet_01v8 first tried as the resistive switch is refused by the kit at ss and 85 C

@@ -47,14 +47,14 @@ Xs2 hiz vdd y vss sky130_fd_pr__nfet_01v8 w=2 l=0.15"
 )
 # the follower's sink is switched off while the follower is bypassed
 declare -A follower=([amplification]=10u [reset_low_r]=10u [reset_mid_r]=10u [reset_high_r]=10u [reset_bypass]=0)
-# corners: process, temperature, supply, PMOS cascode gate
-declare -A corners=([tt]="tt 27 1.8 0.55" [ss_hot]="ss 85 1.62 0.45")
+# corners: process, temperature, supply
+declare -A corners=([tt]="tt 27 1.8" [ss_hot]="ss 85 1.62")
 
 mkdir -p "$build"
 printf '%-14s %-7s %5s %8s %8s %8s %10s %7s\n' case corner cd in_v hiz_v loop_db ugf_mhz pm_deg
 for name in amplification reset_low_r reset_mid_r reset_high_r reset_bypass; do
     for corner in tt ss_hot; do
-        read -r process temp vdd vcp <<< "${corners[$corner]}"
+        read -r process temp vdd <<< "${corners[$corner]}"
         for cd in 10p 100p; do
             folder="$build/${name}_${corner}_${cd}"
             mkdir -p "$folder"
@@ -64,7 +64,7 @@ for name in amplification reset_low_r reset_mid_r reset_high_r reset_bypass; do
                 echo ".include $netlist"
                 echo ".temp $temp"
                 echo ".include $study/core.cir"
-                echo ".param vdd=$vdd cd=$cd vcp=$vcp vcn=1.6 ifol=${follower[$name]}"
+                echo ".param vdd=$vdd cd=$cd vcn=1.6 ifol=${follower[$name]}"
                 sed '1,2d' "$study/bench.cir"
                 echo "${options[$name]}"
                 cat "$study/loop.ctl"
@@ -94,7 +94,7 @@ for name in reset_low_r reset_mid_r reset_high_r; do
             echo ".include $netlist"
             echo ".temp 27"
             echo ".include $study/core.cir"
-            echo ".param vdd=1.8 cd=$cd vcp=0.55 vcn=1.6 ifol=10u"
+            echo ".param vdd=1.8 cd=$cd vcn=1.6 ifol=10u"
             sed '1,2d' "$study/bench.cir"
             echo "${options[$name]}"
             cat "$study/settle.ctl"
@@ -111,7 +111,7 @@ done
 echo
 printf '%-7s %5s %14s %10s %16s %15s\n' corner cd coarse_err_mv fine_us before_open_mv after_open_mv
 for corner in tt ss_hot; do
-    read -r process temp vdd vcp <<< "${corners[$corner]}"
+    read -r process temp vdd <<< "${corners[$corner]}"
     for cd in 10p 100p; do
         target=$(grep -E "^in_v += " "$build/amplification_${corner}_${cd}/run.log" | tail -n 1 | awk '{print $3}')
         [[ -n "$target" ]] || fail "no amplification point for $corner at $cd"
@@ -123,7 +123,7 @@ for corner in tt ss_hot; do
             echo ".include $netlist"
             echo ".temp $temp"
             echo ".include $study/core.cir"
-            echo ".param vdd=$vdd cd=$cd vcp=$vcp vcn=1.6 ifol=10u target=$target"
+            echo ".param vdd=$vdd cd=$cd vcn=1.6 ifol=10u target=$target"
             sed '1,2d' "$study/bench.cir"
             sed '1,3d' "$study/twophase.cir"
             cat "$study/twophase.ctl"
@@ -162,8 +162,9 @@ for corner in tt ss_hot ss_cold ff_cold; do
                 echo ".include $netlist"
                 echo ".temp $temp"
                 echo ".include $study/core.cir"
-                echo ".param vdd=$vdd cd=10p vcp=$vcp vcn=1.6 ifol=10u qin=$qin"
-                sed '1,2d' "$study/bench.cir" | grep -v '^Cinj '
+                echo ".param vdd=$vdd cd=10p vcn=1.6 ifol=10u qin=$qin"
+                sed '1,2d' "$study/bench.cir" | grep -v '^Cinj \|^Xreplica \|^Ireplica '
+                echo "Vcp vcp 0 $vcp"
                 sed '1d' "$study/swing.cir"
                 cat "$study/swing.ctl"
             } > "$folder/deck.sp"
@@ -175,7 +176,7 @@ for corner in tt ss_hot ss_cold ff_cold; do
     echo
 done
 
-# the same step with the gate from a replica: a 2/1 um PMOS diode at 1.37 uA
+# the same step with the gate from the bench's replica, a 2/1 um PMOS diode at 1.37 uA
 echo
 printf '%-8s %10s %12s\n' corner vcp_v linearity
 for corner in tt ss_hot ss_cold ff_cold; do
@@ -191,9 +192,7 @@ for corner in tt ss_hot ss_cold ff_cold; do
             echo ".temp $temp"
             echo ".include $study/core.cir"
             echo ".param vdd=$vdd cd=10p vcn=1.6 ifol=10u qin=$qin"
-            sed '1,2d' "$study/bench.cir" | grep -v '^Cinj ' | grep -v '^Vcp '
-            echo "Xreplica vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1"
-            echo "Ireplica vcp 0 1.37u"
+            sed '1,2d' "$study/bench.cir" | grep -v '^Cinj '
             sed '1d' "$study/swing.cir"
             sed 's/^op$/op\nlet vcp_v = v(vcp)\nprint vcp_v/' "$study/swing.ctl"
         } > "$folder/deck.sp"
@@ -214,7 +213,7 @@ mkdir -p "$folder"
     echo ".include $netlist"
     echo ".temp 27"
     echo ".include $study/core.cir"
-    echo ".param vdd=1.8 cd=10p vcp=0.55 vcn=1.6 ifol=10u"
+    echo ".param vdd=1.8 cd=10p vcn=1.6 ifol=10u"
     sed '1,2d' "$study/bench.cir" | grep -v '^Cinj '
     sed '1,3d' "$study/noise.cir"
     cat "$study/noise.ctl"
