@@ -226,7 +226,7 @@ predicted. With Cf shorted the loop's feedback factor is one, and the follower's
 loaded by the whole input capacitance, sits below the crossover. A resistive switch keeps the
 amplification state's crossover, because above 1/(2 pi R Cf) the feedback factor falls back to
 Cf/Cin, and the 0.5/20 um switch gives 65 deg or more in every case. The low-resistance switch
-never settles within the 20 us run, because the loop oscillates.
+never settles within the 20 us run, as its phase margin predicts.
 
 .. list-table:: Settling of ``in`` to 0.9 mV from the supply with the reset closed, tt
    :header-rows: 1
