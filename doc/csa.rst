@@ -376,7 +376,9 @@ replica, so that it follows the devices' Vsg with process and temperature. A sin
      - 0.796
      - 0.20 %
 
-Every other table of the study takes the cascode's gate from this diode.
+Every other table of the study takes the cascode's gate from this diode. The NMOS cascode's gate
+is a fixed 1.6 V in every run, so the four corners of the replica table already hold with it
+fixed. Its replica, and the sink replica's 201 kOhm of high_po, are left for the bias network.
 
 At 10 pF, where the wake row binds, the two-phase reset leaves at most 0.23 mV at the release,
 but the second phase takes 2.0 us at ss_hot, so the bias-ready and wake timing must allow for
