@@ -1,16 +1,13 @@
 """The CSA's feedback network, Cf in parallel with Rf, as the kit's sizing record sizes it."""
 
-from pathlib import Path
-
 from eupyx.circuit import Capacitor, Cell, Port, Resistor, Ring
-from eupyx.sizing.record import read
 
-RECORDS = Path(__file__).resolve().parent / "sizing"
+from .sizing import record
 
 
 def sized(kit_name: str) -> dict:
     """Cf and Rf from `eupyx size`."""
-    return read(RECORDS / f"{kit_name}.toml", kit_name)["shaping"]
+    return record(kit_name)["shaping"]
 
 
 def csa_feedback(kit) -> Cell:

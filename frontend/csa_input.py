@@ -1,16 +1,13 @@
 """The CSA input device M1 with its end dummies and guard rings, as the kit's sizing record sizes it."""
 
-from pathlib import Path
-
 from eupyx.circuit import Cell, Mos, Port, Ring
-from eupyx.sizing.record import read
 
-RECORDS = Path(__file__).resolve().parent / "sizing"
+from .sizing import record
 
 
 def sized(kit_name: str) -> dict:
     """M1's fingers, finger width, length and current from `eupyx size`."""
-    return read(RECORDS / f"{kit_name}.toml", kit_name)["input"]
+    return record(kit_name)["input"]
 
 
 def csa_input(kit) -> Cell:

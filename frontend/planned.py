@@ -6,18 +6,15 @@ from __future__ import annotations
 import math
 from dataclasses import replace
 from functools import lru_cache
-from pathlib import Path
 
 from eupyx.gmid.table import Tables
 from eupyx.shaping import Channel
 from eupyx.sizing.agreement import design_of
 from eupyx.sizing.model import channel as sized_channel
 from eupyx.sizing.model import first_stage, noise_of
-from eupyx.sizing.record import read
 
-from .sizing import PLANS
+from .sizing import PLANS, record
 
-RECORDS = Path(__file__).resolve().parent / "sizing"
 # integrator time constant per shaping code
 CODES = {0: 120e-9, 1: 450e-9, 2: 870e-9, 3: 1200e-9}
 
@@ -38,11 +35,11 @@ def _check(kit: str, code: int = 1) -> None:
 @lru_cache(maxsize=None)
 def _sized(kit: str):
     plan = PLANS[kit]
-    record = read(RECORDS / f"{kit}.toml", kit)
-    design = design_of(record)
+    sized = record(kit)
+    design = design_of(sized)
     corner = plan.corners[0]
     stage, _ = first_stage(plan, design, corner, Tables(kit))
-    return plan, record, design, corner, stage
+    return plan, sized, design, corner, stage
 
 
 def channel(kit: str, code: int = 1, cd: float = 10e-12) -> Channel:
@@ -54,8 +51,8 @@ def channel(kit: str, code: int = 1, cd: float = 10e-12) -> Channel:
 
 def describe(kit: str) -> str:
     _check(kit)
-    plan, record, design, _, stage = _sized(kit)
-    size, sink, shaping = record["input"], record["sink"], record["shaping"]
+    plan, sized, design, _, stage = _sized(kit)
+    size, sink, shaping = sized["input"], sized["sink"], sized["shaping"]
     white = math.sqrt(stage.m1.white) * 1e9
     return (f"{size['device']} {design.input_width(plan) * 1e6:g}/{size['length_um']:g} um at "
             f"{size['current_ua']:g} uA (gm {stage.m1.gm * 1e3:.3g} mS, Cgg {stage.m1.cgg * 1e12:.3g} pF, "

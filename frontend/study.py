@@ -188,6 +188,23 @@ def _pulse_axes(axes, entries, out: Path, title: str) -> None:
     axes.legend(fontsize="x-small")
 
 
+def _enc_axes(axes, title: str) -> None:
+    axes.set_xlabel("Cd (pF)")
+    axes.set_ylabel("ENC (e rms)")
+    axes.set_title(title, loc="left", fontsize="medium")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize="x-small")
+
+
+def _save(figure, path: Path) -> Path:
+    import matplotlib.pyplot as plt
+
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+    return path
+
+
 def plot(results, out: Path, figures: Path) -> list[Path]:
     import matplotlib
 
@@ -209,16 +226,8 @@ def plot(results, out: Path, figures: Path) -> list[Path]:
     right.plot([10, 100], flat, "s", label="vn^2 times B (reference's method)")
     right.plot([cd * 1e12 for cd in ENC_CD], [results[f"reference/ti450/{_pf(cd)}"][1]["enc_e"] for cd in ENC_CD],
                "o", label="ngspice")
-    right.set_xlabel("Cd (pF)")
-    right.set_ylabel("ENC (e rms)")
-    right.set_title("Reference channel, ti = 450 ns", loc="left", fontsize="medium")
-    right.grid(True, alpha=0.3)
-    right.legend(fontsize="x-small")
-    figure.tight_layout()
-    path = figures / "study_reference.png"
-    figure.savefig(path, dpi=110)
-    plt.close(figure)
-    written.append(path)
+    _enc_axes(right, "Reference channel, ti = 450 ns")
+    written.append(_save(figure, figures / "study_reference.png"))
 
     figure, (left, right) = plt.subplots(1, 2, figsize=(11, 4.2))
     _pulse_axes(left, [(f"code {code}", known[f"sky130/code{code}/cd10"]) for code in planned.CODES], out,
@@ -229,16 +238,8 @@ def plot(results, out: Path, figures: Path) -> list[Path]:
         right.plot([cd * 1e12 for cd in ENC_CD], [results[f"{kit}/code1/{_pf(cd)}"][1]["enc_e"] for cd in ENC_CD],
                    "o", color=line.get_color(), label=f"{kit}, ngspice")
     right.axhline(800, color="grey", linestyle=":", label="limit at 10 pF, 800 e")
-    right.set_xlabel("Cd (pF)")
-    right.set_ylabel("ENC (e rms)")
-    right.set_title("Our channel as sized, code 1, tt", loc="left", fontsize="medium")
-    right.grid(True, alpha=0.3)
-    right.legend(fontsize="x-small")
-    figure.tight_layout()
-    path = figures / "study_channel.png"
-    figure.savefig(path, dpi=110)
-    plt.close(figure)
-    written.append(path)
+    _enc_axes(right, "Our channel as sized, code 1, tt")
+    written.append(_save(figure, figures / "study_channel.png"))
     return written
 
 

@@ -1,7 +1,17 @@
-"""What the sizing of each kit takes as given, and its search grid."""
+"""What the sizing of each kit takes as given, its search grid, and the records it writes."""
+
+from pathlib import Path
 
 from eupyx.sizing.model import Branch, Corner, Plan
 from eupyx.sizing.optimise import Grid
+from eupyx.sizing.record import read
+
+RECORDS = Path(__file__).resolve().parent
+
+
+def record(kit_name: str) -> dict:
+    """The kit's sizing record, as `eupyx size` wrote it."""
+    return read(RECORDS / f"{kit_name}.toml", kit_name)
 
 # branches of the architecture's current table besides M1 and the fold or mirror branch
 OTHER_CURRENTS = {"output_stage": 20e-6, "shaper_amplifier": 40e-6, "bias": 15e-6}
