@@ -207,6 +207,15 @@ class Rules:
     urpm_width: float = 1.27
     resistor_psdm_enclosure: float = 0.11
     resistor_npc_enclosure: float = 0.095
+    # minimum metal areas (met1.6, met2.6, met3.6, met4.4a), and the spacing of met3 and met4
+    # next to a shape wider than wide_metal (met3.3d, met4.5b)
+    met1_area: float = 0.083
+    met2_area: float = 0.0676
+    met3_area: float = 0.24
+    met4_area: float = 0.24
+    met3_wide_spacing: float = 0.4
+    met4_wide_spacing: float = 0.4
+    wide_metal: float = 3.0
 
 
 RULES = Rules()
