@@ -27,12 +27,14 @@ class Entry:
 
 
 def catalogue() -> dict[str, Entry]:
+    from frontend.csa import csa
     from frontend.csa_feedback import csa_feedback
     from frontend.csa_input import csa_input
 
     return {
         "csa_input": Entry(csa_input, "frontend/csa_input.py", guarded_mos),
         "csa_feedback": Entry(csa_feedback, "frontend/csa_feedback.py", parallel_rc),
+        "csa": Entry(csa, "frontend/csa.py", None),
     }
 
 

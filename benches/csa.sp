@@ -1,0 +1,35 @@
+* csa bench: output step per input charge and the decay time constant of csa_out
+.param cd=10p cinj=1p vstep=20m ibias=1.818u
+.csparam cinj={cinj}
+.csparam vstep={vstep}
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Ibias vdd ibias {ibias}
+Vrst rst 0 0
+Vfine rst_fine 0 0
+Vpd pd 0 0
+Xdut in csa_out vdd vss ibias rst rst_fine pd csa
+Cd in 0 {cd}
+
+* falling step on the injection capacitor at 1 us
+Vtest test 0 pwl(0 0 1u 0 1.001u {-vstep})
+Cinj test in {cinj}
+
+* stands in for the shaper's input network
+C2 csa_out shaper 1.9p
+R2 shaper vref 25k
+Vref vref 0 {vdd / 2}
+
+.control
+tran 5n 13u 0 5n
+meas tran base avg v(csa_out) from=0.5u to=1u
+meas tran top max v(csa_out) from=1u to=3u
+meas tran early find v(csa_out) at=5u
+meas tran late find v(csa_out) at=11u
+let charge_fc = cinj * vstep * 1e15
+let gain_mv_fc = (top - base) * 1e3 / charge_fc
+let decay_us = 6 / ln((early - base) / (late - base))
+print gain_mv_fc decay_us
+.endc
+.end
