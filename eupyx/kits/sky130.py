@@ -122,7 +122,11 @@ LAYERS = {
     "polyres": (66, 13),
     "urpm": (79, 20),
     "boundary": (235, 4),
+    "lvtn": (125, 44),
 }
+
+# transistors the layout draws: the diffusion's type and the threshold implant over the gate
+MOS_KINDS = {"nfet": ("n", None), "nfet_lvt": ("n", "lvtn"), "pfet": ("p", None)}
 
 LABELS = {
     "li": (67, 5),
@@ -207,6 +211,13 @@ class Rules:
     urpm_width: float = 1.27
     resistor_psdm_enclosure: float = 0.11
     resistor_npc_enclosure: float = 0.095
+    # transistor blocks: difftap.2, licon.7, difftap.10, poly.1b and lvtn.4b, npc.2
+    gate_width: float = 0.42
+    tap_enclosure_licon: float = 0.12
+    nwell_enclosure_tap: float = 0.18
+    lvtn_gate_length: float = 0.35
+    lvtn_enclosure_gate: float = 0.18
+    npc_spacing: float = 0.27
     # minimum metal areas (met1.6, met2.6, met3.6, met4.4a), and the spacing of met3 and met4
     # next to a shape wider than wide_metal (met3.3d, met4.5b)
     met1_area: float = 0.083
