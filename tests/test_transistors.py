@@ -12,11 +12,10 @@ from tests.cases.primitive_cases import boxes, merged
 
 KIT = cases.KIT
 RULES = cases.RULES
-KINDS = {device: (kind, threshold) for device, (kind, threshold) in KIT.MOS_KINDS.items()}
 
 
 def faults(cell, device="nfet"):
-    return cases.block_faults(cell, *KINDS[device])
+    return cases.block_faults(cell, *KIT.MOS_KINDS[device])
 
 
 # drawn blocks
