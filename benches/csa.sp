@@ -3,6 +3,9 @@
 .csparam cinj={cinj}
 .csparam vstep={vstep}
 
+* the DC solution has a second, false state with M1 off; start near the real one
+.nodeset v(in)=0.8 v(csa_out)=0.8
+
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ibias vdd ibias {ibias}

@@ -27,6 +27,9 @@ FOLLOWER_SINK_FINGERS = 11
 # the xhigh_po resistor in series with the fine reset switch
 FINE_RESET_RESISTANCE = 300e3
 
+# bias line filters into the sink's and the load's gates, bypassed during reset
+FILTER_RESISTANCE = 5e6
+
 SWITCH_LENGTH = 0.15e-6
 LOGIC_WIDTH = 0.42e-6
 
@@ -61,6 +64,17 @@ def _pair(name: str, a: str, b: str, control: str, inverse: str) -> tuple[Switch
     )
 
 
+def _filter(name: str, source: str, filtered: str, capacitor: Mos):
+    from eupyx.kits import sky130
+
+    return (
+        Resistor(f"Rfilter{name}", "poly_resistor", source, filtered, 0.35e-6, sky130.xhigh_po_length(FILTER_RESISTANCE),
+                 "vss"),
+        capacitor,
+        *_pair(f"Sfilter{name}", source, filtered, "rst", "rstb"),
+    )
+
+
 def _inverter(name: str, source: str, inverse: str) -> tuple[Mos, Mos]:
     return (
         Mos(f"{name}N", "nfet", inverse, source, "vss", "vss", LOGIC_WIDTH, SWITCH_LENGTH),
@@ -84,11 +98,11 @@ def csa(kit) -> Cell:
 
     core = [
         Instance("input", csa_input(kit), ("in", "fold", "vdd", "vdd", "vss")),
-        Mos("Msink", "nfet", "fold", "vbn", "sink", "vss", SINK_FINGER_WIDTH, sink["length_um"] * 1e-6, sink_fingers),
+        Mos("Msink", "nfet", "fold", "vbnf", "sink", "vss", SINK_FINGER_WIDTH, sink["length_um"] * 1e-6, sink_fingers),
         *(degeneration(f"Rdeg{index}", "sink") for index in range(sink_fingers // REPLICA_FINGERS)),
-        Mos("Mcascode", "nfet_lvt", "hiz", "vcn", "fold", "vss", 7e-6, 0.5e-6),
-        load_finger("Mload", "pc", "vbp", LOAD_FINGERS),
-        Mos("Mpcascode", "pfet", "hiz", "vcp", "pc", "vdd", 5e-6, 1e-6, 15),
+        Mos("Mcascode", "nfet_lvt", "hiz", "vcnf", "fold", "vss", 7e-6, 0.5e-6),
+        load_finger("Mload", "pc", "vbpf", LOAD_FINGERS),
+        Mos("Mpcascode", "pfet", "hiz", "vcpf", "pc", "vdd", 5e-6, 1e-6, 15),
         # compensation of the high-impedance node, about 2 pF of gate
         Mos("Mcomp", "nfet", "vss", "hiz", "vss", "vss", 7e-6, 8e-6, 4),
         Mos("Mfollower", "nfet_lvt", "vdd", "hiz", "out", "vss", 5e-6, 0.5e-6, 4),
@@ -113,6 +127,16 @@ def csa(kit) -> Cell:
         # PMOS cascode's gate from a diode at the load's current density
         mirror("Mcp", "vcp"),
         Mos("Mcpdiode", "pfet", "vcp", "vcp", "vdd", "vdd", 2.65e-6, 1e-6),
+        # RC filters take the bias branches' noise out of the shaper's band. It is mirrored
+        # elevenfold into the load and 64-fold into the sink, whose degeneration bootstraps most
+        # of its own gate capacitance. The cascodes' gate noise reaches the input divided only by
+        # M1's intrinsic gain, or by the load's, which sits near the edge of saturation. Each
+        # filter is bypassed during reset, for the start-up. The kit refuses a 7/8 um pfet at ff
+        # and -40 C (negative pclm), so the PMOS capacitors are 5/8 um.
+        *_filter("p", "vbp", "vbpf", Mos("Mfilterp", "pfet", "vdd", "vbpf", "vdd", "vdd", 5e-6, 8e-6, 6)),
+        *_filter("n", "vbn", "vbnf", Mos("Mfiltern", "nfet", "vss", "vbnf", "vss", "vss", 7e-6, 8e-6, 8)),
+        *_filter("cn", "vcn", "vcnf", Mos("Mfiltercn", "nfet", "vss", "vcnf", "vss", "vss", 7e-6, 8e-6, 4)),
+        *_filter("cp", "vcp", "vcpf", Mos("Mfiltercp", "pfet", "vdd", "vcpf", "vdd", "vdd", 5e-6, 8e-6, 6)),
     ]
 
     # power-down: every bias line off and the output at vdd

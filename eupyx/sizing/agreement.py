@@ -19,8 +19,10 @@ from .model import Corner, Design, Plan, SizingError, first_stage, sink_current
 
 ROOT = Path(__file__).resolve().parents[2]
 # allowed deviation of ngspice from the prediction, as a fraction
-LIMITS = {"gm": 0.05, "cgg": 0.10, "enc": 0.15}
+LIMITS = {"gm": 0.05, "cgg": 0.10, "enc": 0.15, "enc_csa": 0.15}
 CORNERS = ("tt", "ss_hot")
+# kits whose csa cell is built, whose noise is also held against the model
+CSA_KITS = ("sky130",)
 PENDING_PREFIX = "eupyx:agreement:"
 # the tables' finger width, so that the bench's sink sits in the tables' width bin
 SINK_FINGER = 5e-6
@@ -98,6 +100,21 @@ def predicted_enc(plan: Plan, design: Design, corner: Corner, tables: Tables) ->
     white = {name: value for name, value in found.white.items() if name in ("m1", "sink", "sink_resistor")}
     flicker = tuple(value for name, value in found.flicker.items() if name in ("m1", "sink"))
     noise = Noise(series_white=sum(white.values()), series_flicker=flicker, temperature=corner.temperature)
+    try:
+        return enc(channel(bench_plan, design.td, design.tf, corner, found.m1.cgg, noise))["total"]
+    except ShapingError as error:
+        raise SizingError(str(error)) from None
+
+
+def predicted_csa_enc(plan: Plan, design: Design, corner: Corner, tables: Tables) -> float:
+    """The model of the csa agreement bench: the whole first stage as sized, the plan's CSA loop,
+    an ideal CR-RC and noisy resistors. The cascodes and the follower are not in the model."""
+    from .model import channel
+
+    found, _ = first_stage(plan, design, corner, tables)
+    bench_plan = replace(plan, wiring=0.0, shaper_gain=1e6, shaper_unity_gain=0.0, shaper_amplifier=0.0)
+    noise = Noise(series_white=sum(found.white.values()), series_flicker=tuple(found.flicker.values()),
+                  temperature=corner.temperature)
     try:
         return enc(channel(bench_plan, design.td, design.tf, corner, found.m1.cgg, noise))["total"]
     except ShapingError as error:
@@ -190,6 +207,34 @@ def enc_bench(kit_name: str, record: dict, corner: Corner, folder: Path, tables:
     return figures["onoise_total"] / gain
 
 
+def csa_netlist(kit_name: str, folder: Path) -> Path:
+    """The schematic netlist of the csa cell with its sub-cells."""
+    from frontend.csa import csa
+
+    kit = load(kit_name)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "csa.spice"
+    path.write_text(spice.netlist(csa(kit), kit, "frontend/csa.py"))
+    return path
+
+
+def csa_enc_bench(kit_name: str, record: dict, corner: Corner, folder: Path) -> float:
+    """ENC of the csa cell through the ideal CR-RC: .noise over the charge gain per electron."""
+    kit = load(kit_name)
+    shaping = record["shaping"]
+    values = {"c2": shaping["c2_pf"] * 1e-12, "r2": shaping["r2_kohm"] * 1e3, "c3": shaping["c3_pf"] * 1e-12,
+              "rint": shaping["r_int_kohm"] * 1e3}
+    deck = ngspice.with_header(ROOT / "benches" / "agreement_csa.sp", _header(kit, corner, [csa_netlist(kit_name, folder)]))
+    deck = _with_parameters(deck, values)
+    figures = ngspice.run(deck, folder, ["idd_ua", "onoise_total"], init=ngspice.init_lines(kit))
+    try:
+        times, samples = read_waveform(folder / "pulse.txt")
+        pulse = measure(times, samples, start=100e-9 + 0.2e-9, polarity=-1)
+    except MeasureError as error:
+        raise SizingError(f"csa agreement bench: {error}") from None
+    return figures["onoise_total"] / (pulse.peak / 20e-15 * ELECTRON)
+
+
 def _sink(plan, design, corner, tables):
     from .model import sink
 
@@ -251,6 +296,10 @@ def figures(kit_name: str, plan: Plan, record: dict, out: Path, values: Path | N
         measured = enc_bench(kit_name, record, corner, out / kit_name / name / "enc", tables, plan)
         found.append(Figure(kit_name, "enc", name, "schematic", predicted_enc(plan, design, corner, tables),
                             measured, run))
+        if kit_name in CSA_KITS:
+            measured = csa_enc_bench(kit_name, record, corner, out / kit_name / name / "enc_csa")
+            found.append(Figure(kit_name, "enc_csa", name, "schematic",
+                                predicted_csa_enc(plan, design, corner, tables), measured, run))
     return found
 
 
@@ -280,7 +329,7 @@ def verdict(found: list[Figure], pending: dict[str, str], kit: str) -> list[str]
     return problems
 
 
-NAMES = {"gm": ("gm", "mS"), "cgg": ("Cgg", "pF"), "enc": ("ENC", "e")}
+NAMES = {"gm": ("gm", "mS"), "cgg": ("Cgg", "pF"), "enc": ("ENC", "e"), "enc_csa": ("ENC of the csa cell", "e")}
 
 
 def table(found: list[Figure], run: str) -> str:
