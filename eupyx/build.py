@@ -13,6 +13,7 @@ import gdstk
 from . import spice
 from .circuit import Cell
 from .kits import load
+from .layout.csa_layout import csa_layout
 from .layout.primitives import guarded_mos, parallel_rc
 
 # fixed GDS time stamps, so a rebuild gives the same bytes
@@ -34,7 +35,7 @@ def catalogue() -> dict[str, Entry]:
     return {
         "csa_input": Entry(csa_input, "frontend/csa_input.py", guarded_mos),
         "csa_feedback": Entry(csa_feedback, "frontend/csa_feedback.py", parallel_rc),
-        "csa": Entry(csa, "frontend/csa.py", None),
+        "csa": Entry(csa, "frontend/csa.py", csa_layout),
     }
 
 
@@ -47,7 +48,8 @@ def views(kit_name: str) -> dict[str, bytes | str]:
         made[f"spice/{name}.spice"] = spice.netlist(cell, kit, entry.source)
         if entry.draw is not None:
             library = gdstk.Library(name=name, unit=1e-6, precision=1e-9)
-            library.add(entry.draw(cell, kit).cell)
+            top = entry.draw(cell, kit).cell
+            library.add(top, *top.dependencies(True))
             with tempfile.TemporaryDirectory() as folder:
                 path = Path(folder) / f"{name}.gds"
                 library.write_gds(str(path), timestamp=_EPOCH)
