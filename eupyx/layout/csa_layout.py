@@ -9,9 +9,9 @@ import numpy as np
 
 from ..circuit import Cell, DescriptionError, Instance, Mos, Resistor, Ring, Switch
 from .geometry import Box, Drawing
-from .primitives import guarded_mos, parallel_rc, tap_ring
+from .primitives import CONTACTED_DIFFUSION, guarded_mos, parallel_rc, tap_ring
 from .resistors import join_heads, placed_serpentine, resistor_array
-from .transistors import MosBlock, mos_block
+from .transistors import EDGE, MosBlock, mos_block
 from .wiring import overlap, via_between
 
 SUBCELLS = {"csa_input": guarded_mos, "csa_feedback": parallel_rc}
@@ -34,12 +34,12 @@ RING_GAP = 1.2
 # resistor legs, and met1 pads beside resistor heads for via stacks
 SERPENTINE_LEG = 7.0
 FINE_LEG = 10.0
+FILTER_LEG = 25.0
 HEAD_PAD = 2.0
 # port pads along the top, left to right; in is labelled on its met4 bar and vss on the ring
 PORT_PAD = 1.0
 PAD_ORDER = ("ibias", "pd", "vdd", "rst", "rst_fine", "out")
 INNER_LABEL = "hiz"
-FILTER_LEG = 25.0
 
 # rows by device name; the top band's reset switches; anything not named here is drawn in the
 # extra n row, p row or row of serpentines
@@ -227,21 +227,53 @@ class Row:
     metal_right: float = 0.0
 
 
+def _jogs(mos: Mos) -> tuple[float, float, float]:
+    """Room left of a block, right of it and after it; a one-finger block's buses reach past it,
+    so its tracks clear the gate's."""
+    if mos.fingers > 1:
+        return 0.0, 0.0, 0.0
+    left = JOG if mos.source not in (mos.body, mos.drain) else 0.0
+    right = JOG if mos.drain != mos.body else 0.0
+    return left, right, SPACER
+
+
+def _footprint(mos: Mos) -> float:
+    pitch = round(mos.length * 1e6, 6) + CONTACTED_DIFFUSION
+    return CONTACTED_DIFFUSION + (mos.fingers + 2 * mos.dummies) * pitch + 2 * EDGE + sum(_jogs(mos))
+
+
+def _pack(devices, width: float) -> list[list[Mos]]:
+    """Devices in rows no wider than `width`; a block wider than a row is split evenly by fingers."""
+    rows, row, used = [], [], 0.0
+    for device in devices:
+        mos = _as_mos(device)
+        parts = [mos]
+        count = 1
+        while not mos.dummies and count < mos.fingers and max(_footprint(part) for part in parts) > width:
+            count += 1
+            parts = [replace(mos, fingers=mos.fingers // count + (index < mos.fingers % count))
+                     for index in range(count)]
+        for part in parts:
+            if row and used + _footprint(part) > width:
+                rows.append(row)
+                row, used = [], 0.0
+            row.append(part)
+            used += _footprint(part)
+    return [*rows, row] if row else rows
+
+
 def _row(drawing: Drawing, router: Router, devices, x: float, y: float) -> Row:
     row = Row()
     for device in devices:
         mos = _as_mos(device)
-        # a one-finger block's buses reach past it, so its tracks clear the gate's
-        single = mos.fingers == 1
-        left = JOG if single and mos.source not in (mos.body, mos.drain) else 0.0
-        right = JOG if single and mos.drain != mos.body else 0.0
+        left, right, spacer = _jogs(mos)
         x += left
         block = mos_block(drawing, mos, x, y)
         _terminals(drawing, router, mos, block, left, right)
         row.blocks.append((mos, block))
         row.extent = block.outline if row.extent is None else row.extent.union(block.outline)
         row.metal_right = max(row.metal_right, block.drain.x1 + right)
-        x = block.outline.x1 + right + (SPACER if single else 0.0)
+        x = block.outline.x1 + right + spacer
     return row
 
 
@@ -405,7 +437,7 @@ def csa_layout(cell: Cell, kit) -> Drawing:
     router.pin(replica.plus, "met1", _head_pad(drawing, replica_strip.bottom, 1))
     band = max(sink_rows[-1].extent.y1, array.implant.y1) + BAND_GAP
 
-    # n row: compensation, cascode and follower, then bias mirror, power-down and inverters
+    # n row: bias mirror and power-down, compensation, cascode and follower, inverters
     n_row = _row(drawing, router, group(*N_ROW), 0.0, band)
     snake = placed_serpentine(drawing, cn, SERPENTINE_LEG, drawing.snap(n_row.metal_right + 1.5), band + 1.0)
     heads = sorted(snake.heads, key=lambda head: head.x0)
@@ -422,9 +454,10 @@ def csa_layout(cell: Cell, kit) -> Drawing:
     kinds = {device.name: kit.MOS_KINDS[device.device][0] for device in rest if not isinstance(device, Resistor)}
     n_rows = [n_row]
     extra = [device for device in rest if kinds.get(device.name) == "n"]
-    if extra:
-        n_rows.append(_row(drawing, router, extra, 0.0, band))
-        band = n_rows[-1].extent.y1 + BAND_GAP
+    for line in _pack(extra, array.implant.x1):
+        n_rows.append(_row(drawing, router, line, 0.0, band))
+        band = n_rows[-1].extent.y1
+    band += BAND_GAP
     extra = [device for device in rest if isinstance(device, Resistor)]
     if extra:
         band = _serpentines(drawing, router, extra, 0.0, band, array.implant.x1) + BAND_GAP
@@ -437,8 +470,8 @@ def csa_layout(cell: Cell, kit) -> Drawing:
     p_rows = [_row(drawing, router, [replace(load, fingers=half), *group(*P_LOW),
                                      replace(load, fingers=load.fingers - half)], 0.0, band)]
     p_rows.append(_row(drawing, router, group(*P_HIGH), 0.0, p_rows[-1].extent.y1))
-    if extra:
-        p_rows.append(_row(drawing, router, extra, 0.0, p_rows[-1].extent.y1))
+    for line in _pack(extra, array.implant.x1):
+        p_rows.append(_row(drawing, router, line, 0.0, p_rows[-1].extent.y1))
     _p_well(drawing, p_rows)
     for row in p_rows:
         _body_pad(drawing, router, row, "vdd")
@@ -453,7 +486,7 @@ def csa_layout(cell: Cell, kit) -> Drawing:
     # the input's gate bar and the feedback's in bar on one row along the top
     gate_depth = _depth(input_cell, "met2", "gate", kit)
     in_depth = _depth(feedback_cell, "met4", "in", kit)
-    heights = [cell.bounding_box()[1][1] - cell.bounding_box()[0][1] for cell in (input_cell, feedback_cell)]
+    heights = [sub.bounding_box()[1][1] - sub.bounding_box()[0][1] for sub in (input_cell, feedback_cell)]
     line = drawing.snap(band + max(heights[0] - gate_depth, heights[1] - in_depth))
     placed_input = _place(drawing, input_cell, 0.0, line + gate_depth)
     input_box = placed_input.extent
