@@ -24,15 +24,18 @@ C2 csa_out shaper 1.9p
 R2 shaper vref 25k
 Vref vref 0 {vdd / 2}
 
+* The operating point is solved only to reltol, and csa_out drifts back from it with Rf Cf, so
+* the decay is fitted from three samples 3 us apart, which needs no baseline.
 .control
-tran 5n 13u 0 5n
-meas tran base avg v(csa_out) from=0.5u to=1u
+tran 5n 10.5u 0 5n
+meas tran base find v(csa_out) at=0.99u
 meas tran top max v(csa_out) from=1u to=3u
-meas tran early find v(csa_out) at=5u
-meas tran late find v(csa_out) at=11u
+meas tran first find v(csa_out) at=4u
+meas tran second find v(csa_out) at=7u
+meas tran third find v(csa_out) at=10u
 let charge_fc = cinj * vstep * 1e15
 let gain_mv_fc = (top - base) * 1e3 / charge_fc
-let decay_us = 6 / ln((early - base) / (late - base))
+let decay_us = 3 / ln((first - second) / (second - third))
 print gain_mv_fc decay_us
 .endc
 .end

@@ -103,11 +103,13 @@ def csa(kit) -> Cell:
         Mos("Mcascode", "nfet_lvt", "hiz", "vcnf", "fold", "vss", 7e-6, 0.5e-6),
         load_finger("Mload", "pc", "vbpf", LOAD_FINGERS),
         Mos("Mpcascode", "pfet", "hiz", "vcpf", "pc", "vdd", 5e-6, 1e-6, 15),
-        # compensation of the high-impedance node, about 2 pF of gate
-        Mos("Mcomp", "nfet", "vss", "hiz", "vss", "vss", 7e-6, 8e-6, 4),
+        # compensation of the high-impedance node, about 3.5 pF of gate, for a closed-loop time
+        # constant near the 30 ns that the sizing takes; a faster loop lets more of M1's white
+        # noise through the differentiator
+        Mos("Mcomp", "nfet", "vss", "hiz", "vss", "vss", 7e-6, 8e-6, 7),
         Mos("Mfollower", "nfet_lvt", "vdd", "hiz", "out", "vss", 5e-6, 0.5e-6, 4),
         Switch("Sfollower", "nfet", "out", "fsink", "rstb", "vss", 4e-6, SWITCH_LENGTH),
-        mirror("Mfsink", "fsink", FOLLOWER_SINK_FINGERS),
+        Mos("Mfsink", "nfet", "fsink", "vbf", "vss", "vss", MIRROR_WIDTH, MIRROR_LENGTH, FOLLOWER_SINK_FINGERS),
         Instance("feedback", csa_feedback(kit), ("out", "in", "vss")),
     ]
 
@@ -133,10 +135,12 @@ def csa(kit) -> Cell:
         # M1's intrinsic gain, or by the load's, which sits near the edge of saturation. Each
         # filter is bypassed during reset, for the start-up. The kit refuses a 7/8 um pfet at ff
         # and -40 C (negative pclm), so the PMOS capacitors are 5/8 um.
-        *_filter("p", "vbp", "vbpf", Mos("Mfilterp", "pfet", "vdd", "vbpf", "vdd", "vdd", 5e-6, 8e-6, 6)),
-        *_filter("n", "vbn", "vbnf", Mos("Mfiltern", "nfet", "vss", "vbnf", "vss", "vss", 7e-6, 8e-6, 8)),
+        *_filter("p", "vbp", "vbpf", Mos("Mfilterp", "pfet", "vdd", "vbpf", "vdd", "vdd", 5e-6, 8e-6, 12)),
+        *_filter("n", "vbn", "vbnf", Mos("Mfiltern", "nfet", "vss", "vbnf", "vss", "vss", 7e-6, 8e-6, 16)),
         *_filter("cn", "vcn", "vcnf", Mos("Mfiltercn", "nfet", "vss", "vcnf", "vss", "vss", 7e-6, 8e-6, 4)),
-        *_filter("cp", "vcp", "vcpf", Mos("Mfiltercp", "pfet", "vdd", "vcpf", "vdd", "vdd", 5e-6, 8e-6, 6)),
+        # the follower's sink injects its noise at csa_out, where the loop gain is small in the shaper's band
+        *_filter("f", "ibias", "vbf", Mos("Mfilterf", "nfet", "vss", "vbf", "vss", "vss", 7e-6, 8e-6, 4)),
+        *_filter("cp", "vcp", "vcpf", Mos("Mfiltercp", "pfet", "vdd", "vcpf", "vdd", "vdd", 5e-6, 8e-6, 12)),
     ]
 
     # power-down: every bias line off and the output at vdd

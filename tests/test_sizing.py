@@ -260,3 +260,35 @@ def test_the_agreement_table_lists_every_figure_and_its_run():
     assert "Run: the run." in text
     assert text.count("   * - ") == len(found) + 1
     assert "extracted (signoff run)" in text and "+50.0 %" in text
+
+
+def test_the_noisy_xhigh_po_gives_4kt_over_r(tmp_path):
+    # hand calculation: a 2.5 MOhm Rf at 27 C, its current noise into a shorted node
+    from eupyx import ngspice
+    from eupyx.kits import load
+
+    kit = load("sky130")
+    wrapper, body = agreement.noisy_xhigh_po(tmp_path)
+    head = f".include {wrapper}\n" + ngspice.header(kit, includes=[body])
+    length = kit.xhigh_po_length(2.5e6) * 1e6
+    deck = (f"* noisy xhigh_po\n{head}v1 a 0 dc 0 ac 1\nxr a b 0 sky130_fd_pr__res_xhigh_po_0p35 l={length:g}\n"
+            "vsense b 0 0\nhsense out 0 vsense 1\n"
+            ".control\nnoise v(out) v1 lin 1 1k 1k\nlet density = onoise_spectrum\nprint density\n.endc\n.end\n")
+    found = ngspice.run(deck, tmp_path / "run", ["density"])
+    hand = math.sqrt(4 * 1.380649e-23 * 300.15 / 2.5e6)
+    assert found["density"] == pytest.approx(hand, rel=0.1)
+
+
+def test_the_noisy_xhigh_po_needs_the_kits_model(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(SizingError, match="missing"):
+        agreement.noisy_xhigh_po(tmp_path / "out")
+    models = tmp_path / "garbled" / agreement.XHIGH_PO_MODELS
+    models.parent.mkdir(parents=True)
+    models.write_text(".subckt sky130_fd_pr__res_xhigh_po r0 r1 sub\nrbody t1 t2 1k\n.ends sky130_fd_pr__res_xhigh_po\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "garbled"))
+    with pytest.raises(SizingError, match="no single body resistor"):
+        agreement.noisy_xhigh_po(tmp_path / "out")
+    models.write_text("* nothing here\n")
+    with pytest.raises(SizingError, match="holds no"):
+        agreement.noisy_xhigh_po(tmp_path / "out")

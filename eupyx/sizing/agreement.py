@@ -218,13 +218,47 @@ def csa_netlist(kit_name: str, folder: Path) -> Path:
     return path
 
 
+XHIGH_PO_MODELS = "sky130A/libs.tech/combined/continuous/models_resistors.spice"
+
+
+def noisy_xhigh_po(folder: Path) -> tuple[Path, Path]:
+    """The 0.35 um xhigh_po with a noisy body: a wrapper read before the kit's library, and the
+    kit's subcircuit under a new name with its body resistor noisy, read after it.
+
+    The body is a behavioural resistor, which ngspice leaves noiseless, so Rf and the sink's
+    degeneration would drop out of the ENC. ngspice keeps the first definition of a subcircuit,
+    and the model's parameters must follow the library's, hence the two files."""
+    source = Path(os.environ["PDK_ROOT"]) / XHIGH_PO_MODELS
+    if not source.is_file():
+        raise SizingError(f"{source} is missing")
+    found = re.search(r"(?ms)^\.subckt\s+sky130_fd_pr__res_xhigh_po\s.*?^\.ends sky130_fd_pr__res_xhigh_po\s*$",
+                      source.read_text())
+    if not found:
+        raise SizingError(f"{source} holds no sky130_fd_pr__res_xhigh_po subcircuit")
+    marked, count = re.subn(r"(?m)^(rbody t1 t2 resbody r = .*\n(?:\+.*\n)*)", r"\g<1>+ noisy=1\n", found.group(0))
+    if count != 1:
+        raise SizingError(f"{source}: no single body resistor to make noisy")
+    marked = re.sub(r"(?m)^(\.subckt\s+|\.ends\s+)sky130_fd_pr__res_xhigh_po\b", r"\g<1>noisy_xhigh_po", marked)
+    folder.mkdir(parents=True, exist_ok=True)
+    wrapper = folder / "xhigh_po_0p35_noisy.spice"
+    wrapper.write_text("* written by eupyx agree: the 0.35 um xhigh_po on a noisy body\n"
+                       ".subckt sky130_fd_pr__res_xhigh_po_0p35 r0 r1 sub mult=1 l=1\n"
+                       "x0 r0 r1 sub noisy_xhigh_po l=l w=0.35 mult=mult\n"
+                       ".ends sky130_fd_pr__res_xhigh_po_0p35\n")
+    body = folder / "xhigh_po_noisy.spice"
+    body.write_text(f"* written by eupyx agree from {XHIGH_PO_MODELS}, with a noisy body\n{marked}\n")
+    return wrapper, body
+
+
 def csa_enc_bench(kit_name: str, record: dict, corner: Corner, folder: Path) -> float:
     """ENC of the csa cell through the ideal CR-RC: .noise over the charge gain per electron."""
     kit = load(kit_name)
     shaping = record["shaping"]
     values = {"c2": shaping["c2_pf"] * 1e-12, "r2": shaping["r2_kohm"] * 1e3, "c3": shaping["c3_pf"] * 1e-12,
               "rint": shaping["r_int_kohm"] * 1e3}
-    deck = ngspice.with_header(ROOT / "benches" / "agreement_csa.sp", _header(kit, corner, [csa_netlist(kit_name, folder)]))
+    wrapper, body = noisy_xhigh_po(folder)
+    head = f".include {wrapper}\n" + _header(kit, corner, [body, csa_netlist(kit_name, folder)])
+    deck = ngspice.with_header(ROOT / "benches" / "agreement_csa.sp", head)
     deck = _with_parameters(deck, values)
     figures = ngspice.run(deck, folder, ["idd_ua", "onoise_total"], init=ngspice.init_lines(kit))
     try:

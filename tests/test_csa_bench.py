@@ -1,0 +1,54 @@
+"""The csa bench's gain and decay against 1/Cf and Rf Cf, at tt on the schematic."""
+
+from pathlib import Path
+
+import pytest
+
+from eupyx import ngspice
+from eupyx.kits import load
+from frontend.csa import BIAS_CURRENT, csa
+from frontend.csa_feedback import csa_feedback
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT = load("sky130")
+
+
+@pytest.fixture(scope="module")
+def bench(built, tmp_path_factory):
+    netlists = [built / "spice" / "csa.spice"]
+    head = ngspice.header(KIT, includes=netlists)
+    deck = ngspice.with_header(ROOT / "benches" / "csa.sp", head)
+    return ngspice.run(deck, tmp_path_factory.mktemp("csa"), ["gain_mv_fc", "decay_us"])
+
+
+@pytest.fixture(scope="module")
+def feedback():
+    cell = csa_feedback(KIT)
+    cf = next(device for device in cell.devices if device.name == "Cf")
+    rf = next(device for device in cell.devices if device.name == "Rf")
+    return KIT.mim_capacitance(cf.width, cf.length), KIT.xhigh_po_resistance(rf.length)
+
+
+def test_gain_is_one_over_cf(bench, feedback):
+    # the 20 fC step decays by about 1 % during the CSA's rise, and the finite loop gain takes
+    # another fraction of a percent
+    capacitance, _ = feedback
+    hand = 1e-15 / capacitance * 1e3
+    assert hand == pytest.approx(1.25, rel=0.01)
+    assert bench["gain_mv_fc"] == pytest.approx(hand, rel=0.05)
+    assert bench["gain_mv_fc"] < hand
+
+
+def test_decay_is_rf_cf(bench, feedback):
+    capacitance, resistance = feedback
+    hand = resistance * capacitance * 1e6
+    assert hand == pytest.approx(2.0, rel=0.01)
+    assert bench["decay_us"] == pytest.approx(hand, rel=0.02)
+
+
+def test_bench_feeds_the_cell_its_bias_current():
+    text = (ROOT / "benches" / "csa.sp").read_text()
+    assert f"ibias={BIAS_CURRENT * 1e6:.3f}u" in text
+    ports = [port.name for port in csa(KIT).ports]
+    assert "Xdut in csa_out vdd vss ibias rst rst_fine pd csa" in text
+    assert ports == ["in", "out", "vdd", "vss", "ibias", "rst", "rst_fine", "pd"]
