@@ -27,6 +27,9 @@ CAPM_KEEPOUT = 1.4
 # met2 beyond a one-finger block's drain and source buses, and a gap after it, so passing tracks fit
 JOG = 1.3
 SPACER = 0.6
+# the track search's steps along a pin and between trunk rows
+STEP = 0.1
+ROW_STEP = 0.4
 # gaps between bands; p rows keep more from n rows for the n-well's spacing
 BAND_GAP = 1.2
 WELL_GAP = 1.6
@@ -34,7 +37,10 @@ RING_GAP = 1.2
 # resistor legs, and met1 pads beside resistor heads for via stacks
 SERPENTINE_LEG = 7.0
 FINE_LEG = 10.0
-FILTER_LEG = 25.0
+# the filter resistors' legs, the shortest that puts them all on one line
+FILTER_LEGS = (20.0, 25.0, 30.0, 35.0, 40.0, 50.0, 60.0)
+# room left at the end of the last n row for Rcn
+CN_ROOM = 8.0
 HEAD_PAD = 2.0
 # port pads along the top, left to right; in is labelled on its met4 bar and vss on the ring
 PORT_PAD = 1.0
@@ -92,18 +98,36 @@ class Router:
     def pin(self, net: str, layer: str, box: Box, prefer: float = 0.5) -> None:
         self.pins.append(Pin(net, layer, box, prefer))
 
-    def clear(self, layer: str, box: Box, net: str) -> bool:
+    def _array(self, layer: str) -> tuple[np.ndarray, np.ndarray]:
         if layer not in self.arrays:
             shapes = self.shapes[layer]
             boxes = np.array([[b.x0, b.y0, b.x1, b.y1] for b, _ in shapes]) if shapes else np.zeros((0, 4))
             self.arrays[layer] = (boxes, np.array([owner for _, owner in shapes], dtype=object))
-        boxes, owners = self.arrays[layer]
+        return self.arrays[layer]
+
+    def free(self, layer: str, xs: np.ndarray, y0: float, y1: float, net: str) -> np.ndarray:
+        """For each x, whether a track's width of metal centred there from y0 to y1 is clear."""
+        boxes, owners = self._array(layer)
+        gap = CLEARANCE[layer]
+        rows = (boxes[:, 1] - gap < y1) & (y0 < boxes[:, 3] + gap)
+        boxes, owners = boxes[rows], owners[rows]
+        if not len(boxes):
+            return np.ones(len(xs), dtype=bool)
+        half = TRACK / 2
+        left, right = xs[:, None] - half, xs[:, None] + half
+        near = (boxes[None, :, 0] - gap < right) & (left < boxes[None, :, 2] + gap)
+        # metal of the same net either overlaps or keeps the spacing too, so no notch is left
+        touching = ((boxes[None, :, 0] <= right) & (left <= boxes[None, :, 2])
+                    & (boxes[None, :, 1] <= y1) & (y0 <= boxes[None, :, 3]))
+        return ~np.any(near & ((owners != net)[None, :] | ~touching), axis=1)
+
+    def clear(self, layer: str, box: Box, net: str) -> bool:
+        boxes, owners = self._array(layer)
         if not len(boxes):
             return True
         gap = CLEARANCE[layer]
         near = ((boxes[:, 0] - gap < box.x1) & (box.x0 < boxes[:, 2] + gap)
                 & (boxes[:, 1] - gap < box.y1) & (box.y0 < boxes[:, 3] + gap))
-        # metal of the same net either overlaps or keeps the spacing too, so no notch is left
         touching = ((boxes[:, 0] <= box.x1) & (box.x0 <= boxes[:, 2])
                     & (boxes[:, 1] <= box.y1) & (box.y0 <= boxes[:, 3]))
         return not np.any(near & ((owners != net) | ~touching))
@@ -119,21 +143,17 @@ class Router:
         if high < low - 1e-9:
             return None
         start = low + (high - low) * pin.prefer
-        steps = int((high - low) / 0.1) + 1
-        order = sorted({round(min(max(start + sign * 0.1 * step, low), high), 3)
-                        for step in range(steps + 1) for sign in (1, -1)}, key=lambda x: abs(x - start))
-        for x in order:
-            x = self.drawing.snap(x)
-            landing = self._landing(pin, x)
-            track = Box(x - half, min(landing.y0, y - half), x + half, max(landing.y1, y + half))
-            if track.height < 0.6:
-                track = Box(track.x0, track.y0, track.x1, track.y0 + 0.6)
-            if not self.clear("met3", track, pin.net):
-                continue
-            if pin.layer == "met1" and not self.clear("met2", landing, pin.net):
-                continue
-            return x, track
-        return None
+        xs = np.unique(np.round(np.append(np.arange(low, high, STEP), high) / self.drawing.grid)) * self.drawing.grid
+        xs = np.round(xs[np.argsort(np.abs(xs - start), kind="stable")], 6)
+        y0, y1 = min(pin.box.y0, y - half), max(pin.box.y1, y + half)
+        y1 = max(y1, y0 + 0.6)
+        free = self.free("met3", xs, y0, y1, pin.net)
+        if pin.layer == "met1":
+            free &= self.free("met2", xs, pin.box.y0, pin.box.y1, pin.net)
+        if not free.any():
+            return None
+        x = float(xs[np.argmax(free)])
+        return x, Box(x - half, y0, x + half, y1)
 
     def route_all(self, order: list[str], fixed: dict[str, Box]) -> None:
         """Every net, in the order given; a net that finds no trunk goes first and all start again."""
@@ -162,7 +182,7 @@ class Router:
             rows = [trunk.center[1]]
         else:
             target = float(np.median([pin.box.center[1] for pin in pins]))
-            candidates = np.arange(self.area.y0 + 1.0, self.area.y1 - 1.0, 0.2)
+            candidates = np.arange(self.area.y0 + 1.0, self.area.y1 - 1.0, ROW_STEP)
             rows = sorted(candidates, key=lambda y: abs(y - target))
         for y in rows:
             y = self.drawing.snap(y)
@@ -326,12 +346,15 @@ def _head_pad(drawing: Drawing, head: Box, side: int) -> Box:
 
 def _serpentines(drawing: Drawing, router: Router, resistors, x0: float, y: float, right: float) -> float:
     """Serpentines side by side from (x0, y), on a new line past `right`; returns their top."""
+    for leg in FILTER_LEGS:
+        probes = [placed_serpentine(Drawing("probe", drawing.kit), resistor, leg) for resistor in resistors]
+        if sum(probe.extent.width + 2 * HEAD_PAD + BAND_GAP for probe in probes) <= right - x0:
+            break
     x, top = x0, y
-    for resistor in resistors:
-        probe = placed_serpentine(Drawing("probe", drawing.kit), resistor, FILTER_LEG)
+    for resistor, probe in zip(resistors, probes):
         if x > x0 and x + probe.extent.width + 2 * HEAD_PAD > right:
             x, y = x0, top + BAND_GAP
-        snake = placed_serpentine(drawing, resistor, FILTER_LEG, x + HEAD_PAD, y + 0.2)
+        snake = placed_serpentine(drawing, resistor, leg, x + HEAD_PAD, y + 0.2)
         heads = sorted(snake.heads, key=lambda head: head.x0)
         router.pin(resistor.plus, "met1", _head_pad(drawing, heads[0], -1))
         router.pin(resistor.minus, "met1", _head_pad(drawing, heads[-1], 1))
@@ -437,8 +460,13 @@ def csa_layout(cell: Cell, kit) -> Drawing:
     router.pin(replica.plus, "met1", _head_pad(drawing, replica_strip.bottom, 1))
     band = max(sink_rows[-1].extent.y1, array.implant.y1) + BAND_GAP
 
-    # n row: bias mirror and power-down, compensation, cascode and follower, inverters
-    n_row = _row(drawing, router, group(*N_ROW), 0.0, band)
+    # n rows: bias mirror and power-down, compensation, cascode and follower, inverters; Rcn at the end
+    n_rows = []
+    for line in _pack(group(*N_ROW), array.implant.x1 - CN_ROOM):
+        n_rows.append(_row(drawing, router, line, 0.0, band))
+        band = n_rows[-1].extent.y1
+    n_row = n_rows[-1]
+    band = n_row.extent.y0
     snake = placed_serpentine(drawing, cn, SERPENTINE_LEG, drawing.snap(n_row.metal_right + 1.5), band + 1.0)
     heads = sorted(snake.heads, key=lambda head: head.x0)
     router.pin(cn.plus, "met1", _head_pad(drawing, heads[0], -1))
@@ -452,7 +480,6 @@ def csa_layout(cell: Cell, kit) -> Drawing:
     rest = [device for device in cell.devices if not isinstance(device, Instance) and device.name not in named
             and not device.name.startswith(DEGENERATION)]
     kinds = {device.name: kit.MOS_KINDS[device.device][0] for device in rest if not isinstance(device, Resistor)}
-    n_rows = [n_row]
     extra = [device for device in rest if kinds.get(device.name) == "n"]
     for line in _pack(extra, array.implant.x1):
         n_rows.append(_row(drawing, router, line, 0.0, band))
@@ -548,9 +575,8 @@ def csa_layout(cell: Cell, kit) -> Drawing:
     metal_x1 = inner.x1 + 0.25
     for row in sink_rows:
         _body_bar(drawing, row, metal_x0, row.extent.x1 - 0.18)
-    _body_bar(drawing, n_row, metal_x0, n_tie.x1)
-    for row in n_rows[1:]:
-        _body_bar(drawing, row, metal_x0, row.extent.x1 - 0.18)
+    for row in n_rows:
+        _body_bar(drawing, row, metal_x0, n_tie.x1 if row is n_row else row.extent.x1 - 0.18)
     drawing.rect("met1", Box(top.x0, top.y0, metal_x1, top.y1))
     input_vss = placed_input.pin("met1", "vss")
     drawing.rect("met1", Box(metal_x0, input_vss.y0, input_vss.x0 + input_vss.height, input_vss.y1))
