@@ -57,7 +57,9 @@ study: gmid
 study-quick: gmid
 	$(PY) -m eupyx.cli study --case reference/ti450/cd10 --out build/study-quick
 
-check-layout: views
+# the input device's own views, so that the check runs even where a cell above can't be built
+check-layout: venv
+	$(PY) -m eupyx.cli build --kit sky130 --out build/sky130 --cell csa_input
 	$(PY) -m eupyx.checks.layout build/sky130/gds/csa_input.gds --cell csa_input --kit sky130
 
 unit: venv

@@ -24,6 +24,11 @@ C2 csa_out shaper 1.9p
 R2 shaper vref 25k
 Vref vref 0 {vdd / 2}
 
+* the feedback network alone, for the hand figures 1/Cf and Rf Cf
+Xalone alone_out alone_in vss csa_feedback
+Valone alone_out 0 dc 0 ac 1
+Vsense alone_in 0 0
+
 * The operating point is solved only to reltol, and csa_out drifts back from it with Rf Cf, so
 * the decay is fitted from three samples 3 us apart, which needs no baseline.
 .control
@@ -37,5 +42,10 @@ let charge_fc = cinj * vstep * 1e15
 let gain_mv_fc = (top - base) * 1e3 / charge_fc
 let decay_us = 3 / ln((first - second) / (second - third))
 print gain_mv_fc decay_us
+ac lin 1 100k 100k
+let admittance = i(vsense)
+let cf_pf = abs(imag(admittance)) / (2 * pi * 1e5) * 1e12
+let rf_mohm = 1 / abs(real(admittance)) * 1e-6
+print cf_pf rf_mohm
 .endc
 .end

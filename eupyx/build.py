@@ -11,7 +11,7 @@ from typing import Callable
 import gdstk
 
 from . import spice
-from .circuit import Cell
+from .circuit import Cell, DescriptionError
 from .kits import load
 from .layout.csa_layout import csa_layout
 from .layout.primitives import guarded_mos, parallel_rc
@@ -39,11 +39,17 @@ def catalogue() -> dict[str, Entry]:
     }
 
 
-def views(kit_name: str) -> dict[str, bytes | str]:
-    """Every view of every cell, by its path under the build folder."""
+def views(kit_name: str, cells: list[str] | None = None) -> dict[str, bytes | str]:
+    """Every view of every cell, or of the cells named, by its path under the build folder."""
     kit = load(kit_name)
+    entries = catalogue()
+    unknown = sorted(set(cells or ()) - set(entries))
+    if unknown:
+        raise DescriptionError(f"no cell {', '.join(unknown)}; the cells are: {', '.join(entries)}")
     made: dict[str, bytes | str] = {}
-    for name, entry in catalogue().items():
+    for name, entry in entries.items():
+        if cells and name not in cells:
+            continue
         cell: Cell = entry.make(kit)
         made[f"spice/{name}.spice"] = spice.netlist(cell, kit, entry.source)
         if entry.draw is not None:
@@ -57,10 +63,10 @@ def views(kit_name: str) -> dict[str, bytes | str]:
     return made
 
 
-def build(kit_name: str, out: Path) -> list[Path]:
+def build(kit_name: str, out: Path, cells: list[str] | None = None) -> list[Path]:
     """Write every view; nothing is written unless every cell builds."""
     written = []
-    for relative, content in views(kit_name).items():
+    for relative, content in views(kit_name, cells).items():
         target = out / relative
         target.parent.mkdir(parents=True, exist_ok=True)
         partial = target.with_name(target.name + ".partial")

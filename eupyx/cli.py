@@ -16,6 +16,7 @@ def main(argv: list[str] | None = None) -> int:
     build = commands.add_parser("build", help="write every netlist and layout of a kit")
     build.add_argument("--kit", required=True)
     build.add_argument("--out", type=Path, required=True)
+    build.add_argument("--cell", action="append", help="build only this cell (repeatable; default: every cell)")
 
     gmid = commands.add_parser("gmid", help="gm/ID tables of a kit's devices from ngspice sweeps")
     gmid.add_argument("--kit", required=True)
@@ -50,7 +51,7 @@ def main(argv: list[str] | None = None) -> int:
         from .build import build as run
 
         try:
-            for path in run(arguments.kit, arguments.out):
+            for path in run(arguments.kit, arguments.out, arguments.cell):
                 print(f"wrote {path}")
         except (KitError, DescriptionError) as error:
             print(f"eupyx: {error}", file=sys.stderr)

@@ -292,3 +292,39 @@ def test_the_noisy_xhigh_po_needs_the_kits_model(tmp_path, monkeypatch):
     models.write_text("* nothing here\n")
     with pytest.raises(SizingError, match="holds no"):
         agreement.noisy_xhigh_po(tmp_path / "out")
+
+
+def _csa_values(folder, rows, logs):
+    path = folder / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n" + "".join(f"{row},{corner},{value},x,layout\n"
+                                                                for row, corner, value in rows))
+    for corner, text in logs.items():
+        (folder / "csa" / corner).mkdir(parents=True)
+        (folder / "csa" / corner / "run.log").write_text(text)
+    return path
+
+
+def test_the_csa_figures_are_held_against_the_feedback_network_alone(tmp_path):
+    path = _csa_values(tmp_path, [("csa_gain", "tt", 1.2), ("csa_decay", "tt", 2.1)],
+                       {"tt": "cf_pf = 0.8\nrf_mohm = 2.5\n"})
+    gain, decay = agreement.csa_extracted(path, "sky130", "the run")
+    assert (gain.quantity, gain.predicted, gain.measured) == ("csa_gain", pytest.approx(1.25), 1.2)
+    assert (decay.quantity, decay.predicted, decay.measured) == ("csa_decay", pytest.approx(2.0), 2.1)
+    assert gain.passed and not decay.passed
+
+
+def test_the_csa_figures_need_every_part(tmp_path):
+    cases = {
+        "no csa_gain": ([("input_gm", "tt", 2.2)], {}),
+        "no csa_decay at tt": ([("csa_gain", "tt", 1.2)], {}),
+        "run.log is missing": ([("csa_gain", "tt", 1.2), ("csa_decay", "tt", 2.0)], {}),
+        "rf_mohm was not printed": ([("csa_gain", "tt", 1.2), ("csa_decay", "tt", 2.0)], {"tt": "cf_pf = 0.8\n"}),
+        "unreadable": ([("csa_gain", "tt", "one")], {}),
+    }
+    for index, (message, (rows, logs)) in enumerate(cases.items()):
+        folder = tmp_path / str(index)
+        folder.mkdir()
+        with pytest.raises(SizingError, match=message):
+            agreement.csa_extracted(_csa_values(folder, rows, logs), "sky130", "the run")
+    with pytest.raises(SizingError, match="missing"):
+        agreement.csa_extracted(tmp_path / "none.csv", "sky130", "the run")

@@ -1,7 +1,9 @@
 import re
 
+import pytest
+
 from eupyx import spice
-from eupyx.circuit import Cell, Instance, Port
+from eupyx.circuit import Cell, DescriptionError, Instance, Port
 from eupyx.kits import load
 from frontend.csa_input import csa_input, sized
 
@@ -53,3 +55,12 @@ def test_a_kit_in_metres_gets_micrometres_with_their_suffix():
     text = spice.netlist(csa_input(sg13g2), sg13g2, "frontend/csa_input.py")
     size = sized("sg13g2")
     assert f"sg13_lv_pmos W={size['finger_width_um']:g}u L={size['length_um']:g}u" in text
+
+
+def test_build_of_one_cell_writes_its_views_alone(tmp_path):
+    from eupyx.build import build
+
+    written = build("sky130", tmp_path, ["csa_input"])
+    assert sorted(path.name for path in written) == ["csa_input.gds", "csa_input.spice"]
+    with pytest.raises(DescriptionError, match="no cell nocell"):
+        build("sky130", tmp_path, ["nocell"])

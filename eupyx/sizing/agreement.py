@@ -19,7 +19,8 @@ from .model import Corner, Design, Plan, SizingError, first_stage, sink_current
 
 ROOT = Path(__file__).resolve().parents[2]
 # allowed deviation of ngspice from the prediction, as a fraction
-LIMITS = {"gm": 0.05, "cgg": 0.10, "enc": 0.15, "enc_csa": 0.15}
+# the csa's gain falls short of 1/Cf by its ballistic deficit and finite loop gain, 2 to 4 %
+LIMITS = {"gm": 0.05, "cgg": 0.10, "enc": 0.15, "enc_csa": 0.15, "csa_gain": 0.06, "csa_decay": 0.03}
 CORNERS = ("tt", "ss_hot")
 # kits whose csa cell is built, whose noise is also held against the model
 CSA_KITS = ("sky130",)
@@ -257,7 +258,7 @@ def csa_enc_bench(kit_name: str, record: dict, corner: Corner, folder: Path) -> 
     values = {"c2": shaping["c2_pf"] * 1e-12, "r2": shaping["r2_kohm"] * 1e3, "c3": shaping["c3_pf"] * 1e-12,
               "rint": shaping["r_int_kohm"] * 1e3}
     wrapper, body = noisy_xhigh_po(folder)
-    head = f".include {wrapper}\n" + _header(kit, corner, [body, csa_netlist(kit_name, folder)])
+    head = f".include {wrapper.resolve()}\n" + _header(kit, corner, [body, csa_netlist(kit_name, folder)])
     deck = ngspice.with_header(ROOT / "benches" / "agreement_csa.sp", head)
     deck = _with_parameters(deck, values)
     figures = ngspice.run(deck, folder, ["idd_ua", "onoise_total"], init=ngspice.init_lines(kit))
@@ -306,6 +307,40 @@ def extracted(path: Path, kit: str) -> dict[tuple[str, str], float]:
     return found
 
 
+def csa_extracted(path: Path, kit: str, run: str) -> list[Figure]:
+    """signoff's csa_gain and csa_decay at each corner against 1/Cf and Rf Cf of the extracted
+    feedback network, which the same run of the csa bench simulates alone."""
+    if not path.is_file():
+        raise SizingError(f"{path} is missing; run signoff run signoff/afe_{kit}.toml first")
+    rows = {}
+    with path.open() as handle:
+        for row in csv.DictReader(handle):
+            if row.get("row") in ("csa_gain", "csa_decay") and row.get("netlist") == "layout":
+                try:
+                    rows[(row["row"], row["where"])] = float(row["value"])
+                except (TypeError, ValueError):
+                    raise SizingError(f"{path}: unreadable value in {row}") from None
+    corners = sorted({corner for _, corner in rows})
+    if not corners:
+        raise SizingError(f"{path} has no csa_gain or csa_decay on the layout")
+    found = []
+    for corner in corners:
+        for name in ("csa_gain", "csa_decay"):
+            if (name, corner) not in rows:
+                raise SizingError(f"{path} has no {name} at {corner}")
+        log = path.parent / "csa" / corner / "run.log"
+        if not log.is_file():
+            raise SizingError(f"{log} is missing")
+        try:
+            alone = ngspice.figures(log.read_text(), ["cf_pf", "rf_mohm"])
+        except ngspice.SimulationError as error:
+            raise SizingError(f"{log}: {error}") from None
+        found.append(Figure(kit, "csa_gain", corner, "extracted", 1 / alone["cf_pf"], rows[("csa_gain", corner)], run))
+        found.append(Figure(kit, "csa_decay", corner, "extracted", alone["rf_mohm"] * alone["cf_pf"],
+                            rows[("csa_decay", corner)], run))
+    return found
+
+
 def figures(kit_name: str, plan: Plan, record: dict, out: Path, values: Path | None, run: str) -> list[Figure]:
     """Every agreement figure of a kit at tt and ss_hot."""
     tables = Tables(kit_name)
@@ -334,6 +369,8 @@ def figures(kit_name: str, plan: Plan, record: dict, out: Path, values: Path | N
             measured = csa_enc_bench(kit_name, record, corner, out / kit_name / name / "enc_csa")
             found.append(Figure(kit_name, "enc_csa", name, "schematic",
                                 predicted_csa_enc(plan, design, corner, tables), measured, run))
+    if values is not None and kit_name in CSA_KITS:
+        found += csa_extracted(values, kit_name, f"signoff run signoff/afe_{kit_name}.toml")
     return found
 
 
@@ -363,7 +400,8 @@ def verdict(found: list[Figure], pending: dict[str, str], kit: str) -> list[str]
     return problems
 
 
-NAMES = {"gm": ("gm", "mS"), "cgg": ("Cgg", "pF"), "enc": ("ENC", "e"), "enc_csa": ("ENC of the csa cell", "e")}
+NAMES = {"gm": ("gm", "mS"), "cgg": ("Cgg", "pF"), "enc": ("ENC", "e"), "enc_csa": ("ENC of the csa cell", "e"),
+         "csa_gain": ("csa gain against 1/Cf", "mV/fC"), "csa_decay": ("csa decay against Rf Cf", "us")}
 
 
 def table(found: list[Figure], run: str) -> str:
