@@ -6,7 +6,7 @@ KITS := sky130 sg13g2
 GMID_SOURCES := $(wildcard eupyx/gmid/*.py) $(wildcard eupyx/kits/*.py) eupyx/ngspice.py
 SIZING_SOURCES := $(wildcard eupyx/sizing/*.py) $(wildcard frontend/sizing/*.py) eupyx/shaping.py eupyx/measure.py
 
-.PHONY: all test venv views gmid gmid-plots sizing sizing-plots study study-quick check-layout signoff agreement agreement-tables pending unit second-review csa-core-study clean
+.PHONY: all test venv views gmid gmid-plots sizing sizing-plots study study-quick check-layout signoff agreement agreement-tables pending unit second-review csa-core-study csa-cell-study clean
 
 all: views gmid sizing signoff agreement pending
 
@@ -74,6 +74,10 @@ second-review:
 # loop gain and reset settling of the CSA core at the sized point, outside CI
 csa-core-study: views gmid
 	bash studies/csa_core/run.sh
+
+# operating points, loop gain in both reset states and the reset sequence of the csa cell, outside CI
+csa-cell-study: views
+	bash studies/csa_cell/run.sh
 
 pending:
 	@echo "Open items (signoff/pending):"

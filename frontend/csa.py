@@ -71,7 +71,7 @@ def _filter(name: str, source: str, filtered: str, capacitor: Mos):
         Resistor(f"Rfilter{name}", "poly_resistor", source, filtered, 0.35e-6, sky130.xhigh_po_length(FILTER_RESISTANCE),
                  "vss"),
         capacitor,
-        *_pair(f"Sfilter{name}", source, filtered, "rst", "rstb"),
+        *_pair(f"Sfilter{name}", source, filtered, "rst_fine", "rst_fineb"),
     )
 
 
@@ -133,8 +133,10 @@ def csa(kit) -> Cell:
         # elevenfold into the load and 64-fold into the sink, whose degeneration bootstraps most
         # of its own gate capacitance. The cascodes' gate noise reaches the input divided only by
         # M1's intrinsic gain, or by the load's, which sits near the edge of saturation. Each
-        # filter is bypassed during reset, for the start-up. The kit refuses a 7/8 um pfet at ff
-        # and -40 C (negative pclm), so the PMOS capacitors are 5/8 um.
+        # filter is bypassed until the fine reset ends, for the start-up, and so that the
+        # replicas restore the sink's gate after the step of the fold node at the end of the
+        # reset. The kit refuses a 7/8 um pfet at ff and -40 C (negative pclm), so the PMOS
+        # capacitors are 5/8 um.
         *_filter("p", "vbp", "vbpf", Mos("Mfilterp", "pfet", "vdd", "vbpf", "vdd", "vdd", 5e-6, 8e-6, 12)),
         *_filter("n", "vbn", "vbnf", Mos("Mfiltern", "nfet", "vss", "vbnf", "vss", "vss", 7e-6, 8e-6, 16)),
         *_filter("cn", "vcn", "vcnf", Mos("Mfiltercn", "nfet", "vss", "vcnf", "vss", "vss", 7e-6, 8e-6, 4)),

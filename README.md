@@ -6,14 +6,15 @@ CR-RC shaper with a 2-bit integrator select and power-down. One typed descriptio
 (frozen dataclasses in `eupyx/circuit.py`) writes every netlist and layout, for sky130A now and
 for IHP SG13G2 later.
 
-What is built so far is the CSA's input device `csa_input` on sky130A: M1 as 40 fingers of
-7.5/0.7 um pfet_01v8 with a dummy at each end, an n-well guard ring tied to `vdd` and an outer
-substrate ring tied to `vss`. `eupyx size` sizes M1, the sink under it and the shaping time
-constants of each kit for least ENC (`doc/sizing.rst`), and `csa_input` takes its size from that
-record (`doc/csa.rst`), as does `csa_feedback`, the CSA's Cf (MIM) in parallel with Rf (xhigh_po
-serpentine). The gm/ID tables of both kits'
-transistors, from ngspice sweeps at the three locked corners, are described in `doc/gmid.rst`.
-Everything not yet built or met is listed in `signoff/pending`, which every run prints.
+What is built so far is the charge-sensitive amplifier `csa` on sky130A, through layout and
+sign-off (`doc/csa.rst`). It is a folded cascode around the input device `csa_input` (M1 as 40
+fingers of 7.5/0.7 um pfet_01v8 with a dummy at each end, an n-well guard ring and a substrate
+ring), with an lvt follower inside the loop, its own bias mirror with filtered gate lines, a
+two-phase reset and a power-down pull-up, and `csa_feedback`, its Cf (MIM) in parallel with Rf
+(xhigh_po serpentine). `eupyx size` sizes M1, the sink under it and the shaping time constants of
+each kit for least ENC (`doc/sizing.rst`), and the cells take their sizes from that record. The
+gm/ID tables of both kits' transistors, from ngspice sweeps at the three locked corners, are
+described in `doc/gmid.rst`. Everything not yet built or met is listed in `signoff/pending`, which every run prints.
 
 ## Commands
 
@@ -31,7 +32,9 @@ Smaller targets: `make views` (netlists and GDS only), `make gmid` (the gm/ID ta
 `make sizing-plots` (ENC against M1's current and width, `doc/figures/sizing_*.png`),
 `make agreement-tables` (the agreement check, also writing its tables into `doc/sizing/`),
 `make unit` (the unit tests only), `make check-layout` (the layout check of the input device on
-the built GDS), `make csa-core-study` (loop gain and reset settling of the CSA core, `doc/csa.rst`)
+the built GDS), `make csa-core-study` (loop gain and reset settling of the CSA core, `doc/csa.rst`),
+`make csa-cell-study` (operating points, loop gain in both reset states and the reset sequence
+of the `csa` cell, `doc/csa.rst`)
 and `make second-review` (the short studies behind cases 16 to 18 of
 `doc/design_review.rst`, which CI does not run).
 
@@ -58,7 +61,7 @@ measured figure as the reason, and is described in the document of the part it t
 | Folder | Contents |
 |---|---|
 | `eupyx/` | the tool: typed description, kit modules, SPICE writer, gdstk primitives, ngspice runner, gm/ID tables, pulse shape and ENC equations, pulse measurement, sizing and its agreement check, layout check |
-| `frontend/` | the channel's cells (currently `csa_input` and `csa_feedback`), the sizing plans and records (`frontend/sizing/`), and the reference channel and our own for the study |
+| `frontend/` | the channel's cells (currently `csa`, `csa_input` and `csa_feedback`), the sizing plans and records (`frontend/sizing/`), and the reference channel and our own for the study |
 | `benches/` | ngspice decks that `signoff` runs on the extracted cells |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `views/KIT/` | committed schematic netlists (`eupyx build`) and gm/ID summaries (`eupyx gmid`) |
