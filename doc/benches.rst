@@ -44,9 +44,13 @@ Benches and figures
        2 pi f at 1 MHz, wiring included
      - built
    * - csa
-     - gain_mv_fc, decay_us
-     - ``csa_out`` step per charge, and its fitted decay time constant
-     - step 2
+     - gain_mv_fc, decay_us, cf_pf, rf_mohm
+     - ``csa_out`` step per charge, with 1.818 uA into ``ibias`` and the 1.9 pF and 25 kOhm
+       shaper input network on ``csa_out``, and its decay time constant from three samples
+       3 us apart after the step, which needs no baseline. The same run measures
+       ``csa_feedback`` alone at 100 kHz, whose 1/Cf and Rf Cf ``make agreement`` holds the
+       first two figures against
+     - built
    * - pulse
      - gain_mv_fc, fwhm_ns
      - peak of the output pulse below the baseline over qin, and its full width at half of that

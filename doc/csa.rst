@@ -3,8 +3,438 @@ Charge-sensitive amplifier
 
 The CSA is a single-ended amplifier around its input device M1, a common-source PMOS with its
 source at ``vdd`` and its gate on the detector node ``in``. The first stage is a folded cascode
-and the output stage is an lvt NMOS follower inside the loop. This page holds the hand sizing of
-each part as it is built. So far the input device and the feedback network are built.
+and the output stage is an lvt NMOS follower inside the loop. The cell ``csa`` holds both stages,
+their bias network, the reset and the power-down, around two sub-cells, the input device
+``csa_input`` and the feedback network ``csa_feedback``. This page describes the cell first and
+the sub-cells after it, and ends with the study of the core that chose the reset scheme.
+
+The cell ``csa``
+----------------
+
+M1 (``csa_input``, 300/0.7 um at 155 uA) drives the fold node, from which a degenerated NMOS sink
+takes 175 uA. The remaining 20 uA runs up through an lvt NMOS cascode into the high-impedance node
+``hiz``, under a PMOS load and PMOS cascode. An lvt NMOS follower from ``hiz`` drives ``out``
+(``csa_out`` in the front end), which Cf and Rf feed back to ``in``. About 3.5 pF of NMOS gate on
+``hiz`` sets the loop's speed. M1's size and current, the sink's size and degeneration, Cf and
+Rf come from the sizing record ``frontend/sizing/sky130.toml``, and ``frontend/csa.py`` describes
+the cell.
+
+.. list-table:: Ports of ``csa``
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - in
+     - input
+     - charge input, the detector node
+   * - out
+     - output
+     - CSA output, ``csa_out`` in the front end
+   * - vdd, vss
+     - supply
+     - supply, ground and substrate
+   * - ibias
+     - input
+     - bias current into the cell, 1.818 uA nominal
+   * - rst
+     - input
+     - reset, high: Cf shorted and the follower bypassed
+   * - rst_fine
+     - input
+     - fine reset, high: Cf shunted by the resistive switch, and the bias filters bypassed
+   * - pd
+     - input
+     - power-down, high: every bias line off and ``out`` pulled to ``vdd``
+
+.. list-table:: Signal path
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Current
+     - Role
+   * - M1 (``csa_input``)
+     - 40 x 7.5/0.7 um pfet_01v8
+     - 155 uA
+     - input device
+   * - Msink
+     - 128 x 5/2 um nfet_01v8 over 64 strips of 201 kOhm xhigh_po in parallel (3.14 kOhm)
+     - 175 uA
+     - sink under M1, 0.52 to 0.56 V across its degeneration
+   * - Mcascode
+     - 7/0.5 um nfet_01v8_lvt
+     - 20 uA
+     - NMOS cascode of the fold branch
+   * - Mload, Mpcascode
+     - 22 x 5/4 um and 15 x 5/1 um pfet_01v8
+     - 20 uA
+     - PMOS load and its cascode
+   * - Mcomp
+     - 7 x 7/8 um nfet_01v8
+     -
+     - about 3.5 pF on ``hiz``
+   * - Mfollower, Mfsink
+     - 4 x 5/0.5 um nfet_01v8_lvt, 11 x 2/2 um nfet_01v8
+     - 20 uA
+     - follower and its sink, which a series switch opens during reset
+   * - Cf, Rf (``csa_feedback``)
+     - 19.85 um square MIM, 338.965 um of 0.35 um xhigh_po
+     -
+     - 0.8 pF and 2.5 MOhm
+
+The lvt cascode is there because of the crossing at ss, 1.62 V and -40 C, where ``in`` sits at
+0.43 V. A plain nfet_01v8 cascode there needs its gate within about 20 mV of ``vdd``, which no
+generator fed from ``vdd`` can give. The lvt device's gate sits 0.2 V lower.
+
+The sink's degeneration is made of 64 strips of the same xhigh_po as its replica, so the ratio
+between them holds over process and temperature. The strips are in parallel, each a separate
+device in the schematic and the layout, because the sign-off's LVS does not merge parallel
+devices. The sizing's flicker rule holds with this sink: its flicker part is 14.4 e against M1's
+white 452.9 e at tt (``frontend/sizing/sky130.toml``), a power ratio of 0.001.
+
+Bias
+~~~~
+
+The cell takes 1.818 uA into ``ibias``, two load fingers' worth, into a 2/2 um NMOS diode. NMOS
+copies of it feed a two-finger PMOS diode whose gate is the load's (so the load carries 11 times
+1.818 uA, 20 uA) and the PMOS cascode's diode, and 11 copies make the follower's sink. Three load
+fingers then feed the sink's replica, two sink fingers over one degeneration strip, whose gate
+is the sink's, so the sink carries 64 times 2.727 uA, 175 uA. The loop sets M1's current to what
+the sink leaves after the fold branch. Two more load fingers feed the NMOS cascode's gate
+generator, a 0.42/4 um lvt diode over 1.5 strips of xhigh_po. Its drop tracks the sink's and its
+Vgs tracks the cascode's, which puts the fold node 0.20 to 0.29 V above the sink's source at every
+corner below. The PMOS cascode's gate comes from a 2.65/1 um PMOS diode at 1.818 uA, at the load's
+current density, which the core study below showed keeps the 100 fC step linear at every corner.
+The cell draws 194 to 208 uA from ``vdd``, the bias current included.
+
+The bias branches' noise is mirrored 11-fold into the load and 64-fold into the sink, and the
+cascodes' gate noise reaches the input divided only by M1's intrinsic gain, or by the load's,
+which runs near the edge of saturation. Without filters, and with the xhigh_po bodies still
+noiseless, the cell read about 3200 e at tt in the agreement bench below. Each of the five gate lines (load, sink, both cascodes and the follower's
+sink) therefore runs through 5 MOhm of xhigh_po to 2 to 8 pF of MOS capacitance. The sink's
+degeneration bootstraps most of its own gate capacitance, so its line needs the largest
+capacitor. A transmission gate across each filter resistor is closed until ``rst_fine`` falls, so
+that the filters do not slow the start-up.
+
+Reset and power-down
+~~~~~~~~~~~~~~~~~~~~
+
+The reset has two phases, which the bias cell will drive from its bias-ready signal. While
+``rst`` is high, transmission gates short Cf and connect ``hiz`` to ``out``, and a series switch
+opens the follower's sink. The loop is then M1 driving ``in`` through its own high-impedance node
+alone, which is stable at unity feedback. While ``rst_fine`` is high, an 0.84/0.15 um switch in
+series with 300 kOhm of xhigh_po shunts Cf. Above 1/(2 pi R Cf), 0.66 MHz, the feedback factor
+falls back to that of amplification, so the series resistor is the reset-state compensation of
+the follower's loop. The fine switch sits on the ``in`` side of its resistor, and a shorted
+0.42/0.15 um dummy on ``in``, driven by the inverse of ``rst_fine``, takes up its channel charge.
+Inverters in the cell make the inverse controls.
+
+``pd`` pulls the bias diode, the sink's replica and the NMOS cascode's gate generator to ``vss``
+and the load's gate to ``vdd``, and a 2/0.15 um PMOS pulls ``out`` to ``vdd``. With ``rst`` held
+high during power-down, ``in`` and ``hiz`` follow ``out`` to ``vdd``, so M1 is off and no node
+floats.
+
+Operating points
+~~~~~~~~~~~~~~~~
+
+``make csa-cell-study`` (``studies/csa_cell/run.sh``) runs the schematic netlist at the locked
+corners, the two crossings (ss, 1.62 V, -40 C and ff, 1.62 V, 85 C) and ff, 1.98 V, 85 C, where
+``in`` sits highest. Its resistors and capacitors are at their typical values. The figures in this
+section come from its run of 2026-12-23 (about 5 minutes with ``JOBS=6``). The last two columns
+are taken at the top of a 100 fC step into ``in`` at Cd = 10 pF: the room left between ``hiz``
+and ``vdd`` for the PMOS load and cascode, and the step of ``out``.
+
+.. list-table:: Operating points (V) and the high-impedance node at the top of a 100 fC pulse
+   :header-rows: 1
+
+   * - Corner
+     - in
+     - fold
+     - hiz
+     - sink source
+     - NMOS cascode gate
+     - PMOS cascode gate
+     - supply (uA)
+     - vdd - hiz at 100 fC
+     - out step (mV)
+   * - tt, 1.80 V, 27 C
+     - 0.728
+     - 0.806
+     - 1.370
+     - 0.542
+     - 1.489
+     - 0.690
+     - 202.4
+     - 0.291
+     - 120.3
+   * - ss, 1.62 V, 85 C
+     - 0.629
+     - 0.801
+     - 1.254
+     - 0.537
+     - 1.485
+     - 0.581
+     - 200.4
+     - 0.227
+     - 118.8
+   * - ff, 1.98 V, -40 C
+     - 0.813
+     - 0.751
+     - 1.478
+     - 0.546
+     - 1.433
+     - 0.788
+     - 203.8
+     - 0.362
+     - 121.3
+   * - ss, 1.62 V, -40 C
+     - 0.427
+     - 0.734
+     - 1.092
+     - 0.520
+     - 1.470
+     - 0.403
+     - 194.5
+     - 0.386
+     - 121.1
+   * - ff, 1.62 V, 85 C
+     - 0.659
+     - 0.799
+     - 1.236
+     - 0.539
+     - 1.431
+     - 0.610
+     - 201.5
+     - 0.245
+     - 119.1
+   * - ff, 1.98 V, 85 C
+     - 1.017
+     - 0.841
+     - 1.641
+     - 0.556
+     - 1.474
+     - 0.968
+     - 207.5
+     - 0.203
+     - 118.4
+
+At the top of a 100 fC pulse ``hiz`` stays 0.20 V or more under ``vdd``. The load and its cascode
+run in weak inversion there (0.9 uA per load finger), where two saturation voltages are about
+0.2 V, so ff at 1.98 V and 85 C has no margin left. The step of ``out`` is 118 to 121 mV, 95 to
+97 % of 100 fC/Cf.
+
+Loop stability
+~~~~~~~~~~~~~~
+
+The study breaks the loop between the follower's side of ``out`` (the follower, its sink's switch
+and the bypass) and the rest of ``out`` (Cf, Rf, the reset switches, the pull-up and the 1.9 pF
+and 25 kOhm load), and measures the loop gain by Middlebrook's double injection there.
+
+.. list-table:: Least phase margin over the six corners, and the range of the crossover
+   :header-rows: 1
+
+   * - State
+     - Cd 10 pF
+     - Cd 100 pF
+   * - amplification
+     - 79.6 deg (ff, -40 C), 4.7 to 6.6 MHz
+     - 84.9 deg (tt), 0.63 to 0.89 MHz
+   * - reset (``rst`` and ``rst_fine`` high)
+     - 47.8 deg (ff, 1.98 V, 85 C), 8.4 to 22 MHz
+     - 78.8 deg (ff, 1.98 V, 85 C), 1.6 to 3.7 MHz
+   * - fine reset (``rst_fine`` high)
+     - 72.8 deg (ss, 85 C), 4.7 to 6.6 MHz
+     - 48.7 deg (ss, 85 C), 0.83 to 1.07 MHz
+
+Every state holds the margins that the plan asks for: 60 deg in amplification at 10 pF and 45
+deg in reset at 10 and 100 pF. The reset state's DC loop gain is low where ``in`` sits low (17.7
+dB at ss and -40 C), because ``hiz`` then equals ``in`` and the cascode pulls the fold node down
+into the sink's triode region. The fine phase corrects what that leaves.
+
+Reset sequence
+~~~~~~~~~~~~~~
+
+The study runs the whole sequence with the bias current on from the start: ``pd`` high until
+1 us, ``rst`` until 30 us and ``rst_fine`` until 34 us. It reports when ``in`` last moves by 1 mV
+in the reset after ``pd`` falls (the start-up), the error of ``in`` against its final value at the
+end of each phase, when the fine phase brings it within 0.9 mV, and the step of ``out`` 0.5 us
+and 3 us after the release.
+
+.. list-table:: Reset sequence
+   :header-rows: 1
+
+   * - Corner, Cd
+     - start-up (us)
+     - error after ``rst`` (mV)
+     - error at the release (mV)
+     - fine phase to 0.9 mV (us)
+     - ``out`` 0.5 us / 3 us after (mV)
+   * - tt, 10 pF
+     - 14.5
+     - 0.64
+     - -0.069
+     - 0.17
+     - 0.60 / 0.15
+   * - ss, 1.62 V, 85 C, 10 pF
+     - 15.5
+     - 2.50
+     - -0.250
+     - 2.47
+     - 0.75 / 0.16
+   * - ff, 1.98 V, -40 C, 10 pF
+     - 13.9
+     - 0.11
+     - -0.027
+     - 0.30
+     - 0.66 / 0.18
+   * - ss, 1.62 V, -40 C, 10 pF
+     - 12.0
+     - 14.92
+     - -0.736
+     - 3.82
+     - 1.63 / 0.29
+   * - ff, 1.62 V, 85 C, 10 pF
+     - 15.1
+     - 1.69
+     - -0.180
+     - 1.91
+     - 0.68 / 0.15
+   * - ff, 1.98 V, 85 C, 10 pF
+     - 14.3
+     - 0.17
+     - -0.042
+     - 0.30
+     - 0.55 / 0.15
+   * - tt, 100 pF
+     - 14.5
+     - 0.65
+     - -0.074
+     - 0.53
+     - 4.49 / 1.35
+   * - ss, 1.62 V, 85 C, 100 pF
+     - 15.5
+     - 2.53
+     - -0.261
+     - 2.55
+     - 7.64 / 2.70
+
+A 4 us fine phase leaves less than the 0.9 mV residual at every corner, and the crossing at ss and
+-40 C needs nearly all of it. The fine phase is long there because the coarse phase starves the
+sink: when ``rst`` falls, the fold node steps up by about 0.3 V and couples through the sink's
+gate capacitance into its filtered gate line. The filters therefore stay bypassed until
+``rst_fine`` falls, so that the sink's replica can restore that line. With the bypass released
+together with ``rst`` instead, the residual at the release was -3.1 mV at ss and -40 C and
+-1.1 mV at ss_hot with a 2 us fine phase (the study's run before this change, 2026-12-23).
+
+The start-up is the open problem of the cell. The bias lines settle in 12 to 16 us after ``pd``
+falls, against the wake budget of 2 us to bias-ready. The slowest line is the sink's gate, about
+20 pF of sink and filter capacitance charged through the replica's 201 kOhm. The bias cell must
+shorten it, for example by a start-up current several times the nominal one for the first
+microseconds, before the wake row can be met.
+
+Noise
+~~~~~
+
+``make agreement`` runs the sizing's agreement bench with the ``csa`` cell in place of the ideal
+loop (``benches/agreement_csa.sp``), behind the same ideal CR-RC, at tt and ss_hot. The sky130
+xhigh_po body is a behavioural resistor, which ngspice leaves noiseless, so the bench reads a
+copy of the kit's xhigh_po subcircuit with a noisy body. ``tests/test_sizing.py`` holds that copy
+at 4kT/R within 10 % for Rf. The model is the sizing's whole first stage (M1, the sink and its
+degeneration, the load) with Rf, the bench's noisy R2 and R_int and the plan's CSA loop with a
+30 ns rise. The cascodes, the follower, the bias network and the filters are not in it.
+
+.. list-table:: ENC of the csa cell through an ideal CR-RC (make agreement, 2026-12-23)
+   :header-rows: 1
+
+   * - Corner
+     - Model (e)
+     - ngspice (e)
+     - Deviation
+   * - tt
+     - 651.3
+     - 687.3
+     - +5.5 %
+   * - ss, 1.62 V, 85 C
+     - 754.2
+     - 779.9
+     - +3.4 %
+
+Both agree within the 15 % that the agreement allows. The agreement depends on the loop's speed.
+With 2 pF on ``hiz`` the loop crossed at 8.4 MHz, a closed-loop time constant of about 19 ns, and
+M1's white noise reached the shaper 37 % above the model's figure for 30 ns, so the cell read
+751 e at tt. The 3.5 pF
+of ``Mcomp`` brings the crossover to 5.4 MHz, a time constant of 29 ns. The rest of the
+difference is the bias network's remaining noise.
+
+csa bench
+~~~~~~~~~
+
+``benches/csa.sp`` injects 20 fC through 1 pF into ``in`` at Cd = 10 pF, with 1.818 uA into
+``ibias`` and 1.9 pF in series with 25 kOhm on ``out``. It prints ``gain_mv_fc`` and ``decay_us``,
+which the stretch rows ``csa_gain`` and ``csa_decay`` read, and in the same run the feedback
+network alone, whose 1/Cf and Rf Cf ``make agreement`` holds them against (gain within 6 %,
+decay within 3 %). ``tests/test_csa_bench.py`` holds the schematic at tt against the kit's
+nominal 1/Cf (1.25 mV/fC) within 5 % and Rf Cf (2.0 us) within 2 %.
+
+.. list-table:: csa bench on the extracted cell (signoff run signoff/afe_sky130.toml, 2026-12-23)
+   :header-rows: 1
+
+   * - Corner
+     - gain (mV/fC)
+     - 1/Cf of the extracted network
+     - decay (us)
+     - Rf Cf of the extracted network
+   * - tt
+     - 1.154
+     - 1.199 (-3.7 %)
+     - 2.087
+     - 2.085 (+0.1 %)
+   * - ss_hot
+     - 1.039
+     - 1.070 (-2.9 %)
+     - 2.704
+     - 2.687 (+0.6 %)
+   * - ff_cold
+     - 1.294
+     - 1.353 (-4.3 %)
+     - 1.567
+     - 1.571 (-0.2 %)
+
+The gain falls short of 1/Cf by the decay during the 30 ns rise and by the finite loop gain. The
+extracted network carries 0.834 pF at tt, 34 fF above the MIM's own 0.8 pF. Magic extracts that
+coupling between ``in`` and ``out`` inside ``csa_feedback``, and another 2 fF in the ``csa``
+wiring. The schematic reads 1.206 mV/fC and 1.987 us at tt. One run of the bench on
+the extracted cell takes 9.2 s on one core of this machine.
+
+Layout
+~~~~~~
+
+``eupyx/layout/csa_layout.py`` draws the cell from its description, 139.4 by 186.7 um with its
+substrate ring. The sink sits at the bottom in four rows of 32 fingers beside one row of its 65
+degeneration and replica strips. NMOS rows above it hold the bias mirror, the cascode, the
+follower, ``Mcomp``, the switches and the inverters, then the filter capacitors and the five
+filter resistors. One n-well holds the load with the PMOS cascode between its halves, the PMOS
+bias devices and the PMOS filter capacitors. ``csa_input`` and ``csa_feedback`` are placed as
+references at the top, with the reset switches and the fine resistor between them, and ``in`` is a
+25 um met4 bar joining M1's gate and the feedback's top plate. Each net has one met4 trunk and met3
+tracks to its pins. The port pins are met3 pads along the top, ``in`` is on its bar and ``vss``
+on the ring, and ``hiz`` is labelled.
+
+``signoff run signoff/afe_sky130.toml`` on 2026-12-23 passed ``csa`` in drc, lvs (394 devices and
+8 ports) and pex (1999 fF of wiring), with an area of 26,017 um2. The extracted wiring on
+``in`` is 109 fF, 36 fF of it to ``out``.
+
+Design review
+~~~~~~~~~~~~~
+
+The faults of the design review that bear on this cell are answered as follows. Fault 1: the
+reset holds until the bias is up and leaves at most 0.74 mV at ``in`` (reset sequence above), but
+the start-up is still far slower than the wake budget. Fault 10: the first stage is a folded
+cascode with an lvt follower inside the loop. Fault 12: ``hiz`` keeps 0.20 V or more under
+``vdd`` at the top of a 100 fC pulse at every corner and crossing of the operating-point table.
+Fault 13: the reset state keeps 47.8 deg or more at 10 and 100 pF with the real switches. Case 19:
+the sink is the sized 640/2 um device over 3.14 kOhm.
 
 Input device ``csa_input``
 --------------------------
@@ -181,8 +611,8 @@ refusal of sizes the primitives cannot draw.
 Core and reset study
 --------------------
 
-Before the cell is drawn, ``studies/csa_core`` holds the CSA core at the sized point as a
-plain deck: ``csa_input``, the 640/2 um sink over 3.14 kOhm of high_po, an nfet_01v8 7/0.5 um
+Before the cell was drawn, ``studies/csa_core`` held the CSA core at the sized point as a
+plain deck, and chose the two-phase reset that the cell uses: ``csa_input``, the 640/2 um sink over 3.14 kOhm of high_po, an nfet_01v8 7/0.5 um
 cascode, a 110/4 um PMOS load under a 75/1 um PMOS cascode, a 20/0.5 um lvt follower on a
 20 uA sink, and 2 pF from the high-impedance node to ground. The bias comes from replicas fed
 by ideal currents: the sink's gate from two sink fingers over 64 times its resistor, the PMOS
@@ -382,7 +812,8 @@ fixed. Its replica, and the sink replica's 201 kOhm of high_po, are left for the
 
 At 10 pF, where the wake row binds, the two-phase reset leaves at most 0.23 mV at the release,
 but the second phase takes 2.0 us at ss_hot, so the bias-ready and wake timing must allow for
-it. The study has not yet covered the bias network, the switches' charge injection with a
-dummy, or the real Rf and Cf. The
-0.42/20 um nfet_01v8 first tried as the resistive switch is refused by the kit at ss and 85 C
-(its bin gives a negative pclm), so the study uses 0.5/20 um.
+it. The study did not cover the bias network, the switches' charge injection with a dummy, or
+the real Rf and Cf, which the cell's own study above does. The 0.42/20 um nfet_01v8 first tried
+as the resistive switch is refused by the kit at ss and 85 C (its bin gives a negative pclm), so
+the study uses 0.5/20 um. The cell replaces that long switch with a short one in series with
+300 kOhm of xhigh_po, whose channel charge is about 1/80 of the long switch's.

@@ -267,9 +267,11 @@ ideal CR-RC of the sized td and ti. Both resistor models give their own thermal 
 noisy copy is needed here. The bench's loop senses the fold node's current through a 100 Ohm
 resistor into a transimpedance of 10^8 Ohm with one pole at 10 kHz, because an ideal loop
 without a pole is unstable through M1's gate-drain capacitance. The model is evaluated for the
-same bench: M1 and the sink alone, that loop and no wiring. ``make agreement`` runs the check
-in CI, and a figure that misses must stand in ``signoff/pending`` as
-``eupyx:agreement:KIT/FIGURE``. None misses.
+same bench: M1 and the sink alone, that loop and no wiring. On sky130 the same check also runs
+the ``csa`` cell in place of the ideal loop (``benches/agreement_csa.sp``) against the model of
+the whole first stage, and holds the extracted csa bench's gain and decay against the extracted
+feedback network (``doc/csa.rst``). ``make agreement`` runs the check in CI, and a figure that
+misses must stand in ``signoff/pending`` as ``eupyx:agreement:KIT/FIGURE``. None misses.
 
 .. include:: sizing/agreement_sky130.rst
 

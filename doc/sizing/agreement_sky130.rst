@@ -47,6 +47,13 @@ Run: ``eupyx agree --kit sky130`` on 2026-12-23 with ngspice-45.
      - 784.2
      - +1.5 %
      - 15 %
+   * - ENC of the csa cell (e)
+     - tt
+     - schematic
+     - 651.3
+     - 687.3
+     - +5.5 %
+     - 15 %
    * - gm (mS)
      - ss_hot
      - schematic
@@ -82,3 +89,52 @@ Run: ``eupyx agree --kit sky130`` on 2026-12-23 with ngspice-45.
      - 910.2
      - +1.5 %
      - 15 %
+   * - ENC of the csa cell (e)
+     - ss_hot
+     - schematic
+     - 754.2
+     - 779.9
+     - +3.4 %
+     - 15 %
+   * - csa gain against 1/Cf (mV/fC)
+     - ff_cold
+     - extracted (signoff run signoff/afe_sky130.toml)
+     - 1.353
+     - 1.294
+     - -4.3 %
+     - 6 %
+   * - csa decay against Rf Cf (us)
+     - ff_cold
+     - extracted (signoff run signoff/afe_sky130.toml)
+     - 1.571
+     - 1.567
+     - -0.3 %
+     - 3 %
+   * - csa gain against 1/Cf (mV/fC)
+     - ss_hot
+     - extracted (signoff run signoff/afe_sky130.toml)
+     - 1.07
+     - 1.039
+     - -2.9 %
+     - 6 %
+   * - csa decay against Rf Cf (us)
+     - ss_hot
+     - extracted (signoff run signoff/afe_sky130.toml)
+     - 2.687
+     - 2.704
+     - +0.6 %
+     - 3 %
+   * - csa gain against 1/Cf (mV/fC)
+     - tt
+     - extracted (signoff run signoff/afe_sky130.toml)
+     - 1.199
+     - 1.154
+     - -3.7 %
+     - 6 %
+   * - csa decay against Rf Cf (us)
+     - tt
+     - extracted (signoff run signoff/afe_sky130.toml)
+     - 2.085
+     - 2.087
+     - +0.1 %
+     - 3 %

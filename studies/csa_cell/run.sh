@@ -41,10 +41,12 @@ awk '
 ' "$views/csa.spice" > "$build/csa_loop.spice"
 [[ $(grep -c ' y ' "$build/csa_loop.spice") -eq 8 ]] || fail "the loop break did not find the follower's eight connections"
 
+# the locked corners, the two crossings, and ff at 1.98 V and 85 C, where in sits highest
 declare -A corners=(
-    [tt]="tt 27 1.8" [ss_hot]="ss 85 1.62" [ff_cold]="ff -40 1.98" [ss_cold]="ss -40 1.62" [ff_hot]="ff 85 1.98"
+    [tt]="tt 27 1.8" [ss_hot]="ss 85 1.62" [ff_cold]="ff -40 1.98" [ss_cold]="ss -40 1.62" [ff_hot]="ff 85 1.62"
+    [ff_hot_high]="ff 85 1.98"
 )
-order=(tt ss_hot ff_cold ss_cold ff_hot)
+order=(tt ss_hot ff_cold ss_cold ff_hot ff_hot_high)
 
 # deck NAME CORNER PARAMETERS BODY CONTROL [NETLIST]
 deck() {
@@ -85,9 +87,9 @@ xargs -P "${JOBS:-4}" -I {} bash -c '
     if grep -qiE "^error|simulation\(s\) aborted|timestep too small" run.log; then echo "ngspice error in {}" >&2; exit 255; fi
 ' < "$build/runs"
 
-printf '%-8s %7s %7s %7s %7s %7s %7s %7s %7s %7s %8s %9s %8s\n' corner in fold hiz pc sink vcn vcp vbn vbp idd_uA headroom swing_mV
+printf '%-11s %7s %7s %7s %7s %7s %7s %7s %7s %7s %8s %9s %8s\n' corner in fold hiz pc sink vcn vcp vbn vbp idd_uA headroom swing_mV
 for corner in "${order[@]}"; do
-    printf '%-8s' "$corner"
+    printf '%-11s' "$corner"
     for name in in_v fold_v hiz_v pc_v sink_v vcn_v vcp_v vbn_v vbp_v; do
         printf ' %7.3f' "$(value "op_$corner" $name)"
     done
@@ -95,25 +97,25 @@ for corner in "${order[@]}"; do
 done
 
 echo
-printf '%-14s %-8s %5s %8s %9s %7s\n' state corner cd loop_dB ugf_MHz pm_deg
+printf '%-14s %-11s %5s %8s %9s %7s\n' state corner cd loop_dB ugf_MHz pm_deg
 for state in amplification reset fine_reset; do
     for corner in "${order[@]}"; do
         for cd in 10p 100p; do
             name="loop_${state}_${corner}_$cd"
-            printf '%-14s %-8s %5s %8.1f %9.2f %7.1f\n' "$state" "$corner" "$cd" "$(value "$name" loop_db)" \
+            printf '%-14s %-11s %5s %8.1f %9.2f %7.1f\n' "$state" "$corner" "$cd" "$(value "$name" loop_db)" \
                 "$(awk -v f="$(value "$name" ugf_hz)" 'BEGIN {print f / 1e6}')" "$(value "$name" pm_deg)"
         done
     done
 done
 
 echo
-printf '%-8s %5s %10s %10s %11s %12s %12s %11s\n' corner cd start_us coarse_mV release_mV fine_us out_step_mV out_3us_mV
+printf '%-11s %5s %10s %10s %11s %12s %12s %11s\n' corner cd start_us coarse_mV release_mV fine_us out_step_mV out_3us_mV
 for name in $(grep '^reset_' "$build/runs"); do
     rest=${name#reset_}
     corner=${rest%_*}
     cd=${rest##*_}
     settle=$(value "$name" fine_settle_s)
-    printf '%-8s %5s %10.2f %10.2f %11.3f %12s %12.2f %11.2f\n' "$corner" "$cd" \
+    printf '%-11s %5s %10.2f %10.2f %11.3f %12s %12.2f %11.2f\n' "$corner" "$cd" \
         "$(awk -v s="$(value "$name" start_s)" 'BEGIN {print (s - 1e-6) * 1e6}')" "$(value "$name" coarse_mv)" \
         "$(value "$name" release_mv)" "$(awk -v s="$settle" 'BEGIN {if (s == 0) print "unsettled"; else printf "%.2f", (s - 30e-6) * 1e6}')" \
         "$(value "$name" out_step_mv)" "$(value "$name" out_late_mv)"
