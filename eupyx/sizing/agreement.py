@@ -137,14 +137,15 @@ def _with_parameters(deck: str, values: dict[str, float]) -> str:
     return deck
 
 
-def input_netlist(kit_name: str, folder: Path) -> Path:
-    """The schematic netlist of csa_input at the record's size."""
-    from frontend.csa_input import csa_input
+def cell_netlist(kit_name: str, name: str, folder: Path) -> Path:
+    """The schematic netlist of one of the channel's cells, with its sub-cells, at the record's size."""
+    from ..build import catalogue
 
     kit = load(kit_name)
+    entry = catalogue()[name]
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "csa_input.spice"
-    path.write_text(spice.netlist(csa_input(kit), kit, "frontend/csa_input.py"))
+    path = folder / f"{name}.spice"
+    path.write_text(spice.netlist(entry.make(kit), kit, entry.source))
     return path
 
 
@@ -164,7 +165,7 @@ def sink_netlist(kit_name: str, record: dict, folder: Path) -> Path:
 
 def input_bench(kit_name: str, record: dict, corner: Corner, folder: Path, vsg: float) -> dict[str, float]:
     kit = load(kit_name)
-    netlist = input_netlist(kit_name, folder)
+    netlist = cell_netlist(kit_name, "csa_input", folder)
     deck = ngspice.with_header(ROOT / "benches" / "input.sp", _header(kit, corner, [netlist]))
     deck = _with_parameters(deck, {"idrain": record["input"]["current_ua"] * 1e-6, "vsg": vsg})
     return ngspice.run(deck, folder, ["idrain_ua", "gm_ms", "cgg_pf"], init=ngspice.init_lines(kit))
@@ -175,7 +176,7 @@ def enc_bench(kit_name: str, record: dict, corner: Corner, folder: Path, tables:
     kit = load(kit_name)
     design = design_of(record)
     found, _ = first_stage(plan, design, corner, tables)
-    includes = [input_netlist(kit_name, folder), sink_netlist(kit_name, record, folder)]
+    includes = [cell_netlist(kit_name, "csa_input", folder), sink_netlist(kit_name, record, folder)]
     the_sink = _sink(plan, design, corner, tables)
     the_sink_gm = _sink_gm(plan, design, corner, tables)
     shaping = record["shaping"]
@@ -199,24 +200,17 @@ def enc_bench(kit_name: str, record: dict, corner: Corner, folder: Path, tables:
     drain = figures["isink_ua"] + figures["ifold_ua"] - (values["isink"] - values["idrain"]) * 1e6
     if not math.isclose(drain, design.input_current * 1e6, rel_tol=0.01):
         raise SizingError(f"agreement bench: M1 carries {drain:.1f} uA, not {design.input_current * 1e6:.1f} uA")
+    return _enc(folder, figures["onoise_total"])
+
+
+def _enc(folder: Path, noise: float) -> float:
+    """The output noise over the charge gain per electron of the bench's 20 fC pulse."""
     try:
         times, samples = read_waveform(folder / "pulse.txt")
         pulse = measure(times, samples, start=100e-9 + 0.2e-9, polarity=-1)
     except MeasureError as error:
-        raise SizingError(f"agreement bench: {error}") from None
-    gain = pulse.peak / 20e-15 * ELECTRON
-    return figures["onoise_total"] / gain
-
-
-def csa_netlist(kit_name: str, folder: Path) -> Path:
-    """The schematic netlist of the csa cell with its sub-cells."""
-    from frontend.csa import csa
-
-    kit = load(kit_name)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "csa.spice"
-    path.write_text(spice.netlist(csa(kit), kit, "frontend/csa.py"))
-    return path
+        raise SizingError(f"agreement bench in {folder}: {error}") from None
+    return noise / (pulse.peak / 20e-15 * ELECTRON)
 
 
 XHIGH_PO_MODELS = "sky130A/libs.tech/combined/continuous/models_resistors.spice"
@@ -258,16 +252,11 @@ def csa_enc_bench(kit_name: str, record: dict, corner: Corner, folder: Path) -> 
     values = {"c2": shaping["c2_pf"] * 1e-12, "r2": shaping["r2_kohm"] * 1e3, "c3": shaping["c3_pf"] * 1e-12,
               "rint": shaping["r_int_kohm"] * 1e3}
     wrapper, body = noisy_xhigh_po(folder)
-    head = f".include {wrapper.resolve()}\n" + _header(kit, corner, [body, csa_netlist(kit_name, folder)])
+    head = f".include {wrapper.resolve()}\n" + _header(kit, corner, [body, cell_netlist(kit_name, "csa", folder)])
     deck = ngspice.with_header(ROOT / "benches" / "agreement_csa.sp", head)
     deck = _with_parameters(deck, values)
     figures = ngspice.run(deck, folder, ["idd_ua", "onoise_total"], init=ngspice.init_lines(kit))
-    try:
-        times, samples = read_waveform(folder / "pulse.txt")
-        pulse = measure(times, samples, start=100e-9 + 0.2e-9, polarity=-1)
-    except MeasureError as error:
-        raise SizingError(f"csa agreement bench: {error}") from None
-    return figures["onoise_total"] / (pulse.peak / 20e-15 * ELECTRON)
+    return _enc(folder, figures["onoise_total"])
 
 
 def _sink(plan, design, corner, tables):
