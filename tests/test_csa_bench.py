@@ -52,3 +52,24 @@ def test_bench_feeds_the_cell_its_bias_current():
     ports = [port.name for port in csa(KIT).ports]
     assert "Xdut in csa_out vdd vss ibias rst rst_fine pd csa" in text
     assert ports == ["in", "out", "vdd", "vss", "ibias", "rst", "rst_fine", "pd"]
+
+
+def test_the_sink_splits_into_replica_units_of_the_record():
+    from frontend import csa as module
+
+    fingers, strip = module.units("sky130")
+    assert (fingers, strip) == (128, pytest.approx(64 * 3143.0))
+    assert module.replica_sources("sky130") == 3
+
+
+def test_a_sink_that_does_not_split_is_refused(monkeypatch):
+    from frontend import csa as module
+
+    record = {"sink": {"width_um": 645.0, "resistance_ohm": 3143.0, "current_ua": 175.0}}
+    monkeypatch.setattr(module, "record", lambda kit_name: record)
+    with pytest.raises(ValueError, match="129 fingers"):
+        module.units("sky130")
+    record["sink"]["width_um"] = 640.0
+    record["sink"]["current_ua"] = 140.0
+    with pytest.raises(ValueError, match="not a whole number"):
+        module.replica_sources("sky130")
