@@ -1,6 +1,6 @@
 """The charge-sensitive amplifier around csa_input: folded cascode, lvt follower, bias, reset and power-down."""
 
-from eupyx.circuit import Cell, Instance, Mos, Port, Resistor, Switch
+from eupyx.circuit import Cell, Instance, Mos, Port, Resistor, Ring, Switch
 
 from .csa_feedback import csa_feedback
 from .csa_input import csa_input
@@ -178,5 +178,6 @@ def csa(kit) -> Cell:
             Port("pd", "input", "power-down, high: bias lines off and out pulled to vdd"),
         ),
         devices=tuple(core + bias + down + reset),
+        rings=(Ring("substrate", "vss"),),
         about="charge-sensitive amplifier",
     )

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field, replace
 import gdstk
 import numpy as np
 
-from ..circuit import Cell, DescriptionError, Instance, Mos, Resistor, Ring, Switch
+from ..circuit import Cell, DescriptionError, Instance, Mos, Resistor, Switch
 from .geometry import Box, Drawing
 from .primitives import CONTACTED_DIFFUSION, guarded_mos, parallel_rc, tap_ring
 from .resistors import join_heads, placed_serpentine, resistor_array
@@ -15,7 +15,6 @@ from .transistors import EDGE, MosBlock, mos_block
 from .wiring import overlap, via_between
 
 SUBCELLS = {"csa_input": guarded_mos, "csa_feedback": parallel_rc}
-RING = Ring("substrate", "vss")
 
 SINK_ROWS = 4
 # met3 and met4 tracks, and the least distance kept to other nets' metal
@@ -424,6 +423,10 @@ def csa_layout(cell: Cell, kit) -> Drawing:
     for name in SUBCELLS:
         if name not in instances:
             raise DescriptionError(f"cell {cell.name}: no instance of {name}")
+    rings = [ring for ring in cell.rings if ring.kind == "substrate"]
+    if len(rings) != 1:
+        raise DescriptionError(f"cell {cell.name}: the CSA's layout needs exactly one substrate ring")
+    ground = rings[0].net
     drawing = Drawing(cell.name, kit)
     router = Router(drawing)
 
@@ -447,8 +450,8 @@ def csa_layout(cell: Cell, kit) -> Drawing:
     replica = devices["Rreplica"]
     cn = devices["Rcn"]
     for resistor in (*strips, replica, cn):
-        if resistor.minus != RING.net:
-            raise DescriptionError(f"{resistor.name}: its lower end is drawn on {RING.net}, not {resistor.minus}")
+        if resistor.minus != ground:
+            raise DescriptionError(f"{resistor.name}: its lower end is drawn on {ground}, not {resistor.minus}")
     if len({strip.plus for strip in strips}) != 1:
         raise DescriptionError("the degeneration strips are drawn in parallel, so they share their upper net")
     left = drawing.snap(max(row.extent.x1 for row in sink_rows) + BAND_GAP)
@@ -525,7 +528,7 @@ def csa_layout(cell: Cell, kit) -> Drawing:
     probe = _row(Drawing("probe", kit), Router(drawing), reset_devices, 0.0, 0.0)
     reset_y = drawing.snap(line - 2 * BAND_GAP - probe.extent.height)
     reset_row = _row(drawing, router, reset_devices, reset_x, reset_y)
-    _body_pad(drawing, router, reset_row, RING.net)
+    _body_pad(drawing, router, reset_row, ground)
     fine = devices["Rfine"]
     fine_probe = placed_serpentine(Drawing("probe", kit), fine, FINE_LEG)
     fine_snake = placed_serpentine(drawing, fine, FINE_LEG, reset_x + HEAD_PAD,
@@ -570,7 +573,7 @@ def csa_layout(cell: Cell, kit) -> Drawing:
     content = drawing.extent.grow(RING_GAP)
     top_pads = content.y1 + PORT_PAD
     inner = Box(content.x0, content.y0, content.x1, top_pads + PORT_PAD + RING_GAP)
-    _, ring_side = tap_ring(drawing, RING, inner)
+    _, ring_side = tap_ring(drawing, rings[0], inner)
     metal_x0 = inner.x0 - 0.25
     metal_x1 = inner.x1 + 0.25
     for row in sink_rows:
@@ -583,11 +586,11 @@ def csa_layout(cell: Cell, kit) -> Drawing:
     feedback_vss = placed_feedback.pin("met1", "vss")
     drawing.rect("met1", Box(feedback_vss.x1 - feedback_vss.height, feedback_vss.y0, metal_x1, feedback_vss.y1))
     corner = drawing.rect("met1", Box(reset_x, inner.y1 - 0.5, reset_x + 0.8, inner.y1 + 0.3))
-    router.pin(RING.net, "met1", corner)
+    router.pin(ground, "met1", corner)
 
     # port pads along the top, over the input device
     ports = [port for port in PAD_ORDER if port in cell.port_names]
-    if set(ports) | {"in", RING.net} != set(cell.port_names):
+    if set(ports) | {"in", ground} != set(cell.port_names):
         raise DescriptionError(f"cell {cell.name}: ports {cell.port_names} differ from the pads' {PAD_ORDER}")
     pads = {}
     for index, port in enumerate(ports):
@@ -611,6 +614,6 @@ def csa_layout(cell: Cell, kit) -> Drawing:
     number, texttype = kit.LABELS["met4"]
     x, y = router.trunks[INNER_LABEL].center
     drawing.cell.add(gdstk.Label(INNER_LABEL, (drawing.snap(x), drawing.snap(y)), layer=number, texttype=texttype))
-    drawing.pin("met1", RING.net, ring_side)
+    drawing.pin("met1", ground, ring_side)
     drawing.rect("boundary", drawing.extent)
     return drawing
