@@ -93,7 +93,7 @@ of the plan (numbered as in its order of work), and until then the matching rows
      - Folded-cascode first stage with an lvt NMOS follower inside the loop on sky130.
      - csa bench gain against 1/Cf, operating points at the crossings, loop stability at 10 and
        100 pF
-     - step 2
+     - step 2, built (``doc/csa.rst``)
    * - 11
      - On SG13G2 a common-source output stage after a common-source M1 makes the core
        non-inverting, and it latches.
@@ -107,7 +107,7 @@ of the plan (numbered as in its order of work), and until then the matching rows
      - high
      - Cf of about 0.8 pF, shaper gain C2/C3 about 4.7, headroom checked at 100 fC.
      - inl bench at corners and crossings, node voltages in the CSA notes
-     - step 2
+     - node voltages built in step 2 (``doc/csa.rst``); inl bench in step 6
    * - 13
      - In reset the feedback factor is about 1 and a loop compensated for amplification has
        about 11 degrees of phase margin, so bias-ready never comes.
@@ -115,7 +115,7 @@ of the plan (numbered as in its order of work), and until then the matching rows
      - At least 45 degrees in reset at 10 and 100 pF, for example a capacitor switched onto the
        high-impedance node during reset.
      - reset-state stability run, wake bench
-     - step 2
+     - stability run built in step 2 (``doc/csa.rst``); wake bench in step 6
    * - 14
      - The current table left out the fold branch, and with it a Vgs/R reference on xhigh_po
        reaches 329 uA at the hot, low-R crossing.
@@ -189,8 +189,14 @@ covers four of these cases. The figures are the sky130 record's at tt unless nam
   as a unit test shows.
 
 The agreement bench holds M1 and the sized sink in ngspice against the model, within 1.5 % on
-ENC at tt and ss_hot on both kits. The covering runs on the channel itself (the CSA's noise and
-the noise bench) come with steps 2 and 6.
+ENC at tt and ss_hot on both kits. On sky130 the ``csa`` cell itself, run in place of the ideal
+loop, reads 5.5 % (tt) and 3.4 % (ss_hot) above the model of its whole first stage
+(``doc/csa.rst``). The noise bench on the channel comes with step 6.
+
+The CSA's own study (``doc/csa.rst``) found one more problem for fault 1, which the wake bench
+will meet. With the bias current on, the cell's bias lines take 12 to 16 us after ``pd`` falls
+to settle, against 2 us to bias-ready. The sink's gate line is the slowest, about 20 pF charged
+through its replica's 201 kOhm, so the start-up needs more than a boost of the bias current.
 
 One finding bears on a planted fault that is not built yet. The plan's shaper-resistor fault
 leaves one R_int contact out of the layout and expects LVS to catch it. When Magic reads GDS it
