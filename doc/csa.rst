@@ -329,9 +329,11 @@ together with ``rst`` instead, the residual at the release was -3.1 mV at ss and
 
 The start-up is the open problem of the cell. The bias lines settle in 12 to 16 us after ``pd``
 falls, against the wake budget of 2 us to bias-ready. The slowest line is the sink's gate, about
-20 pF of sink and filter capacitance charged through the replica's 201 kOhm. The bias cell must
-shorten it, for example by a start-up current several times the nominal one for the first
-microseconds, before the wake row can be met.
+20 pF of sink and filter capacitance charged through the replica's 201 kOhm. A start-up current
+several times the nominal one, from the bias cell, would shorten the slewing, but the line's
+settling time constant (about 4 us) needs a lower replica impedance during the reset, for
+example more replica branches switched in while ``rst`` is high. The wake row cannot be met
+before then.
 
 Noise
 ~~~~~

@@ -196,7 +196,8 @@ loop, reads 5.5 % (tt) and 3.4 % (ss_hot) above the model of its whole first sta
 The CSA's own study (``doc/csa.rst``) found one more problem for fault 1, which the wake bench
 will meet. With the bias current on, the cell's bias lines take 12 to 16 us after ``pd`` falls
 to settle, against 2 us to bias-ready. The sink's gate line is the slowest, about 20 pF charged
-through its replica's 201 kOhm, so the start-up needs more than a boost of the bias current.
+through its replica's 201 kOhm. A boost of the bias current would shorten the slewing, but not
+that line's settling time constant of about 4 us.
 
 One finding bears on a planted fault that is not built yet. The plan's shaper-resistor fault
 leaves one R_int contact out of the layout and expects LVS to catch it. When Magic reads GDS it
