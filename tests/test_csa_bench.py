@@ -30,8 +30,8 @@ def feedback():
 
 
 def test_gain_is_one_over_cf(bench, feedback):
-    # the 20 fC step decays by about 1 % during the CSA's rise, and the finite loop gain takes
-    # another fraction of a percent
+    # the step falls about 3.5 % short of 1/Cf, from its decay during the CSA's 30 ns rise and
+    # from the finite loop gain
     capacitance, _ = feedback
     hand = 1e-15 / capacitance * 1e3
     assert hand == pytest.approx(1.25, rel=0.01)
