@@ -169,17 +169,22 @@ def head_faults(cell: gdstk.Cell) -> list[str]:
 
 def implant_faults(cell: gdstk.Cell) -> list[str]:
     """urpm, psdm and npc as one rectangle each over the whole snake, with the kit's margins."""
-    faults = []
     poly = merged(cell, "poly")
     (x0, y0), (x1, y1) = gdstk.Polygon(np.concatenate([shape.points for shape in poly])).bounding_box()
-    extent = np.array((x0, y0, x1, y1))
+    return implants_over(cell, np.array((x0, y0, x1, y1)), "resistor")
+
+
+def implants_over(cell: gdstk.Cell, extent: np.ndarray, what: str) -> list[str]:
+    """Faults of the resistor implants over the poly `extent`: each one rectangle, with the kit's margins."""
+    faults = []
     for layer, margin in (("urpm", RULES.urpm_enclosure), ("psdm", RULES.resistor_psdm_enclosure),
                           ("npc", RULES.resistor_npc_enclosure)):
-        shapes = [shape for shape in boxes(cell, layer) if enclosure(shape, extent) > -1.0]
+        shapes = [shape for shape in boxes(cell, layer)
+                  if shape[0] < extent[2] and extent[0] < shape[2] and shape[1] < extent[3] and extent[1] < shape[3]]
         if len(shapes) != 1:
-            faults.append(f"{layer} is {len(shapes)} pieces over the resistor, not one rectangle")
+            faults.append(f"{layer} is {len(shapes)} pieces over the {what}, not one rectangle")
         elif enclosure(shapes[0], extent) < margin - SLACK:
-            faults.append(f"{layer} encloses the resistor by less than {margin} um")
+            faults.append(f"{layer} encloses the {what} by less than {margin} um")
     urpm = boxes(cell, "urpm")
     if len(urpm) and min(urpm[0][2] - urpm[0][0], urpm[0][3] - urpm[0][1]) < RULES.urpm_width - SLACK:
         faults.append("urpm is narrower than urpm.1a")

@@ -5,7 +5,8 @@ from __future__ import annotations
 import gdstk
 import numpy as np
 
-from tests.cases.primitive_cases import RULES, SLACK, _on, _rectangle, _swap, boxes, enclosure, heads, merged
+from tests.cases.primitive_cases import (RULES, SLACK, _on, _rectangle, _swap, boxes, enclosure, heads,
+                                        implants_over, merged)
 
 WIDTH = 0.35
 
@@ -80,21 +81,9 @@ def row_faults(cell: gdstk.Cell) -> list[str]:
 
 def implant_faults(cell: gdstk.Cell) -> list[str]:
     """urpm, psdm and npc as one rectangle each over the whole row, with the kit's margins."""
-    faults = []
     poly = boxes(cell, "poly")
     extent = np.array((poly[:, 0].min(), poly[:, 1].min(), poly[:, 2].max(), poly[:, 3].max()))
-    for layer, margin in (("urpm", RULES.urpm_enclosure), ("psdm", RULES.resistor_psdm_enclosure),
-                          ("npc", RULES.resistor_npc_enclosure)):
-        shapes = [shape for shape in boxes(cell, layer)
-                  if shape[0] < extent[2] and extent[0] < shape[2] and shape[1] < extent[3] and extent[1] < shape[3]]
-        if len(shapes) != 1:
-            faults.append(f"{layer} is {len(shapes)} pieces over the row, not one rectangle")
-        elif enclosure(shapes[0], extent) < margin - SLACK:
-            faults.append(f"{layer} encloses the row by less than {margin} um")
-    urpm = boxes(cell, "urpm")
-    if len(urpm) and min(urpm[0][2] - urpm[0][0], urpm[0][3] - urpm[0][1]) < RULES.urpm_width - SLACK:
-        faults.append("urpm is narrower than urpm.1a")
-    return faults
+    return implants_over(cell, extent, "row")
 
 
 def head_groups(cell: gdstk.Cell) -> list[int]:
