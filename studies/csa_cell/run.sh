@@ -8,23 +8,7 @@ study="$root/studies/csa_cell"
 build="$root/build/studies/csa_cell"
 views="$root/views/sky130"
 
-fail() {
-    echo "run.sh: $*" >&2
-    exit 1
-}
-
-# the last 'name = value' line of a run
-value() {
-    local found
-    found=$(grep -E "^$2 += " "$build/$1/run.log" | tail -n 1 | awk '{print $3}')
-    [[ -n "$found" ]] || fail "$2 was not printed; see $build/$1/run.log"
-    echo "$found"
-}
-
-command -v ngspice > /dev/null || fail "ngspice is not on PATH"
-[[ -n "${PDK_ROOT:-}" ]] || fail "PDK_ROOT is not set"
-library="$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
-[[ -f "$library" ]] || fail "$library is missing"
+source "$root/studies/common.sh"
 for cell in csa_input csa_feedback csa; do
     [[ -f "$views/$cell.spice" ]] || fail "$views/$cell.spice is missing"
 done
@@ -91,9 +75,9 @@ printf '%-11s %7s %7s %7s %7s %7s %7s %7s %7s %7s %8s %9s %8s\n' corner in fold 
 for corner in "${order[@]}"; do
     printf '%-11s' "$corner"
     for name in in_v fold_v hiz_v pc_v sink_v vcn_v vcp_v vbn_v vbp_v; do
-        printf ' %7.3f' "$(value "op_$corner" $name)"
+        printf ' %7.3f' "$(value "$build/op_$corner" $name)"
     done
-    printf ' %8.1f %9.3f %8.1f\n' "$(value "op_$corner" idd_ua)" "$(value "op_$corner" headroom_v)" "$(value "op_$corner" swing_mv)"
+    printf ' %8.1f %9.3f %8.1f\n' "$(value "$build/op_$corner" idd_ua)" "$(value "$build/op_$corner" headroom_v)" "$(value "$build/op_$corner" swing_mv)"
 done
 
 echo
@@ -102,8 +86,8 @@ for state in amplification reset fine_reset; do
     for corner in "${order[@]}"; do
         for cd in 10p 100p; do
             name="loop_${state}_${corner}_$cd"
-            printf '%-14s %-11s %5s %8.1f %9.2f %7.1f\n' "$state" "$corner" "$cd" "$(value "$name" loop_db)" \
-                "$(awk -v f="$(value "$name" ugf_hz)" 'BEGIN {print f / 1e6}')" "$(value "$name" pm_deg)"
+            printf '%-14s %-11s %5s %8.1f %9.2f %7.1f\n' "$state" "$corner" "$cd" "$(value "$build/$name" loop_db)" \
+                "$(awk -v f="$(value "$build/$name" ugf_hz)" 'BEGIN {print f / 1e6}')" "$(value "$build/$name" pm_deg)"
         done
     done
 done
@@ -114,9 +98,9 @@ for name in $(grep '^reset_' "$build/runs"); do
     rest=${name#reset_}
     corner=${rest%_*}
     cd=${rest##*_}
-    settle=$(value "$name" fine_settle_s)
+    settle=$(value "$build/$name" fine_settle_s)
     printf '%-11s %5s %10.2f %10.2f %11.3f %12s %12.2f %11.2f\n' "$corner" "$cd" \
-        "$(awk -v s="$(value "$name" start_s)" 'BEGIN {print (s - 1e-6) * 1e6}')" "$(value "$name" coarse_mv)" \
-        "$(value "$name" release_mv)" "$(awk -v s="$settle" 'BEGIN {if (s == 0) print "unsettled"; else printf "%.2f", (s - 30e-6) * 1e6}')" \
-        "$(value "$name" out_step_mv)" "$(value "$name" out_late_mv)"
+        "$(awk -v s="$(value "$build/$name" start_s)" 'BEGIN {print (s - 1e-6) * 1e6}')" "$(value "$build/$name" coarse_mv)" \
+        "$(value "$build/$name" release_mv)" "$(awk -v s="$settle" 'BEGIN {if (s == 0) print "unsettled"; else printf "%.2f", (s - 30e-6) * 1e6}')" \
+        "$(value "$build/$name" out_step_mv)" "$(value "$build/$name" out_late_mv)"
 done

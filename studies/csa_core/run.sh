@@ -6,10 +6,7 @@ root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 study="$root/studies/csa_core"
 build="$root/build/studies/csa_core"
 
-fail() {
-    echo "run.sh: $*" >&2
-    exit 1
-}
+source "$root/studies/common.sh"
 
 # run the deck in a folder and stop on any ngspice error
 run_deck() {
@@ -19,19 +16,6 @@ run_deck() {
         fail "ngspice reported an error; see $folder/run.log"
     fi
 }
-
-# the last 'name = value' line of a run
-value() {
-    local found
-    found=$(grep -E "^$2 += " "$1/run.log" | tail -n 1 | awk '{print $3}')
-    [[ -n "$found" ]] || fail "$2 was not printed; see $1/run.log"
-    echo "$found"
-}
-
-command -v ngspice > /dev/null || fail "ngspice is not on PATH"
-[[ -n "${PDK_ROOT:-}" ]] || fail "PDK_ROOT is not set"
-library="$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
-[[ -f "$library" ]] || fail "$library is missing"
 netlist="$root/views/sky130/csa_input.spice"
 [[ -f "$netlist" ]] || fail "$netlist is missing"
 
