@@ -26,14 +26,15 @@ what that costs). Voltages are magnitudes, so a PMOS reads like an NMOS.
      - ``pfet_01v8``, ``nfet_01v8``, ``nfet_01v8_lvt``
      - ``sg13_lv_pmos``, ``sg13_lv_nmos``
    * - lengths (um)
-     - 0.15, 0.25, 0.35, 0.5, 0.7, 1, 2, 4
-     - 0.13, 0.25, 0.35, 0.5, 0.7, 1, 2, 4
+     - 0.15, 0.16, 0.17, 0.18, 0.19, 0.2, 0.22, 0.25, 0.27, 0.3, 0.35, 0.42, 0.5, 0.6, 0.7, 0.85,
+       1, 1.4, 2, 2.8, 4
+     - 0.13, 0.15, 0.17, 0.19, 0.22, 0.25, 0.3, 0.35, 0.42, 0.5, 0.6, 0.7, 0.85, 1, 1.4, 2, 2.8, 4
    * - VGS
      - 0 to 1.8 V in 20 mV steps
      - 0 to 1.2 V in 15 mV steps
    * - VDS (V)
      - 0.1, 0.3, 0.6, 0.9, 1.2, 1.5, 1.8
-     - 0.1, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2
+     - 0.1 to 1.2 in 0.1 V steps
    * - VSB (V)
      - 0, 0.3, 0.6, 0.9, 1.2
      - 0, 0.2, 0.4
@@ -110,12 +111,14 @@ Files
      - the noise subset
    * - ``views/KIT/gmid/DEVICE.csv``
      - committed summary at tt, half the supply and VSB = 0: gm/ID, ID/W, gm/gds and Cgg/W
-       against VGS for each length
+       against VGS for each length, at every second VGS step of the sweep
+   * - ``views/KIT/gmid/midpoint.csv``
+     - committed record of the midpoint check (see Between grid lengths)
 
 Every table starts with a line that says ``eupyx gmid`` wrote it and a line of metadata (kit,
 device, corner, temperature, finger width). Values are in SI units. Both ``signoff``
-configurations name the summary views in ``[[rebuilt]]``, so CI shows that they equal a fresh
-build. The full tables are about 2 MB each and are not committed.
+configurations name the summary views and the midpoint record in ``[[rebuilt]]``, so CI shows
+that they equal a fresh build. The full tables are about 2 MB each and are not committed.
 
 A run writes nothing until every deck of it has run and been read, so a failed run leaves the
 old tables in place. ``eupyx gmid --kit KIT --corner tt --device pfet_01v8`` sweeps a part of
@@ -139,11 +142,83 @@ span decades. Between grid lengths they are blended on log L, and between VDS an
 linearly. The noise figures are interpolated in gm/ID at the point's length, and hold at half
 the supply whatever VDS the query names.
 
+A length between two grid lengths is allowed only where the midpoint check below passed for
+that pair. Elsewhere the lookup refuses it with an error that names the two grid lengths and the
+measured miss, and a grid length must be used. Without the midpoint record every length off the
+grid is refused, while grid lengths are still served.
+
 gm/ID is looked up on its monotonic branch, the falling run of gm/ID that ends at full VGS.
 The shortest sky130 pfet shows a second, lower hump in moderate inversion (at L = 0.15 um and
 VDS = 0.9 V, gm/ID falls to 14.2 /V and rises again to 15.3 /V), and its branch starts there. A query outside the
 table is an error that names the limit: a gm/ID above the length's branch or outside the noise
 subset, a length, VDS or VSB off the grid, an unknown kit, device or corner.
+
+Between grid lengths
+--------------------
+
+The lookup blends two grid lengths on a log scale, so the grid must be dense wherever the models
+bend with length. We hold it against a second simulation. For every device at tt and every pair
+of neighbouring lengths, ``eupyx gmid`` looks up a device at the geometric midpoint of the pair,
+at VDS between two grid values (0.75 V on sky130, 0.45 V on SG13G2) and VSB = 0, at three
+gm/ID values:
+
+* weak inversion, 90 % of the lower peak gm/ID of the curves that the lookup blends;
+* moderate inversion, 12 /V (or 70 % of that peak where it is lower);
+* strong inversion, 5 /V.
+
+A deck then biases a 5 um device of the midpoint length at the looked-up VGS, reads its drain
+current and the model's gm and gds from an operating point, and its Cgg from the imaginary part
+of the gate current at 1 MHz. Each figure of the lookup must be within its tolerance of the
+simulation: ID/W within 3 %, gm/ID within 2 %, Cgg/W within 3 % and gm/gds within 10 %. The
+comparison is made at the same VGS, so an error in the looked-up gate voltage shows up in ID/W.
+The record goes to ``build/KIT/gmid/midpoint.csv`` with the tables, and the lookup reads it.
+
+The grid was first 8 lengths per kit, with 0.2 V steps of VDS on SG13G2. Worst miss per device
+and figure of the same check, on that grid (``eupyx gmid`` tables of the earlier grid and the
+check as it now runs) and on the present one (``make gmid``, the committed record):
+
+.. list-table:: Worst miss of the lookup between grid lengths at tt
+   :header-rows: 1
+
+   * - Device
+     - Figure
+     - Earlier grid
+     - Present grid
+   * - ``pfet_01v8``
+     - ID/W, gm/ID, Cgg/W, gm/gds
+     - +53.6, -11.3, +5.3, -22.6 % (all at 0.15 to 0.25 um)
+     - +2.6 (0.35 to 0.42 um), -0.6, +1.9 (0.15 to 0.16 um), -10.3 % (2.8 to 4 um)
+   * - ``nfet_01v8``
+     - ID/W, gm/ID, Cgg/W, gm/gds
+     - +9.6, -3.4, +1.6, +25.8 % (all at 0.15 to 0.25 um)
+     - -2.3, +0.4 (0.18 to 0.19 um), +1.3 (0.15 to 0.16 um), -9.8 % (0.5 to 0.6 um)
+   * - ``nfet_01v8_lvt``
+     - ID/W, gm/ID, Cgg/W, gm/gds
+     - +18.7, -4.9, +2.3, -19.7 % (all at 0.15 to 0.25 um)
+     - -2.4, -1.1 (2 to 2.8 um), +1.4 (0.15 to 0.16 um), -8.7 % (2 to 2.8 um)
+   * - ``sg13_lv_pmos``
+     - ID/W, gm/ID, Cgg/W, gm/gds
+     - +4.5, +0.7, +1.3 (0.13 to 0.25 um), -15.8 % (2 to 4 um)
+     - +0.8, -0.3 (0.13 to 0.15 um), +0.3 (1 to 1.4 um), -7.2 % (2.8 to 4 um)
+   * - ``sg13_lv_nmos``
+     - ID/W, gm/ID, Cgg/W, gm/gds
+     - -17.7, +2.9, +1.3 (0.13 to 0.25 um), -8.8 % (2 to 4 um)
+     - -1.5, +0.2 (0.25 to 0.3 um), +0.4 (1 to 1.4 um), -4.7 % (2.8 to 4 um)
+
+Most of the earlier misses were in the short-channel roll-off between the two shortest lengths.
+The sky130 lengths now include every edge of the model bins (0.15, 0.18, 0.25, 0.5, 1, 2 and
+4 um), because the binned parameters bend there. The SG13G2 gm/gds misses in strong inversion
+came from VDS, not length. At gm/ID = 5 /V and VDS = 0.5 V the device sits near the edge of
+saturation, where gds changes too fast for 0.2 V steps, so that grid now has 0.1 V steps.
+
+One pair still misses. ``pfet_01v8`` between 2.8 and 4 um reads gm/gds 10.3 % low in strong
+inversion at 0.75 V. At VDS = 0.9 V, on the grid, the same length reads within 3.2 %, so this miss
+also comes from blending 0.6 and 0.9 V near the edge of saturation. We kept the sky130 VDS grid,
+because the sizing's operating points sit on it, so the lookup refuses ``pfet_01v8`` lengths
+strictly between 2.8 and 4 um. The unit tests list this pair as an expected failure
+(``tests/cases/midpoint_misses.py``), and any other pair of the committed record that misses
+fails them. No sized value moved, because the sizing uses only grid lengths, and both sizing
+records rebuild byte for byte.
 
 Reading the charts
 ------------------
@@ -157,7 +232,8 @@ Reading the charts
    SG13G2 at tt, VDS = 0.6 V, VSB = 0, on each length's monotonic branch.
 
 ``make gmid-plots`` writes both charts (``eupyx gmid --kit KIT --plot --chart FILE``), and one
-PNG per device under ``build/KIT/gmid/plots/``.
+PNG per device under ``build/KIT/gmid/plots/``. The charts draw eight of the lengths
+(``GMID_CHART_LENGTHS`` in each kit module) so that the curves stay readable.
 
 The left panel places a device on the inversion scale. gm/ID is about 30 /V in weak inversion
 on both kits and falls towards 2 /V at full gate drive. The middle panel gives the intrinsic
@@ -233,15 +309,20 @@ the same case functions on the tables of ``make gmid``.
      - Tolerance
      - sky130 ``pfet_01v8``
      - SG13G2 ``sg13_lv_pmos``
-   * - gm of a 5/0.6 um device at gm/ID = 15 /V, VDS between grid lines (0.75 V, 0.5 V), held
+   * - gm of a 5/0.65 um device at gm/ID = 15 /V, VDS between grid lines (0.75 V, 0.55 V), held
        at the table's current by a gate servo
      - 3 %
-     - 33.52 uS against 33.58 uS
-     - 57.80 uS against 57.75 uS
+     - 31.15 uS against 31.10 uS
+     - 54.17 uS against 54.16 uS
    * - Cgg of the same device at 1 MHz
      - 5 %
-     - 14.33 fF against 14.37 fF
-     - 23.31 fF against 23.34 fF
+     - 15.43 fF against 15.41 fF
+     - 25.02 fF against 25.02 fF
+   * - the midpoint check's own simulated gm/ID and Cgg at its moderate-inversion probe between
+       0.5 and 0.6 um, against the gate-servo deck
+     - 1 %
+     - 12.03 /V against 11.98 /V, 14.30 fF against 14.30 fF
+     - 12.00 /V against 12.00 /V, 23.07 fF against 23.06 fF
    * - gamma at a stored noise point (L = 0.5 um, gm/ID = 16 /V), from ngspice's own split of
        the noise sources at 1 MHz
      - 3 %
@@ -272,7 +353,7 @@ Build time
 ----------
 
 Measured on this machine with the build restricted to two cores (``taskset -c 0,1 eupyx gmid
---kit KIT --jobs 2``), three runs each:
+--kit KIT --jobs 2``), three runs each, with the grid above and the midpoint check:
 
 .. list-table::
    :header-rows: 1
@@ -281,8 +362,10 @@ Measured on this machine with the build restricted to two cores (``taskset -c 0,
      - Runs (decks)
      - Time
    * - sky130
-     - 18
-     - 41.0, 36.6 and 35.1 s
+     - 27
+     - 76.5, 73.5 and 76.3 s
    * - SG13G2
-     - 12
-     - 3.3, 3.2 and 3.5 s
+     - 18
+     - 14.4, 13.9 and 13.9 s
+
+On the earlier grid of 8 lengths the same builds took 35 to 41 s and 3.2 to 3.5 s.

@@ -9,7 +9,7 @@ import pytest
 from eupyx import ngspice
 from eupyx.cli import main
 from eupyx.gmid import GmidError, Tables
-from eupyx.gmid import sweep
+from eupyx.gmid import midpoint, sweep
 from eupyx.gmid.table import NOISE_COLUMNS
 from eupyx.kits import load
 from tests.cases import gmid_points as cases
@@ -20,7 +20,7 @@ KT_Q = BOLTZMANN * 300.15 / CHARGE
 
 # half the supply of each kit, and a VDS between grid lines
 HALF = {"sky130": 0.9, "sg13g2": 0.6}
-OFF_GRID_VDS = {"sky130": 0.75, "sg13g2": 0.5}
+OFF_GRID_VDS = {"sky130": 0.75, "sg13g2": 0.55}
 PMOS = {"sky130": "pfet_01v8", "sg13g2": "sg13_lv_pmos"}
 
 
@@ -69,7 +69,7 @@ def test_lookup_at_a_grid_point_returns_the_stored_row(folders, kit):
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
 def test_gm_and_cgg_agree_with_a_single_point_deck(folders, kit, tmp_path):
     device = PMOS[kit]
-    length, vds = 0.6e-6, OFF_GRID_VDS[kit]
+    length, vds = 0.65e-6, OFF_GRID_VDS[kit]
     table = tables(folders, kit)
     point = table.lookup(device, "tt", length, vds, gm_id=15.0)
     width = load(kit).GMID_WIDTH
@@ -81,6 +81,24 @@ def test_gm_and_cgg_agree_with_a_single_point_deck(folders, kit, tmp_path):
     assert measured["gm_s"] == pytest.approx(predicted["gm"], rel=0.03)
     assert measured["cgg_f"] == pytest.approx(predicted["cgg"], rel=0.05)
     assert measured["vgs_v"] == pytest.approx(point.vgs, abs=0.01)
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_the_midpoint_checks_own_figures_agree_with_a_single_point_deck(folders, kit, tmp_path):
+    """The record's simulated side against the gate-servo deck, at the moderate-inversion probe of 0.5 to 0.6 um."""
+    record = midpoint.read_record(folders[kit] / "midpoint.csv")
+    device = PMOS[kit]
+    kit_module = load(kit)
+    width = kit_module.GMID_WIDTH
+    chosen, = [item for item in record if item.probe.device == device and item.probe.inversion == "moderate"
+               and math.isclose(item.probe.low, 0.5e-6) and math.isclose(item.probe.high, 0.6e-6)]
+    simulated = chosen.simulated
+    deck = cases.op_deck(kit_module, kit_module.GMID_DEVICES[device][0], -1, width, chosen.probe.length,
+                         kit_module.GMID_CHECK_VDS, simulated["id_w"] * width, round(chosen.probe.vgs, 3))
+    measured = simulate(kit, deck, tmp_path / "op", ["id_a", "vgs_v", "gm_s", "cgg_f"])
+    assert measured["vgs_v"] == pytest.approx(chosen.probe.vgs, abs=1e-3)
+    assert measured["gm_s"] / measured["id_a"] == pytest.approx(simulated["gm_id"], rel=0.01)
+    assert measured["cgg_f"] / width == pytest.approx(simulated["cgg_w"], rel=0.01)
 
 
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])

@@ -13,8 +13,9 @@ from pathlib import Path
 import numpy as np
 
 from .. import ngspice
+from . import midpoint
 from .plan import Corner, Device, GmidError, Plan, plan
-from .table import COLUMNS, NOISE_COLUMNS, WRITTEN_BY, DeviceTable, full_name, noise_name
+from .table import COLUMNS, MIDPOINT_NAME, NOISE_COLUMNS, WRITTEN_BY, DeviceTable, full_name, noise_name
 
 BOLTZMANN = 1.380649e-23
 
@@ -261,6 +262,8 @@ def table_text(plan: Plan, device: Device, corner: Corner, columns, rows, extra:
 
 
 SUMMARY_COLUMNS = ("length", "vgs", "gm_id", "id_w", "gm_gds", "cgg_w")
+# every second gate voltage of the sweep keeps the committed view small
+SUMMARY_VGS_STRIDE = 2
 
 
 def summary_text(plan: Plan, device: Device, table: DeviceTable) -> str:
@@ -269,13 +272,15 @@ def summary_text(plan: Plan, device: Device, table: DeviceTable) -> str:
     rows = []
     for length_index, length in enumerate(table.lengths):
         data = {name: array[length_index, vsb_index, vds_index] for name, array in table.data.items()}
-        for point, vgs in enumerate(table.vgs):
+        for point in range(0, len(table.vgs), SUMMARY_VGS_STRIDE):
+            vgs = table.vgs[point]
             rows.append([length, vgs, data["gm_w"][point] / data["id_w"][point], data["id_w"][point],
                          data["gm_w"][point] / data["gds_w"][point], data["cgg_w"][point]])
     head = [
         f"{WRITTEN_BY} --kit {plan.kit.NAME} from its tt sweep; a view, rebuilt and compared in CI, not edited",
         f"# kit={plan.kit.NAME} device={device.name} model={device.model} corner=tt vds={plan.noise_vds:g} vsb=0 "
-        f"width={plan.width:g}; SI units, id_w in A/m and cgg_w in F/m",
+        f"width={plan.width:g}; every {SUMMARY_VGS_STRIDE * plan.kit.GMID_VGS_STEP * 1e3:g} mV of VGS; "
+        "SI units, id_w in A/m and cgg_w in F/m",
         ",".join(SUMMARY_COLUMNS),
     ]
     return "\n".join(head + _format(np.array(rows), 5)) + "\n"
@@ -304,11 +309,15 @@ def build(kit_name: str, out: Path, corners=None, devices=None, jobs: int | None
     jobs = jobs or cores()
     init = ngspice.init_lines(chosen.kit)
     runs_folder = Path(out) / "runs"
-    planned = 2 * len(chosen.devices) * len(chosen.corners)
+    # the midpoint record covers every device, so a run of some devices leaves it as it was
+    everything = len(chosen.devices) == len(chosen.kit.GMID_DEVICES)
+    checked = [corner for corner in chosen.corners if corner.name == "tt" and everything]
+    planned = (2 * len(chosen.corners) + len(checked)) * len(chosen.devices)
     done = 0
     progress(f"gmid {kit_name}: {planned} runs planned on {jobs} workers")
     tables: dict[tuple[str, str], DeviceTable] = {}
     texts: dict[Path, str] = {}
+    checks: dict[str, list] = {}
 
     def dc(run: Run):
         deck, files = dc_deck(chosen, run.device, run.corner)
@@ -316,6 +325,11 @@ def build(kit_name: str, out: Path, corners=None, devices=None, jobs: int | None
         _fresh(folder)
         ngspice.run(deck, folder, [], init)
         return read_dc(chosen, run.device, folder, files)
+
+    def check(run: Run, table: DeviceTable):
+        folder = runs_folder / run.name
+        _fresh(folder)
+        return midpoint.run(chosen, run.device, run.corner, table, folder)
 
     def noise(run: Run, table: DeviceTable):
         targets = noise_targets(chosen, table)
@@ -349,8 +363,13 @@ def build(kit_name: str, out: Path, corners=None, devices=None, jobs: int | None
                             chosen, run.device, run.corner, COLUMNS, result)
                         if run.corner.name == "tt":
                             texts[Path(out) / f"{run.device.name}.csv"] = summary_text(chosen, run.device, table)
+                        if run.corner in checked:
+                            follow = Run(run.device, run.corner, "midpoint")
+                            pending[pool.submit(check, follow, table)] = follow
                         follow = Run(run.device, run.corner, "noise")
                         pending[pool.submit(noise, follow, table)] = follow
+                    elif run.kind == "midpoint":
+                        checks[run.device.name] = result
                     else:
                         extra = f" vds={chosen.noise_vds:g} vsb=0"
                         texts[Path(out) / "full" / noise_name(run.device.name, run.corner.name)] = table_text(
@@ -359,6 +378,10 @@ def build(kit_name: str, out: Path, corners=None, devices=None, jobs: int | None
             for future in pending:
                 future.cancel()
             raise
+
+    if checked:
+        results = [result for device in chosen.devices for result in checks[device.name]]
+        texts[Path(out) / MIDPOINT_NAME] = midpoint.record_text(kit_name, "tt", chosen.kit.GMID_CHECK_VDS, results)
 
     written = []
     for path, text in texts.items():

@@ -14,6 +14,7 @@ from .plan import GmidError
 
 ROOT = Path(__file__).resolve().parents[2]
 WRITTEN_BY = "# written by eupyx gmid"
+MIDPOINT_NAME = "midpoint.csv"
 
 QUANTITIES = ("id_w", "gm_w", "gds_w", "gmb_w", "cgg_w", "cgs_w", "cgd_w", "vth", "vdsat", "ft")
 COLUMNS = ("length", "vsb", "vds", "vgs") + QUANTITIES
@@ -295,11 +296,13 @@ class DeviceTable:
 class Tables:
     """Every table of one kit, read on first use."""
 
-    def __init__(self, kit_name: str, folder: Path | None = None):
+    def __init__(self, kit_name: str, folder: Path | None = None, midpoint: Path | None = None):
         self.kit = load(kit_name)
         self.kit_name = kit_name
         self.folder = Path(folder) if folder is not None else default_folder(kit_name)
+        self.midpoint = Path(midpoint) if midpoint is not None else self.folder.parent / MIDPOINT_NAME
         self._tables = {}
+        self._refusals = None
 
     def device(self, device: str, corner: str) -> DeviceTable:
         if device not in self.kit.GMID_DEVICES:
@@ -328,11 +331,33 @@ class Tables:
         if not math.isclose(width, self.kit.GMID_WIDTH, rel_tol=1e-9):
             raise GmidError(f"table {path} was swept at width {meta.get('width')}, not the kit's {self.kit.GMID_WIDTH:g}")
 
+    def _check_between(self, device: str, table: DeviceTable, length: float) -> None:
+        """A length between grid lengths needs the midpoint record, and none of its refusals."""
+        from . import midpoint
+
+        if not table.lengths[0] < length < table.lengths[-1]:
+            return
+        if self._refusals is None:
+            self._record = midpoint.read_record(self.midpoint)
+            self._refusals = midpoint.refusals(self._record)
+        pairs = {(round(result.probe.low, 12), round(result.probe.high, 12)) for result in self._record
+                 if result.probe.device == device}
+        expected = {(round(low, 12), round(high, 12)) for low, high in zip(table.lengths[:-1], table.lengths[1:])}
+        if pairs != expected:
+            raise GmidError(f"midpoint record {self.midpoint} does not match the length grid of {device}: "
+                            f"{len(expected - pairs)} pairs unprobed, {len(pairs - expected)} off the grid; "
+                            f"rebuild it with 'eupyx gmid'")
+        for refusal in self._refusals.get(device, []):
+            if refusal.low < length < refusal.high:
+                raise GmidError(refusal.message(device, length))
+
     def lookup(self, device: str, corner: str, length: float, vds: float, vsb: float = 0.0, *,
                gm_id: float | None = None, id_w: float | None = None, vgs: float | None = None,
                noise: bool = True) -> OperatingPoint:
         """Interpolated figures of `device` at one bias; noise figures are at half the supply and VSB = 0."""
         table = self.device(device, corner)
+        if not np.any(np.isclose(table.lengths, length, rtol=1e-9, atol=0)):
+            self._check_between(device, table, length)
         point = table.point(length, vds, vsb, gm_id=gm_id, id_w=id_w, vgs=vgs)
         figures = {name: point[name] for name in ("vgs", "gm_id", "id_w", "gm_w", "gds_w", "gmb_w", "gm_gds",
                                                    "cgg_w", "cgs_w", "cgd_w", "vth", "vdsat", "ft")}

@@ -69,11 +69,21 @@ GMID_DEVICES = {
     "sg13_lv_nmos": ("sg13_lv_nmos", "n"),
 }
 GMID_WIDTH = 5e-6
-GMID_LENGTHS = (0.13e-6, 0.25e-6, 0.35e-6, 0.5e-6, 0.7e-6, 1e-6, 2e-6, 4e-6)
+# dense below 0.3 um, where the short-channel roll-off bends, so that log-L interpolation holds
+# between neighbours
+GMID_LENGTHS = (
+    0.13e-6, 0.15e-6, 0.17e-6, 0.19e-6, 0.22e-6, 0.25e-6, 0.3e-6, 0.35e-6, 0.42e-6,
+    0.5e-6, 0.6e-6, 0.7e-6, 0.85e-6, 1e-6, 1.4e-6, 2e-6, 2.8e-6, 4e-6,
+)
+# the lengths that the charts draw
+GMID_CHART_LENGTHS = (0.13e-6, 0.25e-6, 0.35e-6, 0.5e-6, 0.7e-6, 1e-6, 2e-6, 4e-6)
 GMID_VGS_STEP = 0.015
-GMID_VDS = (0.1, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2)
+# 0.1 V steps: in strong inversion near the edge of saturation gds changes too fast for 0.2 V
+GMID_VDS = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2)
 GMID_VSB = (0.0, 0.2, 0.4)
 GMID_NOISE_GM_ID = (4.0, 8.0, 12.0, 16.0, 20.0, 24.0)
+# the midpoint check runs between grid values of VDS
+GMID_CHECK_VDS = 0.45
 
 
 def mos_line(name: str, nets: str, model: str, width: float, length: float) -> str:

@@ -50,12 +50,21 @@ GMID_DEVICES = {
     "nfet_01v8_lvt": ("sky130_fd_pr__nfet_01v8_lvt", "n"),
 }
 GMID_WIDTH = 5e-6
-GMID_LENGTHS = (0.15e-6, 0.25e-6, 0.35e-6, 0.5e-6, 0.7e-6, 1e-6, 2e-6, 4e-6)
+# dense below 0.3 um, where the short-channel roll-off bends, and on the model bins' edges
+# (0.15, 0.18, 0.25, 0.5, 1, 2 and 4 um), so that log-L interpolation holds between neighbours
+GMID_LENGTHS = (
+    0.15e-6, 0.16e-6, 0.17e-6, 0.18e-6, 0.19e-6, 0.2e-6, 0.22e-6, 0.25e-6, 0.27e-6, 0.3e-6,
+    0.35e-6, 0.42e-6, 0.5e-6, 0.6e-6, 0.7e-6, 0.85e-6, 1e-6, 1.4e-6, 2e-6, 2.8e-6, 4e-6,
+)
+# the lengths that the charts draw
+GMID_CHART_LENGTHS = (0.15e-6, 0.25e-6, 0.35e-6, 0.5e-6, 0.7e-6, 1e-6, 2e-6, 4e-6)
 GMID_VGS_STEP = 0.02
 GMID_VDS = (0.1, 0.3, 0.6, 0.9, 1.2, 1.5, 1.8)
 # up to 1.2 V for the CSA's follower, whose source rides on csa_out
 GMID_VSB = (0.0, 0.3, 0.6, 0.9, 1.2)
 GMID_NOISE_GM_ID = (4.0, 8.0, 12.0, 16.0, 20.0, 24.0)
+# the midpoint check runs between grid values of VDS
+GMID_CHECK_VDS = 0.75
 
 
 def mos_line(name: str, nets: str, model: str, width: float, length: float) -> str:

@@ -98,11 +98,11 @@ def humped_rows(descending: bool = False):
     return rows[::-1] if descending else rows
 
 
-def grid_rows():
+def grid_rows(lengths=(1e-6, 2e-6)):
     """Two lengths, two VSB and two VDS, each with the humped curve scaled by length."""
     rows = []
     base = humped_rows()
-    for length in (1e-6, 2e-6):
+    for length in lengths:
         for vsb in (0.0, 0.3):
             for vds in (0.3, 0.6):
                 for row in base:
@@ -115,12 +115,32 @@ def grid_rows():
     return rows
 
 
-def noise_rows():
+def noise_rows(lengths=(1e-6, 2e-6)):
     rows = []
-    for length in (1e-6, 2e-6):
+    for length in lengths:
         for gm_id, gamma in ((10.0, 0.8), (15.0, 0.7), (19.0, 0.6)):
             rows.append([length, gm_id, 0.5, 1.0, gm_id, gamma, 1e-19 * 1e-6 / length, 1.0])
     return rows
 
 
 NOISE = NOISE_COLUMNS
+
+
+# midpoint records
+
+def midpoint_row(device="pfet_01v8", low=1e-6, high=2e-6, inversion="moderate", misses=None):
+    """One record line whose lookup misses the simulation by the given fractions (default none)."""
+    misses = misses or {}
+    simulated = {"id_w": 2.0, "gm_id": 12.0, "cgg_w": 1e-9, "gm_gds": 40.0}
+    fields = [device, f"{low:.6g}", f"{high:.6g}", f"{np.sqrt(low * high):.6g}", inversion, "12", "0.5"]
+    for figure, value in simulated.items():
+        fields += [f"{value * (1 + misses.get(figure, 0.0)):.9g}", f"{value:.9g}"]
+    return ",".join(fields)
+
+
+def write_midpoint(path: Path, rows) -> Path:
+    from eupyx.gmid.midpoint import RECORD_COLUMNS
+
+    lines = [f"{WRITTEN_BY} (test case)", "# kit=sky130 corner=tt vds=0.75 vsb=0", ",".join(RECORD_COLUMNS), *rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path

@@ -14,7 +14,8 @@ two-phase reset and a power-down pull-up, and `csa_feedback`, its Cf (MIM) in pa
 (xhigh_po serpentine). `eupyx size` sizes M1, the sink under it and the shaping time constants of
 each kit for least ENC (`doc/sizing.rst`), and the cells take their sizes from that record. The
 gm/ID tables of both kits' transistors, from ngspice sweeps at the three locked corners, are
-described in `doc/gmid.rst`. Everything not yet built or met is listed in `signoff/pending`, which every run prints.
+described in `doc/gmid.rst`, with the check that holds the lookup between grid lengths against
+a second simulation. Everything not yet built or met is listed in `signoff/pending`, which every run prints.
 
 ## Commands
 
