@@ -72,12 +72,3 @@ def test_fingers_and_strips_match_the_schematic(library):
     assert len(gates) == fingers
     assert len(bodies) == resistors
 
-
-def test_a_csa_without_its_substrate_ring_is_refused():
-    from dataclasses import replace
-
-    from eupyx.circuit import DescriptionError
-    from eupyx.layout.csa_layout import csa_layout
-
-    with pytest.raises(DescriptionError, match="substrate ring"):
-        csa_layout(replace(csa(KIT), rings=()), KIT)

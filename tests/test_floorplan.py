@@ -1,0 +1,165 @@
+from dataclasses import replace
+
+import pytest
+
+from eupyx.circuit import DescriptionError, Mos
+from eupyx.kits import load
+from eupyx.layout.csa_layout import FLOORPLAN
+from eupyx.layout.floorplan import Mims, Rows, Well, draw_floorplan
+from eupyx.layout.geometry import Box, Drawing
+from eupyx.layout.router import Router
+from eupyx.layout.rows import JOG, NARROW, SPACER, footprint, jogs, pack
+from eupyx.layout.shaper_layout import FLOORPLAN as SHAPER
+from frontend.csa import csa
+from frontend.shaper import shaper
+
+KIT = load("sky130")
+
+
+def with_band(index, band):
+    bands = list(FLOORPLAN.bands)
+    bands[index] = band
+    return replace(FLOORPLAN, bands=tuple(bands))
+
+
+def rows_band():
+    (index,) = [index for index, band in enumerate(FLOORPLAN.bands) if isinstance(band, Rows)]
+    return index, FLOORPLAN.bands[index]
+
+
+def well_band():
+    (index,) = [index for index, band in enumerate(FLOORPLAN.bands) if isinstance(band, Well)]
+    return index, FLOORPLAN.bands[index]
+
+
+# the floorplan as data
+
+def test_a_device_the_cell_does_not_have_is_refused():
+    index, band = rows_band()
+    floorplan = with_band(index, replace(band, devices=(*band.devices, "Mnowhere")))
+    with pytest.raises(DescriptionError, match="names Mnowhere, which the cell does not have"):
+        draw_floorplan(csa(KIT), KIT, floorplan)
+
+
+def test_a_device_placed_twice_is_refused():
+    index, band = well_band()
+    floorplan = with_band(index, replace(band, rows=(*band.rows, ("Mbias",))))
+    with pytest.raises(DescriptionError, match="places Mbias twice"):
+        draw_floorplan(csa(KIT), KIT, floorplan)
+
+
+def test_a_device_left_out_is_refused():
+    floorplan = replace(FLOORPLAN, bands=tuple(band for band in FLOORPLAN.bands if not isinstance(band, Well)))
+    with pytest.raises(DescriptionError, match="leaves out Mload"):
+        draw_floorplan(csa(KIT), KIT, floorplan)
+
+
+def test_a_cell_without_its_substrate_ring_is_refused():
+    with pytest.raises(DescriptionError, match="substrate ring"):
+        draw_floorplan(replace(csa(KIT), rings=()), KIT, FLOORPLAN)
+
+
+# rows
+
+def test_a_block_wider_than_its_row_is_split_evenly_by_fingers():
+    mos = Mos("M", "nfet", "d", "g", "s", "vss", 2e-6, 2e-6, 11)
+    width = footprint(replace(mos, fingers=4)) + 0.01
+    rows = pack([mos], width)
+    assert [[part.fingers for part in row] for row in rows] == [[4], [4], [3]]
+    assert all(footprint(part) <= width for row in rows for part in row)
+
+
+# router
+
+def test_a_net_gets_one_trunk_and_a_track_from_each_pin():
+    drawing = Drawing("route", KIT)
+    router = Router(drawing, Box(0.0, 0.0, 20.0, 20.0))
+    for x in (2.0, 14.0):
+        pad = drawing.rect("met2", Box(x, 4.0, x + 1.0, 4.8))
+        router.block("met2", pad, "a")
+        router.pin("a", "met2", pad)
+    router.route_all(["a"], {})
+    trunk = router.trunks["a"]
+    assert trunk.height == pytest.approx(0.4)
+    assert trunk.x0 <= 2.5 - 0.2 and trunk.x1 >= 14.5 + 0.2
+    layers = {(polygon.layer, polygon.datatype) for polygon in drawing.cell.polygons}
+    assert {KIT.LAYERS[layer] for layer in ("met3", "met4", "via2", "via3")} <= layers
+
+
+def test_a_net_without_pins_is_refused():
+    router = Router(Drawing("route", KIT), Box(0.0, 0.0, 20.0, 20.0))
+    with pytest.raises(DescriptionError, match="no pins"):
+        router.route("a")
+
+
+# MIM capacitors
+
+def shaper_with_band(index, band):
+    bands = list(SHAPER.bands)
+    bands[index] = band
+    return replace(SHAPER, bands=tuple(bands))
+
+
+def mims_band():
+    (index,) = [index for index, band in enumerate(SHAPER.bands) if isinstance(band, Mims)]
+    return index, SHAPER.bands[index]
+
+
+def resized(cell, name, side):
+    devices = tuple(replace(device, width=side, length=side) if device.name == name else device
+                    for device in cell.devices)
+    return replace(cell, devices=devices)
+
+
+def test_a_mim_just_wide_enough_for_its_pins_is_drawn():
+    drawing = draw_floorplan(resized(shaper(KIT), "C3trim0", 3.4e-6), KIT, SHAPER)
+    assert drawing.extent.width > 0
+
+
+def test_a_mim_too_narrow_for_its_pins_is_refused():
+    with pytest.raises(DescriptionError, match="C3trim0: a capm 3.39 um wide leaves no room for its two pins"):
+        draw_floorplan(resized(shaper(KIT), "C3trim0", 3.39e-6), KIT, SHAPER)
+
+
+def test_mims_wider_than_the_rows_below_are_refused():
+    index, band = mims_band()
+    floorplan = replace(SHAPER, bands=(Mims(band.devices[-1:]), replace(band, devices=band.devices[:-1]),
+                                       *SHAPER.bands[index + 1:]))
+    with pytest.raises(DescriptionError, match=r"more than the rows' \d+(\.\d+)? um"):
+        draw_floorplan(shaper(KIT), KIT, floorplan)
+
+
+def test_a_resistor_in_the_mim_band_is_refused():
+    index, band = mims_band()
+    floorplan = shaper_with_band(index, replace(band, devices=(*band.devices, "R2")))
+    with pytest.raises(DescriptionError, match="draws R2 as a MIM capacitor"):
+        draw_floorplan(shaper(KIT), KIT, floorplan)
+
+
+def test_an_empty_mim_band_is_refused():
+    index, band = mims_band()
+    with pytest.raises(DescriptionError, match="a band of MIM capacitors names none"):
+        draw_floorplan(shaper(KIT), KIT, shaper_with_band(index, replace(band, devices=())))
+
+
+def test_a_mim_left_out_is_refused():
+    index, band = mims_band()
+    floorplan = shaper_with_band(index, replace(band, devices=band.devices[1:]))
+    with pytest.raises(DescriptionError, match=f"leaves out {band.devices[0]}"):
+        draw_floorplan(shaper(KIT), KIT, floorplan)
+
+
+# narrow blocks
+
+def test_a_narrow_block_of_several_fingers_gets_the_jogs():
+    # 0.45 + 2 x (1.14 + 0.45) + 2 x 0.18 = 3.99 um
+    switch = Mos("S", "pfet", "d", "g", "s", "vdd", 6e-6, 1.14e-6, 2)
+    assert jogs(switch) == (JOG, JOG, SPACER)
+    assert footprint(switch) == pytest.approx(3.99 + 2 * JOG + SPACER)
+
+
+def test_a_block_of_several_fingers_as_wide_as_the_limit_gets_none():
+    switch = Mos("S", "pfet", "d", "g", "s", "vdd", 6e-6, 1.145e-6, 2)
+    assert NARROW == pytest.approx(4.0)
+    assert jogs(switch) == (0.0, 0.0, 0.0)
+    assert footprint(switch) == pytest.approx(4.0)
