@@ -6,7 +6,7 @@ KITS := sky130 sg13g2
 GMID_SOURCES := $(wildcard eupyx/gmid/*.py) $(wildcard eupyx/kits/*.py) eupyx/ngspice.py
 SIZING_SOURCES := $(wildcard eupyx/sizing/*.py) $(wildcard frontend/sizing/*.py) eupyx/shaping.py eupyx/measure.py
 
-.PHONY: all test venv views gmid gmid-plots sizing sizing-plots study study-quick check-layout signoff agreement agreement-tables pending unit second-review csa-core-study csa-cell-study clean
+.PHONY: all test venv views gmid gmid-plots sizing sizing-plots study study-quick check-layout signoff agreement agreement-tables pending unit second-review csa-core-study csa-cell-study shaper-study shaper-plots clean
 
 all: views gmid sizing signoff agreement pending
 
@@ -78,6 +78,13 @@ csa-core-study: views gmid
 # operating points, loop gain in both reset states and the reset sequence of the csa cell, outside CI
 csa-cell-study: views
 	bash studies/csa_cell/run.sh
+
+# loop gain, pulses, swing and switches of the shaper cell at the corners and crossings, outside CI
+shaper-study: views
+	bash studies/shaper/run.sh
+
+shaper-plots: venv
+	$(PY) studies/shaper/plot.py
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -379,7 +379,7 @@ network alone, whose 1/Cf and Rf Cf ``make agreement`` holds them against (gain 
 decay within 3 %). ``tests/test_csa_bench.py`` holds the schematic at tt against the kit's
 nominal 1/Cf (1.25 mV/fC) within 5 % and Rf Cf (2.0 us) within 2 %.
 
-.. list-table:: csa bench on the extracted cell (signoff run signoff/afe_sky130.toml, 2026-12-23)
+.. list-table:: csa bench on the cell extracted with wire resistance (signoff run signoff/afe_sky130.toml, 2026-12-23)
    :header-rows: 1
 
    * - Corner
@@ -388,33 +388,41 @@ nominal 1/Cf (1.25 mV/fC) within 5 % and Rf Cf (2.0 us) within 2 %.
      - decay (us)
      - Rf Cf of the extracted network
    * - tt
-     - 1.154
-     - 1.199 (-3.7 %)
+     - 1.149
+     - 1.199 (-4.2 %)
      - 2.087
      - 2.085 (+0.1 %)
    * - ss_hot
-     - 1.039
-     - 1.070 (-2.9 %)
-     - 2.704
-     - 2.687 (+0.6 %)
+     - 1.035
+     - 1.070 (-3.3 %)
+     - 2.705
+     - 2.687 (+0.7 %)
    * - ff_cold
-     - 1.294
-     - 1.353 (-4.3 %)
-     - 1.567
-     - 1.571 (-0.2 %)
+     - 1.284
+     - 1.353 (-5.1 %)
+     - 1.565
+     - 1.571 (-0.3 %)
 
 The gain falls short of 1/Cf by the decay during the 30 ns rise and by the finite loop gain. The
+configuration extracts wire resistance (``parasitics = "rc"``) in all three cells. With
+capacitance alone the same run read 1.154, 1.039 and 1.294 mV/fC and 2.087, 2.704 and 1.567 us,
+so the wiring's resistance takes 0.4 to 0.8 % off the gain and leaves the decay within 0.1 %. The
 extracted network carries 0.834 pF at tt, 34 fF above the MIM's own 0.8 pF. Magic extracts that
 coupling between ``in`` and ``out`` inside ``csa_feedback``, and another 2 fF in the ``csa``
-wiring. The schematic reads 1.206 mV/fC and 1.987 us at tt. One run of the bench on
-the extracted cell takes 9.2 s on one core of this machine.
+wiring. The schematic reads 1.206 mV/fC and 1.987 us at tt. One run of the bench on the
+extracted cell, 56,216 wire resistors in its flat netlist, takes 11 minutes at tt on one core of
+this machine, against 9.2 s with capacitance alone.
 
 Layout
 ~~~~~~
 
-``eupyx/layout/csa_layout.py`` draws the cell from its description, 139.4 by 186.7 um with its
-substrate ring. The sink sits at the bottom in four rows of 32 fingers beside one row of its 65
-degeneration and replica strips. NMOS rows above it hold the bias mirror, the cascode, the
+``eupyx/layout/csa_layout.py`` holds the cell's floorplan as data: the devices of each band and
+row from the bottom up, the sub-cells, the order of the pads and the labelled node.
+``eupyx/layout/floorplan.py`` draws a floorplan from the cell's description, with the transistor
+rows of ``eupyx/layout/rows.py`` and the router of ``eupyx/layout/router.py``, and refuses one
+that names a device the cell does not have, places a device twice or leaves one out. The cell
+is 139.4 by 186.7 um with its substrate ring. The sink sits at the bottom in four rows of 32
+fingers beside one row of its 65 degeneration and replica strips. NMOS rows above it hold the bias mirror, the cascode, the
 follower, ``Mcomp``, the switches and the inverters, then the filter capacitors and the five
 filter resistors. One n-well holds the load with the PMOS cascode between its halves, the PMOS
 bias devices and the PMOS filter capacitors. ``csa_input`` and ``csa_feedback`` are placed as
@@ -424,7 +432,7 @@ tracks to its pins. The port pins are met3 pads along the top, ``in`` is on its 
 on the ring, and ``hiz`` is labelled.
 
 ``signoff run signoff/afe_sky130.toml`` on 2026-12-23 passed ``csa`` in drc, lvs (394 devices and
-8 ports) and pex (1999 fF of wiring), with an area of 26,017 um2. The extracted wiring on
+8 ports) and pex (2030 fF and 56,216 resistors of wiring), with an area of 26,017 um2. The extracted wiring on
 ``in`` is 109 fF, 36 fF of it to ``out``.
 
 Design review
@@ -496,8 +504,8 @@ Operating point and figures
 The input bench (``benches/input.sp``) holds the drain at 0.4 V, near the fold node, and servos
 the gate until the drain current is the sized 155 uA. gm is the drain current per gate volt at
 1 kHz and Cgg is the imaginary part of the gate admittance over 2 pi f at 1 MHz. The extracted
-figures below are from ``signoff run signoff/afe_sky130.toml`` on the extracted layout
-(capacitance only) on 2026-12-23, and the schematic figure at tt is from a run of the same deck
+figures below are from ``signoff run signoff/afe_sky130.toml`` on the layout extracted with
+wire resistance on 2026-12-23, and the schematic figure at tt is from a run of the same deck
 on ``views/sky130/csa_input.spice`` that day.
 
 .. list-table:: Input device at 155 uA, drain at 0.4 V
@@ -513,20 +521,21 @@ on ``views/sky130/csa_input.spice`` that day.
      - 1.021
    * - tt, 1.80 V, 27 C, extracted
      - 1.069
-     - 2.215
-     - 1.073
+     - 2.204
+     - 1.070
    * - ss, 1.62 V, 85 C, extracted
-     - 0.989
-     - 1.945
-     - 1.034
+     - 0.990
+     - 1.936
+     - 1.032
    * - ff, 1.98 V, -40 C, extracted
-     - 1.163
-     - 2.681
-     - 1.132
+     - 1.164
+     - 2.666
+     - 1.128
 
-The extracted wiring adds about 50 fF to the gate at tt. ``in`` therefore sits at vdd minus
-0.99 to 1.16 V over the locked corners. The sizing predicted 2.205 mS and 1.014 pF at tt from
-the gm/ID tables, and ``make agreement`` holds these figures against that prediction.
+The extracted wiring adds about 50 fF to the gate at tt, and its resistance takes about 0.5 % off
+gm. ``in`` sits at vdd minus 0.99 to 1.16 V over the locked corners. The sizing predicted
+2.205 mS and 1.014 pF at tt from the gm/ID tables, and ``make agreement`` holds these figures
+against that prediction.
 
 Layout
 ~~~~~~

@@ -64,7 +64,8 @@ of the plan (numbered as in its order of work), and until then the matching rows
      - medium
      - The sky130 noise bench includes a run-time copy of the model with ``noisy=1``.
      - hand calculation of the Rf and R_int parts
-     - step 6
+     - shaper bench built with the copy (``eupyx/command_bench.py``); its R_int part against
+       kT/C3 in ``tests/test_shaper_bench.py``; Rf and the channel's noise bench in step 7
    * - 7
      - An integrator switch that sees the output swing turns off on large pulses and puts its
        segment back into the feedback.
@@ -72,7 +73,9 @@ of the plan (numbered as in its order of work), and until then the matching rows
      - The string runs from the virtual ground, so every switch closed at codes 0 and 1 stays at
        ``vref``. On-resistance below 1 % of its segment.
      - inl bench at every corner, switch on-resistance sweep
-     - step 6
+     - shaper built (``doc/shaper.rst``): every switch closed at codes 0 and 1 and every trim
+       switch has one side on ``vg``, held by a unit test; on-resistance swept in the shaper
+       study; inl bench in step 7
    * - 8
      - The noise budget counted M1 alone, while the cascoded load adds up to half of M1's noise
        power.
@@ -206,3 +209,17 @@ connected device, and neither DRC deck flags it (an extraction run of a hand-dra
 without head contacts, made while the resistor primitive was researched and not committed).
 The fault's patch must therefore remove something that the extraction sees, such as the mcon
 or the li over one head, and the resistor generator must always draw the head contacts itself.
+
+The shaper (``doc/shaper.rst``) found three more problems for the rows of the channel, which
+the ``afe`` must meet.
+
+- The kit's xhigh_po body is a behavioural resistor, and ngspice applies none of its
+  temperature coefficient: a 76 um resistor reads 560.4 kOhm at 27 C and at 85 C. Case 5's
+  passive spread at the locked corners, P from 0.88 to 1.10, assumed that coefficient. In
+  simulation P is R times C alone, about 1.30 at ss_hot and 0.75 at ff_cold, and the shaper by
+  itself is already 578 ns wide at ss_hot on its extracted layout, against the FWHM row's 450 ns.
+- The sizing took a shaper amplifier of 30 MHz and 10 nV/rtHz. With 40 uA, 2 pF of load and an
+  lvt pair whose channel noise is 1.35 to 1.4 times 4kT gm, the drawn amplifier reaches 10 to
+  15 MHz and 16 nV/rtHz at tt. The pulse at tt is about 70 ns wider than at 30 MHz, and the
+  shaper's ENC part is 313 e at tt and 337 e at ss_hot against the model's 260 and 297 e.
+- At code 0 with trim 0 the shaper's loop has 50 to 58 degrees of phase margin, against 60.

@@ -15,6 +15,7 @@ from .circuit import Cell, DescriptionError
 from .kits import load
 from .layout.csa_layout import csa_layout
 from .layout.primitives import guarded_mos, parallel_rc
+from .layout.shaper_layout import shaper_layout
 
 # fixed GDS time stamps, so a rebuild gives the same bytes
 _EPOCH = datetime.datetime(2000, 1, 1)
@@ -31,11 +32,13 @@ def catalogue() -> dict[str, Entry]:
     from frontend.csa import csa
     from frontend.csa_feedback import csa_feedback
     from frontend.csa_input import csa_input
+    from frontend.shaper import shaper
 
     return {
         "csa_input": Entry(csa_input, "frontend/csa_input.py", guarded_mos),
         "csa_feedback": Entry(csa_feedback, "frontend/csa_feedback.py", parallel_rc),
         "csa": Entry(csa, "frontend/csa.py", csa_layout),
+        "shaper": Entry(shaper, "frontend/shaper.py", shaper_layout),
     }
 
 

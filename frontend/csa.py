@@ -73,7 +73,7 @@ def _filter(kit, name: str, source: str, filtered: str, capacitor: Mos):
     )
 
 
-def _inverter(name: str, source: str, inverse: str) -> tuple[Mos, Mos]:
+def inverter(name: str, source: str, inverse: str) -> tuple[Mos, Mos]:
     return (
         Mos(f"{name}N", "nfet", inverse, source, "vss", "vss", LOGIC_WIDTH, SWITCH_LENGTH),
         Mos(f"{name}P", "pfet", inverse, source, "vdd", "vdd", 2 * LOGIC_WIDTH, SWITCH_LENGTH),
@@ -160,9 +160,9 @@ def csa(kit) -> Cell:
         Switch("Sfine", "nfet", "fine", "in", "rst_fine", "vss", 2 * LOGIC_WIDTH, SWITCH_LENGTH),
         # half-size dummy on the input side, shorted, driven by the inverse control
         Switch("Sdummy", "nfet", "in", "in", "rst_fineb", "vss", LOGIC_WIDTH, SWITCH_LENGTH),
-        *_inverter("Irst", "rst", "rstb"),
-        *_inverter("Ifine", "rst_fine", "rst_fineb"),
-        *_inverter("Ipd", "pd", "pdb"),
+        *inverter("Irst", "rst", "rstb"),
+        *inverter("Ifine", "rst_fine", "rst_fineb"),
+        *inverter("Ipd", "pd", "pdb"),
     ]
 
     return Cell(

@@ -30,15 +30,15 @@ Run: ``eupyx agree --kit sky130`` on 2026-12-23 with ngspice-45.
      - tt
      - extracted (signoff run signoff/afe_sky130.toml)
      - 2.205
-     - 2.215
-     - +0.4 %
+     - 2.204
+     - -0.0 %
      - 5 %
    * - Cgg (pF)
      - tt
      - extracted (signoff run signoff/afe_sky130.toml)
      - 1.014
-     - 1.073
-     - +5.8 %
+     - 1.07
+     - +5.5 %
      - 10 %
    * - ENC (e)
      - tt
@@ -72,15 +72,15 @@ Run: ``eupyx agree --kit sky130`` on 2026-12-23 with ngspice-45.
      - ss_hot
      - extracted (signoff run signoff/afe_sky130.toml)
      - 1.936
-     - 1.945
-     - +0.5 %
+     - 1.936
+     - +0.0 %
      - 5 %
    * - Cgg (pF)
      - ss_hot
      - extracted (signoff run signoff/afe_sky130.toml)
      - 0.9739
-     - 1.034
-     - +6.2 %
+     - 1.032
+     - +5.9 %
      - 10 %
    * - ENC (e)
      - ss_hot
@@ -100,36 +100,36 @@ Run: ``eupyx agree --kit sky130`` on 2026-12-23 with ngspice-45.
      - ff_cold
      - extracted (signoff run signoff/afe_sky130.toml)
      - 1.353
-     - 1.294
-     - -4.3 %
+     - 1.286
+     - -5.0 %
      - 6 %
    * - csa decay against Rf Cf (us)
      - ff_cold
      - extracted (signoff run signoff/afe_sky130.toml)
      - 1.571
      - 1.567
-     - -0.3 %
+     - -0.2 %
      - 3 %
    * - csa gain against 1/Cf (mV/fC)
      - ss_hot
      - extracted (signoff run signoff/afe_sky130.toml)
      - 1.07
-     - 1.039
-     - -2.9 %
+     - 1.035
+     - -3.3 %
      - 6 %
    * - csa decay against Rf Cf (us)
      - ss_hot
      - extracted (signoff run signoff/afe_sky130.toml)
      - 2.687
-     - 2.704
-     - +0.6 %
+     - 2.705
+     - +0.7 %
      - 3 %
    * - csa gain against 1/Cf (mV/fC)
      - tt
      - extracted (signoff run signoff/afe_sky130.toml)
      - 1.199
-     - 1.154
-     - -3.7 %
+     - 1.149
+     - -4.2 %
      - 6 %
    * - csa decay against Rf Cf (us)
      - tt
@@ -138,3 +138,45 @@ Run: ``eupyx agree --kit sky130`` on 2026-12-23 with ngspice-45.
      - 2.087
      - +0.1 %
      - 3 %
+   * - shaper gain against the equations (V/V)
+     - tt
+     - extracted (signoff run signoff/afe_sky130.toml)
+     - 3.089
+     - 3.021
+     - -2.2 %
+     - 5 %
+   * - shaper FWHM against the equations (ns)
+     - tt
+     - extracted (signoff run signoff/afe_sky130.toml)
+     - 454.6
+     - 469.1
+     - +3.2 %
+     - 5 %
+   * - shaper ENC against the sizing model (e)
+     - tt
+     - extracted (signoff run signoff/afe_sky130.toml)
+     - 260
+     - 313.7
+     - +20.6 %
+     - 15 %
+   * - shaper gain against the equations (V/V)
+     - ss_hot
+     - extracted (signoff run signoff/afe_sky130.toml)
+     - 3.044
+     - 2.924
+     - -3.9 %
+     - 5 %
+   * - shaper FWHM against the equations (ns)
+     - ss_hot
+     - extracted (signoff run signoff/afe_sky130.toml)
+     - 555
+     - 577.6
+     - +4.1 %
+     - 5 %
+   * - shaper ENC against the sizing model (e)
+     - ss_hot
+     - extracted (signoff run signoff/afe_sky130.toml)
+     - 297.2
+     - 336.8
+     - +13.3 %
+     - 15 %

@@ -20,10 +20,12 @@ from .model import Corner, Design, Plan, SizingError, first_stage, sink_current
 ROOT = Path(__file__).resolve().parents[2]
 # allowed deviation of ngspice from the prediction, as a fraction
 # the csa's gain falls short of 1/Cf by its ballistic deficit and finite loop gain, 2 to 4 %
-LIMITS = {"gm": 0.05, "cgg": 0.10, "enc": 0.15, "enc_csa": 0.15, "csa_gain": 0.06, "csa_decay": 0.03}
+LIMITS = {"gm": 0.05, "cgg": 0.10, "enc": 0.15, "enc_csa": 0.15, "csa_gain": 0.06, "csa_decay": 0.03,
+          "shaper_gain": 0.05, "shaper_fwhm": 0.05, "shaper_enc": 0.15}
 CORNERS = ("tt", "ss_hot")
 # kits whose csa cell is built, whose noise is also held against the model
 CSA_KITS = ("sky130",)
+SHAPER_KITS = ("sky130",)
 PENDING_PREFIX = "eupyx:agreement:"
 # the tables' finger width, so that the bench's sink sits in the tables' width bin
 SINK_FINGER = 5e-6
@@ -234,6 +236,13 @@ def noisy_xhigh_po(folder: Path) -> tuple[Path, Path]:
     if count != 1:
         raise SizingError(f"{source}: no single body resistor to make noisy")
     marked = re.sub(r"(?m)^(\.subckt\s+|\.ends\s+)sky130_fd_pr__res_xhigh_po\b", r"\g<1>noisy_xhigh_po", marked)
+    # The body's voltage coefficient makes it negative past some tens of volts, which only an
+    # iterate of gmin stepping reaches; its noise source then takes the root of a negative
+    # number and ngspice reports an error. A floor of a thousandth leaves every real bias alone.
+    marked, count = re.subn(r"(?s)(rbody t1 t2 resbody r = )\{(.*?)\}(\n\+ noisy=1)", r"\1{max(1e-3*rbody, \2)}\3",
+                            marked)
+    if count != 1:
+        raise SizingError(f"{source}: the noisy body's resistance expression was not found")
     folder.mkdir(parents=True, exist_ok=True)
     wrapper = folder / "xhigh_po_0p35_noisy.spice"
     wrapper.write_text("* written by eupyx agree: the 0.35 um xhigh_po on a noisy body\n"
@@ -360,6 +369,10 @@ def figures(kit_name: str, plan: Plan, record: dict, out: Path, values: Path | N
                                 predicted_csa_enc(plan, design, corner, tables), measured, run))
     if values is not None and kit_name in CSA_KITS:
         found += csa_extracted(values, kit_name, f"signoff run signoff/afe_{kit_name}.toml")
+    if values is not None and kit_name in SHAPER_KITS:
+        from . import shaper_agreement
+
+        found += shaper_agreement.figures(kit_name, record, plan, values, out, run, CORNERS, Figure)
     return found
 
 
@@ -390,7 +403,10 @@ def verdict(found: list[Figure], pending: dict[str, str], kit: str) -> list[str]
 
 
 NAMES = {"gm": ("gm", "mS"), "cgg": ("Cgg", "pF"), "enc": ("ENC", "e"), "enc_csa": ("ENC of the csa cell", "e"),
-         "csa_gain": ("csa gain against 1/Cf", "mV/fC"), "csa_decay": ("csa decay against Rf Cf", "us")}
+         "csa_gain": ("csa gain against 1/Cf", "mV/fC"), "csa_decay": ("csa decay against Rf Cf", "us"),
+         "shaper_gain": ("shaper gain against the equations", "V/V"),
+         "shaper_fwhm": ("shaper FWHM against the equations", "ns"),
+         "shaper_enc": ("shaper ENC against the sizing model", "e")}
 
 
 def table(found: list[Figure], run: str) -> str:

@@ -6,8 +6,9 @@ CR-RC shaper with a 2-bit integrator select and power-down. One typed descriptio
 (frozen dataclasses in `eupyx/circuit.py`) writes every netlist and layout, for sky130A now and
 for IHP SG13G2 later.
 
-What is built so far is the charge-sensitive amplifier `csa` on sky130A, through layout and
-sign-off (`doc/csa.rst`). It is a folded cascode around the input device `csa_input` (M1 as 40
+What is built so far on sky130A, through layout and sign-off, is the charge-sensitive amplifier
+`csa` (`doc/csa.rst`) and the CR-RC `shaper` with its integrator select and trim
+(`doc/shaper.rst`). The csa is a folded cascode around the input device `csa_input` (M1 as 40
 fingers of 7.5/0.7 um pfet_01v8 with a dummy at each end, an n-well guard ring and a substrate
 ring), with an lvt follower inside the loop, its own bias mirror with filtered gate lines, a
 two-phase reset and a power-down pull-up, and `csa_feedback`, its Cf (MIM) in parallel with Rf
@@ -35,7 +36,9 @@ Smaller targets: `make views` (netlists and GDS only), `make gmid` (the gm/ID ta
 `make unit` (the unit tests only), `make check-layout` (the layout check of the input device on
 the built GDS), `make csa-core-study` (loop gain and reset settling of the CSA core, `doc/csa.rst`),
 `make csa-cell-study` (operating points, loop gain in both reset states and the reset sequence
-of the `csa` cell, `doc/csa.rst`)
+of the `csa` cell, `doc/csa.rst`), `make shaper-study` (loop gain, pulses, swing, noise and
+switches of the `shaper` at the corners and crossings, `doc/shaper.rst`), `make shaper-plots`
+(its charts in `doc/figures/shaper_*.png`, after the study)
 and `make second-review` (the short studies behind cases 16 to 18 of
 `doc/design_review.rst`, which CI does not run).
 
@@ -61,8 +64,8 @@ measured figure as the reason, and is described in the document of the part it t
 
 | Folder | Contents |
 |---|---|
-| `eupyx/` | the tool: typed description, kit modules, SPICE writer, gdstk primitives, ngspice runner, gm/ID tables, pulse shape and ENC equations, pulse measurement, sizing and its agreement check, layout check |
-| `frontend/` | the channel's cells (currently `csa`, `csa_input` and `csa_feedback`), the sizing plans and records (`frontend/sizing/`), and the reference channel and our own for the study |
+| `eupyx/` | the tool: typed description, kit modules, SPICE writer, gdstk primitives, the floorplans of drawn cells with their row placer and router, ngspice runner, gm/ID tables, pulse shape and ENC equations, pulse measurement, sizing and its agreement check, layout check |
+| `frontend/` | the channel's cells (currently `csa`, `csa_input`, `csa_feedback` and `shaper`), the sizing plans and records (`frontend/sizing/`), and the reference channel and our own for the study |
 | `benches/` | ngspice decks that `signoff` runs on the extracted cells |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `views/KIT/` | committed schematic netlists (`eupyx build`) and gm/ID summaries (`eupyx gmid`) |
@@ -78,3 +81,4 @@ says in its first lines that it is a deliberate test bug.
 | Fault | Patch | Caught by |
 |---|---|---|
 | guard ring deleted | `guard_ring_deleted.patch` leaves the n-well ring out of `csa_input` | the layout check (`make check-layout`) |
+| shaper resistor opened | `shaper_resistor_open.patch` draws one head of R330 without its mcon, in the layout only | lvs of `shaper` |
