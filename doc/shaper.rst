@@ -358,9 +358,9 @@ in electrons of the ideal CSA's charge (``studies/shaper/breakdown.py``, 2026-12
      - 352.3
 
 The amplifier's devices give 253 e at tt, where the sizing's model took 173 e for a 10 nV/rtHz
-amplifier. R2 and R_int are close to the model's 163 and 105 e. R_int's part is held against
-kT/C3 by hand in ``tests/test_shaper_bench.py`` (about 72 uV rms at ``out`` over the bench's band,
-within 10 %; design review case 6).
+amplifier. R2 and R_int are close to the model's 163 and 105 e. R_int's part is held against a
+hand calculation of kT/C3 in ``tests/test_shaper_bench.py`` (about 72 uV rms at ``out`` over the
+bench's band, within 10 %; design review case 6).
 
 Swing and linearity
 ~~~~~~~~~~~~~~~~~~~

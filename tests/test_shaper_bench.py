@@ -1,4 +1,4 @@
-"""The shaper bench on the schematic at tt: its R_int noise against kT/C3, by hand."""
+"""The shaper bench on the schematic at tt: its R_int noise against a hand calculation of kT/C3."""
 
 import math
 import re
