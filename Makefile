@@ -6,7 +6,7 @@ KITS := sky130 sg13g2
 GMID_SOURCES := $(wildcard eupyx/gmid/*.py) $(wildcard eupyx/kits/*.py) eupyx/ngspice.py
 SIZING_SOURCES := $(wildcard eupyx/sizing/*.py) $(wildcard frontend/sizing/*.py) eupyx/shaping.py eupyx/measure.py
 
-.PHONY: all test venv views gmid gmid-plots sizing sizing-plots study study-quick check-layout signoff agreement agreement-tables pending unit second-review csa-core-study csa-cell-study shaper-study shaper-plots clean
+.PHONY: all test venv views gmid gmid-plots sizing sizing-plots study study-quick check-layout signoff agreement agreement-tables pending unit second-review csa-core-study csa-cell-study shaper-study wake-study shaper-plots clean
 
 all: views gmid sizing signoff agreement pending
 
@@ -92,3 +92,7 @@ pending:
 
 clean:
 	rm -rf build
+
+# the wake bench on the afe schematic at the locked corners and the crossings, outside CI
+wake-study: views
+	bash studies/wake/run.sh

@@ -17,7 +17,7 @@ Vstep src 0 dc 0 pwl(0 0 100n 0 {100n + tstep} {-qin / 1p}) ac 1
 Cinj src in 1p
 Cd in 0 {cd}
 
-Xdut in x vdd vss ibias rst rst_fine pd csa
+Xdut in x vdd vss ibias rst rst_fine pd vbp vbn vcn vcp csa
 
 * ideal CR-RC behind a buffer, as in the sizing's agreement bench
 Eshaperin w 0 x 0 1

@@ -12,7 +12,7 @@ Ibias vdd ibias {ibias}
 Vrst rst 0 0
 Vfine rst_fine 0 0
 Vpd pd 0 0
-Xdut in csa_out vdd vss ibias rst rst_fine pd csa
+Xdut in csa_out vdd vss ibias rst rst_fine pd vbp vbn vcn vcp csa
 Cd in 0 {cd}
 
 * falling step on the injection capacitor at 1 us

@@ -13,6 +13,7 @@ import gdstk
 from . import spice
 from .circuit import Cell, DescriptionError
 from .kits import load
+from .layout.bias_layout import bias_layout
 from .layout.csa_layout import csa_layout
 from .layout.primitives import guarded_mos, parallel_rc
 from .layout.shaper_layout import shaper_layout
@@ -29,6 +30,8 @@ class Entry:
 
 
 def catalogue() -> dict[str, Entry]:
+    from frontend.afe import afe
+    from frontend.bias import bias
     from frontend.csa import csa
     from frontend.csa_feedback import csa_feedback
     from frontend.csa_input import csa_input
@@ -39,6 +42,9 @@ def catalogue() -> dict[str, Entry]:
         "csa_feedback": Entry(csa_feedback, "frontend/csa_feedback.py", parallel_rc),
         "csa": Entry(csa, "frontend/csa.py", csa_layout),
         "shaper": Entry(shaper, "frontend/shaper.py", shaper_layout),
+        "bias": Entry(bias, "frontend/bias.py", bias_layout),
+        # laid out whole in a later step; until then only its netlist is written
+        "afe": Entry(afe, "frontend/afe.py", None),
     }
 
 

@@ -176,6 +176,11 @@ def csa(kit) -> Cell:
             Port("rst", "input", "reset, high: Cf shorted and the follower bypassed"),
             Port("rst_fine", "input", "fine reset, high: Cf shunted by the resistive switch"),
             Port("pd", "input", "power-down, high: bias lines off and out pulled to vdd"),
+            # the generators' side of four filtered lines, which the bias cell's wake boost drives
+            Port("vbp", "inout", "the load's gate line before its filter"),
+            Port("vbn", "inout", "the sink's gate line before its filter"),
+            Port("vcn", "inout", "the NMOS cascode's gate line before its filter"),
+            Port("vcp", "inout", "the PMOS cascode's gate line before its filter"),
         ),
         devices=tuple(core + bias + down + reset),
         rings=(Ring("substrate", "vss"),),

@@ -50,8 +50,8 @@ def test_bench_feeds_the_cell_its_bias_current():
     text = (ROOT / "benches" / "csa.sp").read_text()
     assert f"ibias={BIAS_CURRENT * 1e6:.3f}u" in text
     ports = [port.name for port in csa(KIT).ports]
-    assert "Xdut in csa_out vdd vss ibias rst rst_fine pd csa" in text
-    assert ports == ["in", "out", "vdd", "vss", "ibias", "rst", "rst_fine", "pd"]
+    assert "Xdut in csa_out vdd vss ibias rst rst_fine pd vbp vbn vcn vcp csa" in text
+    assert ports == ["in", "out", "vdd", "vss", "ibias", "rst", "rst_fine", "pd", "vbp", "vbn", "vcn", "vcp"]
 
 
 def test_the_sink_splits_into_replica_units_of_the_record():

@@ -2,13 +2,13 @@ from dataclasses import replace
 
 import pytest
 
-from eupyx.circuit import DescriptionError, Mos
+from eupyx.circuit import DescriptionError, Mos, Resistor, Switch
 from eupyx.kits import load
 from eupyx.layout.csa_layout import FLOORPLAN
-from eupyx.layout.floorplan import Mims, Rows, Well, draw_floorplan
+from eupyx.layout.floorplan import Mims, Rows, Well, draw_floorplan, serpentines
 from eupyx.layout.geometry import Box, Drawing
-from eupyx.layout.router import Router
-from eupyx.layout.rows import JOG, NARROW, SPACER, footprint, jogs, pack
+from eupyx.layout.router import Router, Unroutable
+from eupyx.layout.rows import JOG, NARROW, SPACER, as_mos, footprint, jogs, pack, place_row
 from eupyx.layout.shaper_layout import FLOORPLAN as SHAPER
 from frontend.csa import csa
 from frontend.shaper import shaper
@@ -86,10 +86,77 @@ def test_a_net_gets_one_trunk_and_a_track_from_each_pin():
     assert {KIT.LAYERS[layer] for layer in ("met3", "met4", "via2", "via3")} <= layers
 
 
+def walled(gap: float) -> tuple[Drawing, Router]:
+    """Net a's two pads, each walled in on one side by net b's met3, so that no one trunk row
+    serves both; the walls leave `gap` um of met3 free in the columns between them."""
+    drawing = Drawing("route", KIT)
+    router = Router(drawing, Box(0.0, 0.0, 20.0, 40.0))
+    for x, y in ((2.0, 4.0), (14.0, 34.0)):
+        pad = drawing.rect("met2", Box(x, y, x + 1.0, y + 0.8))
+        router.block("met2", pad, "a")
+        router.pin("a", "met2", pad)
+    router.block("met3", Box(0.0, 10.0, 4.0, 12.0), "b")
+    router.block("met3", Box(4.0 + gap, 10.0, 20.0, 12.0), "b")
+    router.block("met3", Box(10.0, 26.0, 20.0, 28.0), "b")
+    return drawing, router
+
+
+def test_a_net_no_row_serves_gets_two_trunks_and_a_riser():
+    drawing, router = walled(2.0)
+    router.route_all(["a"], {})
+    via3 = [polygon for polygon in drawing.cell.polygons
+            if (polygon.layer, polygon.datatype) == KIT.LAYERS["via3"]]
+    # one via3 where each pad's track meets its trunk, and one at each end of the riser
+    assert len(via3) == 4
+    rows = sorted({round(polygon.bounding_box()[0][1], 3) for polygon in via3})
+    assert len(rows) == 2 and rows[0] < 10.0 and rows[1] > 28.0
+
+
+@pytest.mark.parametrize("gap, routed", [(2.0, True), (1.0, False)])
+def test_a_riser_needs_a_free_column(gap, routed):
+    # a riser takes a track and the met3 clearance on each side, 1.04 um
+    drawing, router = walled(gap)
+    if routed:
+        assert len(router.route("a")) == 2
+    else:
+        with pytest.raises(Unroutable, match="net a"):
+            router.route("a")
+
+
 def test_a_net_without_pins_is_refused():
     router = Router(Drawing("route", KIT), Box(0.0, 0.0, 20.0, 20.0))
     with pytest.raises(DescriptionError, match="no pins"):
         router.route("a")
+
+
+# serpentines
+
+@pytest.mark.parametrize("tallest_first, order", [(False, ["short", "long"]), (True, ["long", "short"])])
+def test_serpentines_go_tallest_first_if_asked(tallest_first, order):
+    drawing = Drawing("snakes", KIT)
+    router = Router(drawing)
+    resistors = [Resistor(name, "poly_resistor", name, "vss", 0.35e-6, length * 1e-6, "vss")
+                 for name, length in (("short", 5.0), ("long", 40.0))]
+    serpentines(drawing, router, resistors, (20.0,), 0.0, 0.0, 100.0, tallest_first)
+    placed = sorted((pin.box.x0, pin.net) for pin in router.pins if pin.net != "vss")
+    assert [net for _, net in placed] == order
+
+
+# switches and drains on the body net
+
+def test_a_switch_has_its_body_end_as_source():
+    switch = Switch("S1", "pfet", "vdd", "out", "g", "vdd", 1e-6, 0.15e-6)
+    mos = as_mos(switch)
+    assert (mos.source, mos.drain) == ("vdd", "out")
+    assert as_mos(replace(switch, a="out", b="vdd")) == mos
+
+
+@pytest.mark.parametrize("drain, source, pinned", [("vss", "x", True), ("x", "x", True), ("vss", "vss", False)])
+def test_a_drain_is_pinned_unless_it_is_tied_to_the_body(drain, source, pinned):
+    drawing = Drawing("row", KIT)
+    router = Router(drawing)
+    place_row(drawing, router, [Mos("M1", "nfet", drain, "g", source, "vss", 1e-6, 1e-6, 2)], 0.0, 0.0)
+    assert any(pin.net == drain for pin in router.pins) is pinned
 
 
 # MIM capacitors

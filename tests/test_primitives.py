@@ -8,7 +8,7 @@ from eupyx import spice
 from eupyx.circuit import Capacitor, DescriptionError, Resistor
 from eupyx.kits import load
 from eupyx.layout.geometry import Drawing
-from eupyx.layout.primitives import mim_capacitor, parallel_rc, serpentine, xhigh_resistor
+from eupyx.layout.primitives import mim_capacitor, parallel_rc, poly_serpentine, serpentine
 from frontend.csa_feedback import csa_feedback, sized
 from tests.cases import primitive_cases as cases
 
@@ -23,9 +23,9 @@ def mim(side: float) -> gdstk.Cell:
     return drawing.cell
 
 
-def resistor(length: float, longest: float = 8.0, width: float = WIDTH):
+def resistor(length: float, longest: float = 8.0, width: float = WIDTH, device: str = "poly_resistor"):
     drawing = Drawing("resistor", KIT)
-    geometry = xhigh_resistor(drawing, Resistor("R1", "poly_resistor", "a", "b", width, length * 1e-6, "vss"), longest)
+    geometry = poly_serpentine(drawing, Resistor("R1", device, "a", "b", width, length * 1e-6, "vss"), longest)
     return drawing.cell, geometry
 
 
@@ -151,7 +151,7 @@ def test_capm_under_its_minimum_is_not_drawn():
 
 # xhigh_po resistor
 
-@pytest.mark.parametrize("length", [0.5, 8.0, 8.005, 21.72, 100.0, 338.965])
+@pytest.mark.parametrize("length", [0.51, 8.0, 8.005, 21.72, 100.0, 338.965])
 def test_snake_extracts_the_length_asked(length):
     cell, geometry = resistor(length)
     assert geometry.length == pytest.approx(length, abs=1e-6)
@@ -245,6 +245,24 @@ def test_width_other_than_0p35_is_refused(width):
     wrong = replace(cell, devices=(capacitor, replace(rf, width=width)))
     with pytest.raises(DescriptionError, match="is 0.35 um wide"):
         spice.netlist(wrong, KIT, "test")
+
+
+@pytest.mark.parametrize("length, refused", [(0.505, True), (0.51, False)])
+def test_snake_under_the_drc_minimum_is_refused(length, refused):
+    if refused:
+        with pytest.raises(DescriptionError, match="0.505 um is under the 0.51 um that Magic's P. poly.1a"):
+            resistor(length)
+    else:
+        cell, _ = resistor(length)
+        assert cases.extracted_length(cell, 0.35) == pytest.approx(length, abs=1e-6)
+
+
+@pytest.mark.parametrize("length", [0.51, 21.72, 581.425])
+def test_high_po_snake_is_drawn_under_rpm(length):
+    cell, geometry = resistor(length, 20.0, device="tc_resistor")
+    assert cases.extracted_length(cell, 0.35) == pytest.approx(length, abs=1e-6)
+    assert cases.head_faults(cell) == []
+    assert cases.implant_faults(cell, "rpm") == []
 
 
 def test_parallel_rc_refuses_a_resistor_on_other_nets():

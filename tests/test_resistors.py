@@ -1,3 +1,6 @@
+from dataclasses import replace
+from types import SimpleNamespace
+
 import gdstk
 import pytest
 
@@ -146,15 +149,15 @@ def test_bar_that_misses_a_head_is_found(cut, groups):
 
 # sizes that can't be drawn
 
-@pytest.mark.parametrize("length, refused", [(0.495, True), (0.5, False)])
-def test_strip_under_the_kit_minimum_is_refused(length, refused):
+@pytest.mark.parametrize("length, refused", [(0.505, True), (0.51, False)])
+def test_strip_under_the_drc_minimum_is_refused(length, refused):
     if refused:
-        with pytest.raises(DescriptionError, match="R0: length 0.495 um is under the kit's 0.5 um minimum"):
+        with pytest.raises(DescriptionError, match="R0: length 0.505 um is under the 0.51 um that Magic's P. poly.1a"):
             row(length)
     else:
         cell, _ = row(length)
         assert cases.row_faults(cell) == []
-        assert cases.strip_lengths(cell) == [0.5]
+        assert cases.strip_lengths(cell) == [0.51]
 
 
 @pytest.mark.parametrize("width", [0.345e-6, 0.69e-6])
@@ -164,7 +167,7 @@ def test_width_other_than_0p35_is_refused(width):
 
 
 def test_other_device_is_refused():
-    with pytest.raises(DescriptionError, match="'mim' is not the xhigh_po resistor"):
+    with pytest.raises(DescriptionError, match="'mim' is not a poly resistor that sky130 draws"):
         resistor_array(Drawing("row", KIT), strips(10.0, device="mim"))
 
 
@@ -197,9 +200,16 @@ def test_strip_longer_than_the_room_is_refused(longest, refused):
         row(sink_length(), longest=longest)
 
 
-def test_kit_without_a_fixed_width_resistor_is_refused():
-    with pytest.raises(DescriptionError, match="no fixed width to draw in sg13g2"):
+def test_kit_without_poly_resistors_is_refused():
+    with pytest.raises(DescriptionError, match="not a poly resistor that sg13g2 draws"):
         strip_length(load("sg13g2"), strips(10.0)[0])
+
+
+def test_kit_without_a_fixed_width_resistor_is_refused():
+    nokit = SimpleNamespace(NAME="nokit", DEVICES=KIT.DEVICES, POLY_RESISTORS=KIT.POLY_RESISTORS,
+                            FIXED_WIDTH_RESISTORS={}, RULES=RULES, XHIGH_PO_MIN_LENGTH=KIT.XHIGH_PO_MIN_LENGTH)
+    with pytest.raises(DescriptionError, match="no fixed width to draw in nokit"):
+        strip_length(nokit, strips(10.0)[0])
 
 
 def test_unequal_strips_are_not_joined():
@@ -240,5 +250,79 @@ def test_placed_serpentine_keeps_its_length_and_heads():
 
 
 def test_placed_serpentine_refuses_a_short_resistor():
-    with pytest.raises(DescriptionError, match="under the kit's 0.5 um minimum"):
-        placed_serpentine(Drawing("snake", KIT), strips(0.495)[0], 10.0)
+    with pytest.raises(DescriptionError, match="under the 0.51 um"):
+        placed_serpentine(Drawing("snake", KIT), strips(0.505)[0], 10.0)
+
+
+# high_po, under rpm instead of urpm
+
+def test_high_po_strips_meet_their_rules():
+    drawing = Drawing("row", KIT)
+    drawn = resistor_array(drawing, strips(100.0, 500.0, device="tc_resistor"))
+    assert cases.row_faults(drawing.cell) == []
+    assert cases.implant_faults(drawing.cell, "rpm") == []
+    assert cases.strip_lengths(drawing.cell) == [100.0, 500.0]
+    (rpm,) = primitive_cases.boxes(drawing.cell, "rpm")
+    assert (drawn.implant.x0, drawn.implant.y0, drawn.implant.x1, drawn.implant.y1) == pytest.approx(tuple(rpm))
+
+
+def test_high_po_serpentine_extracts_the_length_asked():
+    drawing = Drawing("snake", KIT)
+    length = round(KIT.high_po_length(600e3 * 0.83) * 1e6, 6)
+    geometry = placed_serpentine(drawing, strips(length, device="tc_resistor")[0], 20.0)
+    assert geometry.legs > 1
+    assert primitive_cases.extracted_length(drawing.cell, 0.35) == pytest.approx(length, abs=1e-6)
+    assert primitive_cases.head_faults(drawing.cell) == []
+    assert primitive_cases.implant_faults(drawing.cell, "rpm") == []
+
+
+@pytest.mark.parametrize("layer", ["rpm", "psdm", "npc"])
+@pytest.mark.parametrize("amount, fault", [(0.005, True), (0.0, False)])
+def test_high_po_implant_enclosure_limit(layer, amount, fault):
+    drawing = Drawing("row", KIT)
+    resistor_array(drawing, strips(10.0, 10.0, device="tc_resistor"))
+    if amount:
+        primitive_cases.implant_shrunk(drawing.cell, layer, amount)
+    faults = cases.implant_faults(drawing.cell, "rpm")
+    assert any(fault.startswith(f"{layer} encloses") for fault in faults) is fault
+
+
+def test_xhigh_po_implant_over_high_po_is_found():
+    drawing = Drawing("row", KIT)
+    resistor_array(drawing, strips(10.0, device="tc_resistor"))
+    resistor_array(drawing, strips(10.0), x=0.0, y=0.0)
+    assert "urpm over a resistor drawn under rpm" in cases.implant_faults(drawing.cell, "rpm")
+
+
+@pytest.mark.parametrize("length, refused", [(0.505, True), (0.51, False)])
+def test_high_po_strip_under_the_drc_minimum_is_refused(length, refused):
+    drawing = Drawing("row", KIT)
+    if refused:
+        with pytest.raises(DescriptionError, match="length 0.505 um is under the 0.51 um"):
+            resistor_array(drawing, strips(length, device="tc_resistor"))
+    else:
+        resistor_array(drawing, strips(length, device="tc_resistor"))
+        assert cases.strip_lengths(drawing.cell) == [0.51]
+
+
+@pytest.mark.parametrize("width", [0.345e-6, 0.69e-6])
+def test_high_po_of_another_width_is_refused(width):
+    with pytest.raises(DescriptionError, match="res_high_po_0p35 is drawn 0.35 um wide"):
+        resistor_array(Drawing("row", KIT), strips(10.0, width=width, device="tc_resistor"))
+
+
+def test_high_po_in_a_row_of_xhigh_po_is_refused():
+    resistors = [*strips(10.0, 10.0), *strips(10.0, device="tc_resistor")]
+    resistors[-1] = replace(resistors[-1], name="Rhigh")
+    with pytest.raises(DescriptionError, match="Rhigh: a tc_resistor strip in a row of poly_resistor strips"):
+        resistor_array(Drawing("row", KIT), resistors)
+
+
+@pytest.mark.parametrize("longest, refused", [(499.995, True), (500.0, False)])
+def test_high_po_strip_longer_than_the_room_is_refused(longest, refused):
+    resistor = strips(500.0, device="tc_resistor")
+    if refused:
+        with pytest.raises(DescriptionError, match="draw it as a serpentine"):
+            resistor_array(Drawing("row", KIT), resistor, longest=longest)
+    else:
+        resistor_array(Drawing("row", KIT), resistor, longest=longest)

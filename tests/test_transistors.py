@@ -78,10 +78,10 @@ def test_other_nets_are_left_apart():
     assert len(body.points) == 4
 
 
-@pytest.mark.parametrize("device", ["nfet", "nfet_lvt", "pfet"])
+@pytest.mark.parametrize("device", ["nfet", "nfet_lvt", "pfet", "pfet_lvt"])
 def test_blocks_butt_in_rows(device):
     drawing = Drawing("row", KIT)
-    length = 0.35 if device == "nfet_lvt" else 0.15
+    length = 0.35 if device.endswith("_lvt") else 0.15
     first = mos_block(drawing, cases.mos(device, 1.0, length, 2, 1), 0.0, 0.0)
     second = mos_block(drawing, cases.mos(device, 0.42, 1.0, 3), first.outline.x1, 0.0)
     height = max(first.outline.y1, second.outline.y1)
@@ -128,11 +128,14 @@ IMPLANT_CASES = [
     ("pfet", "n-well encloses diffusion by less than difftap.8", "nwell", "diffusion left", RULES.nwell_enclosure_diff),
     ("pfet", "n-well encloses the tap by less than difftap.10", "nwell", "tap bottom", RULES.nwell_enclosure_tap),
     ("nfet_lvt", "lvtn encloses gates by less than lvtn.4b", "lvtn", "diffusion top", RULES.lvtn_enclosure_gate),
+    ("pfet_lvt", "lvtn encloses gates by less than lvtn.4b", "lvtn", "diffusion top", RULES.lvtn_enclosure_gate),
+    ("pfet_lvt", "n-well encloses diffusion by less than difftap.8", "nwell", "diffusion left",
+     RULES.nwell_enclosure_diff),
 ]
 
 
 @pytest.mark.parametrize("device, fault, layer, edge, limit", IMPLANT_CASES,
-                         ids=[f"{case[2]}-{case[3]}" for case in IMPLANT_CASES])
+                         ids=[f"{case[0]}-{case[2]}-{case[3]}" for case in IMPLANT_CASES])
 def test_implant_and_well_limit(device, fault, layer, edge, limit):
     for margin, expected in ((limit - RULES.grid, True), (limit, False)):
         cell, geometry = cases.block(device, 1.0, 0.5, 2)
@@ -146,6 +149,10 @@ def test_wrong_implant_is_found():
     assert "n-well over an NMOS block" in faults(cell, "nfet")
     cell, _ = cases.block("nfet_lvt", 1.0, 0.5, 2)
     assert "lvtn over a standard block" in faults(cell, "nfet")
+    cell, _ = cases.block("pfet_lvt", 1.0, 0.5, 2)
+    assert "lvtn over a standard block" in faults(cell, "pfet")
+    cell, _ = cases.block("pfet", 1.0, 0.5, 2)
+    assert "lvtn encloses gates by less than lvtn.4b" in faults(cell, "pfet_lvt")
 
 
 def test_missing_or_garbled_cell_is_refused():
@@ -164,6 +171,7 @@ def test_missing_or_garbled_cell_is_refused():
     (dict(width=0.4225), "finger width 0.4225 um is off the 0.005 um grid"),
     (dict(length=0.145), "length 0.145 um is under the 0.15 um"),
     (dict(device="nfet_lvt", length=0.345), "lvt gate must be at least 0.35 um long"),
+    (dict(device="pfet_lvt", length=0.345), "lvt gate must be at least 0.35 um long"),
     (dict(fingers=3, dummies=1), "dummies need an even finger count"),
     (dict(device="pfet_hvt"), "no transistor block for 'pfet_hvt'"),
     (dict(bus=0.315), "under the 0.32 um a via needs"),
@@ -174,7 +182,7 @@ def test_sizes_the_block_cannot_draw_are_refused(options, message):
 
 
 @pytest.mark.parametrize("options", [dict(width=0.42), dict(length=0.15), dict(device="nfet_lvt", length=0.35),
-                                     dict(fingers=1), dict(bus=0.32)])
+                                     dict(device="pfet_lvt", length=0.35), dict(fingers=1), dict(bus=0.32)])
 def test_sizes_at_the_limits_are_drawn(options):
     cell, _ = cases.block(**options)
     assert faults(cell, options.get("device", "nfet")) == []

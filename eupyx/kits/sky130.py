@@ -15,13 +15,16 @@ DEVICES = {
     "pfet": "sky130_fd_pr__pfet_01v8",
     "nfet": "sky130_fd_pr__nfet_01v8",
     "nfet_lvt": "sky130_fd_pr__nfet_01v8_lvt",
+    "pfet_lvt": "sky130_fd_pr__pfet_01v8_lvt",
     "mim": "sky130_fd_pr__cap_mim_m3_1",
     "poly_resistor": "sky130_fd_pr__res_xhigh_po_0p35",
+    # high_po, whose positive temperature coefficient the bias cell's reference resistor needs
+    "tc_resistor": "sky130_fd_pr__res_high_po_0p35",
 }
 
 # resistor models whose width the kit fixes; their instances take L alone, and a W= is a
 # property error in netgen
-FIXED_WIDTH_RESISTORS = {"sky130_fd_pr__res_xhigh_po_0p35": 0.35e-6}
+FIXED_WIDTH_RESISTORS = {"sky130_fd_pr__res_xhigh_po_0p35": 0.35e-6, "sky130_fd_pr__res_high_po_0p35": 0.35e-6}
 
 MODEL_LIBRARY = "libs.tech/combined/sky130.lib.spice"
 
@@ -130,12 +133,17 @@ LAYERS = {
     "capm": (89, 44),
     "polyres": (66, 13),
     "urpm": (79, 20),
+    "rpm": (86, 20),
     "boundary": (235, 4),
     "lvtn": (125, 44),
 }
 
+# poly resistors the layout draws, and the implant that sets each one's sheet resistance; Magic
+# takes poly under polyres, psdm and npc as high_po under rpm and as xhigh_po under urpm
+POLY_RESISTORS = {"poly_resistor": "urpm", "tc_resistor": "rpm"}
+
 # transistors the layout draws: the diffusion's type and the threshold implant over the gate
-MOS_KINDS = {"nfet": ("n", None), "nfet_lvt": ("n", "lvtn"), "pfet": ("p", None)}
+MOS_KINDS = {"nfet": ("n", None), "nfet_lvt": ("n", "lvtn"), "pfet": ("p", None), "pfet_lvt": ("p", "lvtn")}
 
 LABELS = {
     "li": (67, 5),
@@ -218,6 +226,12 @@ class Rules:
     resistor_leg_spacing: float = 0.48
     urpm_enclosure: float = 0.2
     urpm_width: float = 1.27
+    # Magic's resistor body ends 0.08 um inside each end of the marker, where its contact layer
+    # takes over, and must still be 0.35 um long (P+ poly.1a), so a marker under 0.51 um fails DRC
+    resistor_min_length: float = 0.51
+    # high_po: rpm around the poly as Magic grows it, and rpm.1a
+    rpm_enclosure: float = 0.2
+    rpm_width: float = 1.27
     resistor_psdm_enclosure: float = 0.11
     resistor_npc_enclosure: float = 0.095
     # transistor blocks: difftap.2, licon.7, difftap.10, poly.1b and lvtn.4b, npc.2
@@ -282,6 +296,20 @@ def xhigh_po_length(resistance: float) -> float:
             f"{resistance:g} ohm is too small for a 0.35 um xhigh_po resistor: its two heads take "
             f"{2 * XHIGH_PO_HEAD:g} ohm and its body must be at least {XHIGH_PO_MIN_LENGTH} um long"
         )
+    return length * 1e-6
+
+
+# 0.35 um high_po at tt and 27 C, from two lengths of the kit's model (100 and 500 um: 100.46 and
+# 498.43 kOhm): ohms per um of body, and what the heads and the model's length offset add
+HIGH_PO_BODY = 994.9
+HIGH_PO_OFFSET = 963.0
+
+
+def high_po_length(resistance: float) -> float:
+    """Body length in metres of a 0.35 um high_po resistor of `resistance` ohms, on the grid."""
+    length = _on_grid((resistance - HIGH_PO_OFFSET) / HIGH_PO_BODY)
+    if length < XHIGH_PO_MIN_LENGTH:
+        raise ValueError(f"{resistance:g} ohm is too small for a 0.35 um high_po resistor")
     return length * 1e-6
 
 

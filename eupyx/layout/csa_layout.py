@@ -31,7 +31,7 @@ FLOORPLAN = Floorplan(
         InputAndFeedback("csa_input", "csa_feedback", switches=RESET, resistor="Rfine", leg=10.0),
     ),
     # left to right; in is pinned on its met4 bar and vss on the ring
-    pads=("ibias", "pd", "vdd", "rst", "rst_fine", "out"),
+    pads=("ibias", "pd", "vdd", "rst", "rst_fine", "out", "vbp", "vbn", "vcn", "vcp"),
     subcells={"csa_input": guarded_mos, "csa_feedback": parallel_rc},
     # the high-impedance node, for probes in the extracted netlist
     labels=("hiz",),

@@ -159,9 +159,12 @@ class Rest:
 @dataclass(frozen=True)
 class Serpentines:
     """Every resistor that no band names, as serpentines side by side with the shortest of `legs`
-    (um) that puts them all on one line of the cell's width, or else the longest on several lines."""
+    (um) that puts them all on one line of the cell's width, or else the longest on several lines.
+    With `tallest_first` they are placed from the tallest down, so that each line holds
+    serpentines of like height."""
 
     legs: tuple[float, ...]
+    tallest_first: bool = False
 
     def names(self, cell: Cell) -> list[tuple[str, tuple]]:
         return []
@@ -169,7 +172,8 @@ class Serpentines:
     def draw(self, sheet: _Sheet) -> None:
         resistors = sheet.rest("resistor")
         if resistors:
-            top = serpentines(sheet.drawing, sheet.router, resistors, self.legs, 0.0, sheet.y, sheet.row_width())
+            top = serpentines(sheet.drawing, sheet.router, resistors, self.legs, 0.0, sheet.y, sheet.row_width(),
+                              self.tallest_first)
             sheet.y = top + BAND_GAP
 
 
@@ -367,12 +371,14 @@ class Floorplan:
     """A cell's layout as data: its bands from the bottom up, its port pads along the top from left
     to right, the function that draws each sub-cell, and the nets that get a label only (on their
     met4 trunk, for probes in the extracted netlist). The substrate ring's net and the nets whose
-    trunk a band draws are pinned on the ring and the trunk instead of a pad."""
+    trunk a band draws are pinned on the ring and the trunk instead of a pad. `width` (um) sets the
+    rows' width where no band at the bottom does."""
 
     bands: tuple[Band, ...]
     pads: tuple[str, ...]
     subcells: Mapping[str, Callable] = field(default_factory=dict)
     labels: tuple[str, ...] = ()
+    width: float | None = None
 
 
 @dataclass
@@ -469,8 +475,13 @@ def _sheet(cell: Cell, kit, floorplan: Floorplan) -> _Sheet:
     if left_out:
         raise DescriptionError(f"cell {cell.name}: the floorplan leaves out {', '.join(left_out)}")
 
+    width = floorplan.width
+    if width is not None and not width > 0:
+        raise DescriptionError(f"cell {cell.name}: the floorplan's rows are {width:g} um wide")
+
     drawing = Drawing(cell.name, kit)
-    return _Sheet(cell, kit, floorplan, drawing, Router(drawing), rings[0].net, devices, instances, set(names))
+    return _Sheet(cell, kit, floorplan, drawing, Router(drawing), rings[0].net, devices, instances, set(names),
+                  width=width)
 
 
 def draw_floorplan(cell: Cell, kit, floorplan: Floorplan) -> Drawing:
@@ -504,6 +515,10 @@ def draw_floorplan(cell: Cell, kit, floorplan: Floorplan) -> Drawing:
     if set(ports) | set(sheet.trunks) | {ground} != set(cell.port_names):
         raise DescriptionError(f"cell {cell.name}: ports {cell.port_names} differ from the pads' {floorplan.pads}")
     pad_x = inner.x0 if sheet.pad_x is None else sheet.pad_x
+    end = drawing.snap(pad_x + PAD_START + (len(ports) - 1) * PAD_PITCH + PORT_PAD)
+    if ports and end > inner.x1 - RING_GAP + 1e-9:
+        raise DescriptionError(f"cell {cell.name}: its {len(ports)} pads end at x = {end:g} um, but the ring "
+                               f"leaves room up to x = {inner.x1 - RING_GAP:g} um")
     pads = {}
     for index, port in enumerate(ports):
         x = drawing.snap(pad_x + PAD_START + index * PAD_PITCH)
@@ -543,13 +558,18 @@ def head_pad(drawing: Drawing, head: Box, side: int) -> Box:
     return drawing.rect("met1", pad)
 
 
-def serpentines(drawing: Drawing, router: Router, resistors, legs, x0: float, y: float, right: float) -> float:
+def serpentines(drawing: Drawing, router: Router, resistors, legs, x0: float, y: float, right: float,
+                tallest_first: bool = False) -> float:
     """Serpentines side by side from (x0, y), with the shortest of `legs` that keeps them left of
     `right`, on a new line past it; returns their top."""
     for leg in legs:
         probes = [placed_serpentine(Drawing("probe", drawing.kit), resistor, leg) for resistor in resistors]
         if sum(probe.extent.width + 2 * HEAD_PAD + BAND_GAP for probe in probes) <= right - x0:
             break
+    if tallest_first:
+        # a stable sort keeps the cell's order among serpentines of one height
+        pairs = sorted(zip(resistors, probes), key=lambda pair: -round(pair[1].extent.height, 6))
+        resistors, probes = [resistor for resistor, _ in pairs], [probe for _, probe in pairs]
     x, top = x0, y
     for resistor, probe in zip(resistors, probes):
         if x > x0 and x + probe.extent.width + 2 * HEAD_PAD > right:

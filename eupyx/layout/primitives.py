@@ -238,22 +238,59 @@ def serpentine(length: float, width: float, spacing: float, longest: float, grid
     return legs, round(span, 6), round(extra, 6)
 
 
-def xhigh_resistor(drawing: Drawing, resistor: Resistor, longest: float) -> ResistorGeometry:
-    """A 0.35 um xhigh_po serpentine of legs up to `longest` um, its first leg at the origin."""
-    kit = drawing.kit
-    r = kit.RULES
-    if resistor.device != "poly_resistor":
-        raise DescriptionError(f"{resistor.name}: {resistor.device!r} is not the xhigh_po resistor")
+def resistor_kind(kit, resistor: Resistor) -> tuple[str, float]:
+    """The implant and the width in um of a poly resistor the layout draws, refused otherwise."""
+    implants = getattr(kit, "POLY_RESISTORS", {})
+    if resistor.device not in implants:
+        kinds = ", ".join(implants) or "none"
+        raise DescriptionError(f"{resistor.name}: {resistor.device!r} is not a poly resistor that {kit.NAME} "
+                               f"draws ({kinds})")
     model = kit.DEVICES[resistor.device]
-    fixed = kit.FIXED_WIDTH_RESISTORS[model]
+    fixed = kit.FIXED_WIDTH_RESISTORS.get(model)
+    if fixed is None:
+        raise DescriptionError(f"{resistor.name}: {model} has no fixed width to draw in {kit.NAME}")
     if abs(resistor.width - fixed) > 1e-12:
         raise DescriptionError(
             f"{resistor.name}: {model} is drawn {fixed * 1e6:g} um wide, not {resistor.width * 1e6:g} um"
         )
-    width = round(fixed * 1e6, 6)
+    return implants[resistor.device], round(fixed * 1e6, 6)
+
+
+def resistor_length(kit, resistor: Resistor) -> float:
+    """The body length in um of a poly resistor, refused off the grid or under the least that
+    passes DRC."""
     length = round(resistor.length * 1e6, 6)
-    if abs(drawing.snap(length) - length) > 1e-9:
-        raise DescriptionError(f"{resistor.name}: length {length} um is off the {r.grid} um grid")
+    grid = kit.RULES.grid
+    if abs(round(length / grid) * grid - length) > 1e-9:
+        raise DescriptionError(f"{resistor.name}: length {length:g} um is off the {grid} um grid")
+    least = max(kit.XHIGH_PO_MIN_LENGTH, kit.RULES.resistor_min_length)
+    if length < least - 1e-9:
+        raise DescriptionError(
+            f"{resistor.name}: length {length:g} um is under the {least:g} um that Magic's P+ poly.1a "
+            f"allows a {resistor.width * 1e6:g} um poly resistor"
+        )
+    return length
+
+
+def resistor_implants(drawing: Drawing, poly: Box, implant: str) -> Box:
+    """The resistor's implant, psdm and npc, each one rectangle over all of its `poly`; returns
+    the implant, grown to its least width where the poly is narrower."""
+    r = drawing.kit.RULES
+    least = getattr(r, f"{implant}_width")
+    box = poly.grow(getattr(r, f"{implant}_enclosure"))
+    box = box.grow(max(0.0, (least - box.width) / 2), max(0.0, (least - box.height) / 2))
+    drawn = drawing.rect(implant, box)
+    drawing.rect("psdm", poly.grow(r.resistor_psdm_enclosure))
+    drawing.rect("npc", poly.grow(r.resistor_npc_enclosure))
+    return drawn
+
+
+def poly_serpentine(drawing: Drawing, resistor: Resistor, longest: float) -> ResistorGeometry:
+    """A 0.35 um high_po or xhigh_po serpentine of legs up to `longest` um, its first leg at the origin."""
+    kit = drawing.kit
+    r = kit.RULES
+    implant, width = resistor_kind(kit, resistor)
+    length = resistor_length(kit, resistor)
     legs, span, extra = serpentine(length, width, r.resistor_leg_spacing, longest, r.grid)
     pitch = width + r.resistor_leg_spacing
 
@@ -284,15 +321,11 @@ def xhigh_resistor(drawing: Drawing, resistor: Resistor, longest: float) -> Resi
 
     # implants as one solid rectangle each over the whole snake; per leg they leave notches
     poly = Box(0, ends[0][0].y0, last + width, ends[1][0].y1 if last_up else span)
-    urpm = poly.grow(r.urpm_enclosure)
-    urpm = urpm.grow(max(0.0, (r.urpm_width - urpm.width) / 2), max(0.0, (r.urpm_width - urpm.height) / 2))
-    drawing.rect("urpm", urpm)
-    drawing.rect("psdm", poly.grow(r.resistor_psdm_enclosure))
-    drawing.rect("npc", poly.grow(r.resistor_npc_enclosure))
+    extent = resistor_implants(drawing, poly, implant)
 
     extracted = length if legs == 1 else legs * (span - 2 * width) + 2 * width + (legs - 1) * pitch + extra
     return ResistorGeometry(
-        (heads[0], heads[1]), (ends[0][1], ends[1][1]), legs, round(extracted, 6), urpm
+        (heads[0], heads[1]), (ends[0][1], ends[1][1]), legs, round(extracted, 6), extent
     )
 
 
@@ -336,7 +369,7 @@ def via_stack(drawing: Drawing, pad: Box, top: str) -> None:
 
 
 def parallel_rc(cell: Cell, kit) -> Drawing:
-    """A MIM and an xhigh_po serpentine in parallel, side by side in a substrate ring.
+    """A MIM and a poly serpentine in parallel, side by side in a substrate ring.
 
     The resistor's first head takes the top plate's net through a via stack and a met4 track,
     its last head, by the MIM, the bottom plate's through met3, so the two nets never share a
@@ -353,7 +386,7 @@ def parallel_rc(cell: Cell, kit) -> Drawing:
 
     drawing = Drawing(cell.name, kit)
     plate = round(capacitor.length * 1e6, 6)
-    snake = xhigh_resistor(drawing, resistor, plate)
+    snake = poly_serpentine(drawing, resistor, plate)
     right = max(head.x1 for head in snake.heads)
     mim = mim_capacitor(drawing, capacitor, drawing.snap(right + MIM_GAP), 0.0)
 

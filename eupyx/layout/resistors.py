@@ -1,4 +1,4 @@
-"""Rows of straight xhigh_po strips, and the serpentine placed anywhere in a drawing."""
+"""Rows of straight poly resistor strips, and the serpentine placed anywhere in a drawing."""
 
 from __future__ import annotations
 
@@ -7,7 +7,7 @@ from typing import Sequence
 
 from ..circuit import DescriptionError, Resistor
 from .geometry import Box, Drawing
-from .primitives import ResistorGeometry, _resistor_head, xhigh_resistor
+from .primitives import ResistorGeometry, _resistor_head, poly_serpentine, resistor_implants, resistor_kind, resistor_length
 
 
 @dataclass(frozen=True)
@@ -34,26 +34,9 @@ class ResistorRow:
 
 
 def strip_length(kit, resistor: Resistor) -> float:
-    """The body length in um of a straight 0.35 um xhigh_po strip, refused where it can't be drawn."""
-    if resistor.device != "poly_resistor":
-        raise DescriptionError(f"{resistor.name}: {resistor.device!r} is not the xhigh_po resistor")
-    model = kit.DEVICES[resistor.device]
-    fixed = kit.FIXED_WIDTH_RESISTORS.get(model)
-    if fixed is None:
-        raise DescriptionError(f"{resistor.name}: {model} has no fixed width to draw in {kit.NAME}")
-    if abs(resistor.width - fixed) > 1e-12:
-        raise DescriptionError(
-            f"{resistor.name}: {model} is drawn {fixed * 1e6:g} um wide, not {resistor.width * 1e6:g} um"
-        )
-    length = round(resistor.length * 1e6, 6)
-    grid = kit.RULES.grid
-    if abs(round(length / grid) * grid - length) > 1e-9:
-        raise DescriptionError(f"{resistor.name}: length {length:g} um is off the {grid} um grid")
-    if length < kit.XHIGH_PO_MIN_LENGTH - 1e-9:
-        raise DescriptionError(
-            f"{resistor.name}: length {length:g} um is under the kit's {kit.XHIGH_PO_MIN_LENGTH} um minimum"
-        )
-    return length
+    """The body length in um of a straight 0.35 um high_po or xhigh_po strip, refused where it can't be drawn."""
+    resistor_kind(kit, resistor)
+    return resistor_length(kit, resistor)
 
 
 def resistor_array(drawing: Drawing, resistors: Sequence[Resistor], x: float = 0.0, y: float = 0.0,
@@ -83,7 +66,13 @@ def resistor_array(drawing: Drawing, resistors: Sequence[Resistor], x: float = 0
                     f"{resistor.name}: {length:g} um is longer than the {longest:g} um available; "
                     f"draw it as a serpentine"
                 )
-    width = round(kit.FIXED_WIDTH_RESISTORS[kit.DEVICES["poly_resistor"]] * 1e6, 6)
+    implant, width = resistor_kind(kit, resistors[0])
+    for resistor in resistors[1:]:
+        if resistor.device != resistors[0].device:
+            raise DescriptionError(
+                f"{resistor.name}: a {resistor.device} strip in a row of {resistors[0].device} strips; one "
+                f"{implant} region covers the row, so its strips are all of one kind"
+            )
     head = rules.resistor_head
     x, y = drawing.snap(x), drawing.snap(y)
 
@@ -98,12 +87,7 @@ def resistor_array(drawing: Drawing, resistors: Sequence[Resistor], x: float = 0
 
     # one region of each implant over the whole row
     poly = Box(x, y, strips[-1].body.x1, y + 2 * head + max(lengths))
-    urpm = poly.grow(rules.urpm_enclosure)
-    urpm = urpm.grow(max(0.0, (rules.urpm_width - urpm.width) / 2), max(0.0, (rules.urpm_width - urpm.height) / 2))
-    implant = drawing.rect("urpm", urpm)
-    drawing.rect("psdm", poly.grow(rules.resistor_psdm_enclosure))
-    drawing.rect("npc", poly.grow(rules.resistor_npc_enclosure))
-    return ResistorRow(tuple(strips), implant)
+    return ResistorRow(tuple(strips), resistor_implants(drawing, poly, implant))
 
 
 def join_heads(drawing: Drawing, strips: Sequence[Strip], width: float = 1.0) -> tuple[Box, Box]:
@@ -142,7 +126,7 @@ def placed_serpentine(drawing: Drawing, resistor: Resistor, longest: float, x: f
     kit = drawing.kit
     strip_length(kit, resistor)
     scratch = Drawing(f"{drawing.cell.name}_{resistor.name}", kit)
-    geometry = xhigh_resistor(scratch, resistor, longest)
+    geometry = poly_serpentine(scratch, resistor, longest)
 
     names = {value: name for name, value in kit.LAYERS.items()}
     poly = kit.LAYERS["poly"]

@@ -1,8 +1,9 @@
-"""One met4 trunk for each net, and a met3 track from every pin to it, around the metal already drawn."""
+"""A met4 trunk for each net, and a met3 track from every pin to it, around the metal already drawn.
+A net that no one trunk row serves gets several, joined by met3 risers."""
 
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -16,6 +17,13 @@ CLEARANCE = {"met1": 0.3, "met2": 0.3, "met3": 0.32, "met4": 0.32}
 # the track search's steps along a pin and between trunk rows
 STEP = 0.1
 ROW_STEP = 0.4
+# Pins narrower than this keep a track's width of met3 over their preferred place, which other
+# nets' tracks must pass by. A track that runs over a short pin would leave it no room to land.
+NARROW_PIN = 4.0
+# a net that no one trunk row serves is split over at most this many trunks, each found among
+# the rows that the most of its pins can reach
+MAX_TRUNKS = 6
+SPLIT_ROWS = 40
 
 
 class Unroutable(DescriptionError):
@@ -34,7 +42,7 @@ class Pin:
 
 
 class Router:
-    """Each net gets one met4 trunk, and a met3 track from every pin to it."""
+    """Each net gets a met4 trunk, or a few joined by risers, and a met3 track from every pin to one."""
 
     def __init__(self, drawing: Drawing, area: Box | None = None):
         self.drawing = drawing
@@ -43,6 +51,8 @@ class Router:
         self.arrays: dict[str, tuple[np.ndarray, np.ndarray]] = {}
         self.pins: list[Pin] = []
         self.trunks: dict[str, Box] = {}
+        # the via3s drawn on each trunk, by the trunk's net and row
+        self.vias: dict[tuple[str, float], list[float]] = {}
 
     def block(self, layer: str, box: Box, net: str | None) -> None:
         self.shapes[layer].append((box, net or ""))
@@ -89,15 +99,27 @@ class Router:
         half = TRACK / 2
         return Box(x - half, pin.box.y0, x + half, pin.box.y1)
 
-    def _track(self, pin: Pin, y: float) -> tuple[float, Box] | None:
-        """The first x along the pin, from its preferred place outward, whose track to y is clear."""
+    def _preferred(self, pin: Pin) -> float:
+        half = TRACK / 2
+        low, high = pin.box.x0 + half, pin.box.x1 - half
+        return self.drawing.snap(low + (high - low) * pin.prefer)
+
+    def _columns(self, pin: Pin) -> np.ndarray:
+        """The x of every track along the pin, from its preferred place outward."""
         half = TRACK / 2
         low, high = pin.box.x0 + half, pin.box.x1 - half
         if high < low - 1e-9:
-            return None
+            return np.zeros(0)
         start = low + (high - low) * pin.prefer
         xs = np.unique(np.round(np.append(np.arange(low, high, STEP), high) / self.drawing.grid)) * self.drawing.grid
-        xs = np.round(xs[np.argsort(np.abs(xs - start), kind="stable")], 6)
+        return np.round(xs[np.argsort(np.abs(xs - start), kind="stable")], 6)
+
+    def _track(self, pin: Pin, y: float) -> tuple[float, Box] | None:
+        """The first x along the pin, from its preferred place outward, whose track to y is clear."""
+        half = TRACK / 2
+        xs = self._columns(pin)
+        if not len(xs):
+            return None
         y0, y1 = min(pin.box.y0, y - half), max(pin.box.y1, y + half)
         y1 = max(y1, y0 + 0.6)
         free = self.free("met3", xs, y0, y1, pin.net)
@@ -110,13 +132,16 @@ class Router:
 
     def route_all(self, order: list[str], fixed: dict[str, Box]) -> None:
         """Every net, in the order given; a net that finds no trunk goes first and all start again."""
+        for pin in self.pins:
+            if pin.box.width < NARROW_PIN and pin.box.width >= TRACK:
+                self.block("met3", self._landing(pin, self._preferred(pin)), pin.net)
         start = {layer: list(shapes) for layer, shapes in self.shapes.items()}
         order = list(order)
         for _ in range(3 * len(order)):
             self.shapes = {layer: list(shapes) for layer, shapes in start.items()}
             self.arrays = {}
             try:
-                plans = [self.route(net, fixed.get(net)) for net in order]
+                plans = [plan for net in order for plan in self.route(net, fixed.get(net))]
             except Unroutable as failed:
                 order.remove(failed.net)
                 order.insert(0, failed.net)
@@ -126,11 +151,11 @@ class Router:
             return
         raise DescriptionError(f"no order of the {len(order)} nets routes them all")
 
-    def route(self, net: str, trunk: Box | None = None):
+    def route(self, net: str, trunk: Box | None = None) -> list[tuple]:
+        """The net on one trunk; failing that, on several trunks joined by met3 risers."""
         pins = [pin for pin in self.pins if pin.net == net]
         if not pins:
             raise DescriptionError(f"net {net} has no pins to route")
-        half = TRACK / 2
         if trunk is not None:
             rows = [trunk.center[1]]
         else:
@@ -138,26 +163,157 @@ class Router:
             candidates = np.arange(self.area.y0 + 1.0, self.area.y1 - 1.0, ROW_STEP)
             rows = sorted(candidates, key=lambda y: abs(y - target))
         for y in rows:
-            y = self.drawing.snap(y)
-            tracks, taken = [], []
-            for pin in pins:
-                found = self._track(pin, y)
-                if found is None:
-                    break
-                tracks.append(found)
-                taken.append(found[1])
-                self.block("met3", found[1], net)
-            for box in taken:
-                self.shapes["met3"].remove((box, net))
-            self.arrays.pop("met3", None)
+            tracks = self._tracks(pins, y)
             if len(tracks) < len(pins):
                 continue
-            xs = [x for x, _ in tracks]
-            span = Box(min(xs) - half, y - half, max(max(xs) + half, min(xs) + 0.6), y + half)
+            span = self._span(tracks, y)
             if trunk is None and not self.clear("met4", span, net):
                 continue
-            return self._plan(net, pins, tracks, span if trunk is None else trunk.union(span))
+            return [self._plan(net, pins, list(tracks.values()), span if trunk is None else trunk.union(span))]
+        if trunk is not None or len(pins) < 2:
+            raise Unroutable(net, len(pins))
+        return self._split(net, pins)
+
+    def _tracks(self, pins: list[Pin], y: float, all_or_none: bool = True) -> dict[int, tuple[float, Box]]:
+        """Tracks from the pins to row y, each clear of those found before it, by the pin's index."""
+        y = self.drawing.snap(y)
+        tracks, taken = {}, []
+        for index, pin in enumerate(pins):
+            found = self._track(pin, y)
+            if found is None:
+                if all_or_none:
+                    break
+                continue
+            tracks[index] = found
+            taken.append(found[1])
+            self.block("met3", found[1], pin.net)
+        for box, pin in zip(taken, (pins[index] for index in tracks)):
+            self.shapes["met3"].remove((box, pin.net))
+        self.arrays.pop("met3", None)
+        return tracks
+
+    def _span(self, tracks: dict[int, tuple[float, Box]], y: float) -> Box:
+        half = TRACK / 2
+        y = self.drawing.snap(y)
+        xs = [x for x, _ in tracks.values()]
+        return Box(min(xs) - half, y - half, max(max(xs) + half, min(xs) + 0.6), y + half)
+
+    def _reach(self, pin: Pin) -> tuple[float, float]:
+        """The lowest and highest trunk rows that some track from the pin could reach, with only
+        other nets' metal in the way."""
+        half, gap = TRACK / 2, CLEARANCE["met3"]
+        xs = self._columns(pin)
+        low, high = pin.box.center[1], pin.box.center[1]
+        if not len(xs):
+            return low, high
+        boxes, owners = self._array("met3")
+        boxes = boxes[owners != pin.net] if len(boxes) else boxes
+        usable = np.ones(len(xs), dtype=bool)
+        if pin.layer == "met1":
+            usable &= self.free("met2", xs, pin.box.y0, pin.box.y1, pin.net)
+        if not len(boxes):
+            return (self.area.y0, self.area.y1) if usable.any() else (low, high)
+        near = (boxes[None, :, 0] - gap < xs[:, None] + half) & (xs[:, None] - half < boxes[None, :, 2] + gap)
+        above = near & (boxes[None, :, 3] + gap > pin.box.y0)
+        below = near & (boxes[None, :, 1] - gap < pin.box.y1)
+        ceiling = np.where(above, boxes[None, :, 1] - gap - half, np.inf).min(axis=1)
+        floor = np.where(below, boxes[None, :, 3] + gap + half, -np.inf).max(axis=1)
+        up = usable & (ceiling >= pin.box.y1)
+        down = usable & (floor <= pin.box.y0)
+        if up.any():
+            high = min(float(ceiling[up].max()), self.area.y1)
+        if down.any():
+            low = max(float(floor[down].min()), self.area.y0)
+        return low, high
+
+    def _split(self, net: str, pins: list[Pin]) -> list[tuple]:
+        """Trunk by trunk, each on the row that the most pins left can reach, and each after the
+        first joined by a riser to one that went before, which is lengthened to meet it."""
+        plans: list[tuple] = []
+        left = list(pins)
+        candidates = np.arange(self.area.y0 + 1.0, self.area.y1 - 1.0, ROW_STEP)
+        for _ in range(MAX_TRUNKS):
+            links = [self._link(plan) for plan in plans]
+            reach = np.array([self._reach(pin) for pin in left + links]).reshape(-1, 2)
+            inside = (reach[:, :1] <= candidates[None, :]) & (candidates[None, :] <= reach[:, 1:])
+            counts = inside[:len(left)].sum(axis=0)
+            if links:
+                counts = np.where(inside[len(left):].any(axis=0), counts, 0)
+            target = float(np.median([pin.box.center[1] for pin in left]))
+            rows = sorted(np.flatnonzero(counts), key=lambda row: (-counts[row], abs(candidates[row] - target)))
+            plan = None
+            for row in rows[:SPLIT_ROWS]:
+                y = candidates[row]
+                joined = [index for index, reached in enumerate(inside[len(left):, row]) if reached][:1]
+                group = [links[index] for index in joined]
+                group += [pin for pin, reached in zip(left, inside[:len(left), row]) if reached]
+                tracks = self._tracks(group, y, all_or_none=False)
+                if joined and 0 not in tracks or len(tracks) < 1 + len(joined):
+                    continue
+                span = self._span(tracks, y)
+                if not self.clear("met4", span, net):
+                    continue
+                if joined:
+                    plans[joined[0]] = self._lengthen(plans[joined[0]], tracks[0][0])
+                    group[0] = replace(group[0], box=plans[joined[0]][3])
+                placed = [group[index] for index in tracks]
+                plan = self._plan(net, placed, list(tracks.values()), span)
+                break
+            if plan is None:
+                break
+            plans.append(plan)
+            placed = {id(pin) for pin in plan[1]}
+            left = [pin for pin in left if id(pin) not in placed]
+            if not left:
+                return plans
+        # take back what the net held, so that the next order starts clean
+        for net_plan in plans:
+            self._release(*net_plan)
         raise Unroutable(net, len(pins))
+
+    def _link(self, plan: tuple) -> Pin:
+        """A trunk as a pin for a riser: its row, as far along as other met4 leaves room."""
+        net, trunk = plan[0], plan[3]
+        gap = CLEARANCE["met4"]
+        boxes, _ = self._array("met4")
+        left, right = self.area.x0, self.area.x1
+        if len(boxes):
+            row = (boxes[:, 1] - gap < trunk.y1) & (trunk.y0 < boxes[:, 3] + gap)
+            row &= ~((boxes[:, 0] == trunk.x0) & (boxes[:, 1] == trunk.y0)
+                     & (boxes[:, 2] == trunk.x1) & (boxes[:, 3] == trunk.y1))
+            before = row & (boxes[:, 2] <= trunk.x0)
+            after = row & (boxes[:, 0] >= trunk.x1)
+            if before.any():
+                left = max(left, float(boxes[before, 2].max()) + gap)
+            if after.any():
+                right = min(right, float(boxes[after, 0].min()) - gap)
+        left = self.drawing.snap(min(left, trunk.x0) + 0.005 if left < trunk.x0 else trunk.x0)
+        right = self.drawing.snap(max(right, trunk.x1) - 0.005 if right > trunk.x1 else trunk.x1)
+        room = Box(left, trunk.y0, right, trunk.y1)
+        middle = trunk.center[0] - TRACK / 2
+        prefer = (middle - room.x0) / max(room.width - TRACK, 1e-9)
+        return Pin(net, "met4", room, min(max(prefer, 0.0), 1.0))
+
+    def _lengthen(self, plan: tuple, x: float) -> tuple:
+        """The plan with its trunk reaching a riser at x."""
+        net, pins, tracks, trunk = plan
+        half = TRACK / 2
+        longer = trunk.union(Box(x - half, trunk.y0, x + half, trunk.y1))
+        if longer == trunk:
+            return plan
+        self.shapes["met4"].remove((trunk, net))
+        self.block("met4", longer, net)
+        if self.trunks.get(net) == trunk:
+            self.trunks[net] = longer
+        return net, pins, tracks, longer
+
+    def _release(self, net: str, pins: list[Pin], tracks, trunk: Box) -> None:
+        self.shapes["met4"].remove((trunk, net))
+        for pin, (x, track) in zip(pins, tracks):
+            self.shapes["met3"].remove((track, net))
+            if pin.layer == "met1":
+                self.shapes["met2"].remove((self._landing(pin, x), net))
+        self.arrays = {}
 
     def _plan(self, net: str, pins: list[Pin], tracks, trunk: Box):
         """Holds the net's metal as taken, to be drawn once every net has found its place."""
@@ -174,12 +330,18 @@ class Router:
         half = TRACK / 2
         y = trunk.center[1] if trunk.height <= TRACK + 1e-9 else None
         drawing.rect("met4", trunk)
-        crossings = []
+        crossings = self.vias.setdefault((net, round(trunk.y0, 6)), [])
         for pin, (x, track) in zip(pins, tracks):
             drawing.rect("met3", track)
             landing = self._landing(pin, x)
             if pin.layer in ("met1", "met2"):
                 via_between(drawing, landing, pin.layer, "met3")
+            elif pin.layer == "met4":
+                # a riser's met3 that overlaps a track at the other trunk shares its via3
+                below = self.vias.setdefault((net, round(pin.box.y0, 6)), [])
+                if not any(abs(x - other) < TRACK for other in below):
+                    below.append(x)
+                    via_between(drawing, landing, "met3", "met4")
             row = y if y is not None else min(max(track.center[1], trunk.y0 + half), trunk.y1 - half)
             crossing = Box(x - half, max(track.y0, trunk.y0), x + half, min(track.y1, trunk.y1))
             if crossing.height < TRACK - 1e-9:

@@ -19,9 +19,11 @@ NARROW = 4.0
 
 
 def as_mos(device) -> Mos:
-    """A switch as the one-finger transistor it is drawn as; a transistor as it is."""
+    """A switch as the one-finger transistor it is drawn as, with its end on the body net, if it
+    has one, as the source so that the block ties it to its tap; a transistor as it is."""
     if isinstance(device, Switch):
-        return Mos(device.name, device.device, device.a, device.control, device.b, device.body,
+        drain, source = (device.b, device.a) if device.a == device.body else (device.a, device.b)
+        return Mos(device.name, device.device, drain, device.control, source, device.body,
                    device.width, device.length)
     return device
 
@@ -50,7 +52,7 @@ def jogs(mos: Mos) -> tuple[float, float, float]:
     if mos.fingers > 1 and _outline(mos) > NARROW - 1e-9:
         return 0.0, 0.0, 0.0
     left = JOG if mos.source not in (mos.body, mos.drain) else 0.0
-    right = JOG if mos.drain != mos.body else 0.0
+    right = 0.0 if mos.drain == mos.source == mos.body else JOG
     return left, right, SPACER
 
 
@@ -115,7 +117,7 @@ def _terminals(drawing: Drawing, router: Router, mos: Mos, block: MosBlock, left
 
     if mos.drain == mos.source:
         drawing.rect("met2", Box(source.x0, source.y0, source.x0 + 0.4, drain.y1))
-    if mos.drain != mos.body:
+    if not mos.drain == mos.source == mos.body:
         router.pin(mos.drain, "met2", drain, 1.0 if right else 0.5)
     if mos.source not in (mos.body, mos.drain):
         router.pin(mos.source, "met2", source, 0.0 if left else 0.5)

@@ -8,7 +8,7 @@ Ibias vdd ibias 1.818u
 Vrst rst 0 {rst}
 Vfine rst_fine 0 {fine}
 Vpd pd 0 0
-Xdut in csa_out y vdd vss ibias rst rst_fine pd csa_loop
+Xdut in csa_out y vdd vss ibias rst rst_fine pd vbp vbn vcn vcp csa_loop
 Cd in 0 {cd}
 Cinj in 0 1p
 C2 csa_out shaper 1.9p

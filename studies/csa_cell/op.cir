@@ -8,7 +8,7 @@ Ibias vdd ibias 1.818u
 Vrst rst 0 0
 Vfine rst_fine 0 0
 Vpd pd 0 0
-Xdut in csa_out vdd vss ibias rst rst_fine pd csa
+Xdut in csa_out vdd vss ibias rst rst_fine pd vbp vbn vcn vcp csa
 Cd in 0 10p
 Vtest test 0 pwl(0 0 1u 0 1.001u -100m)
 Cinj test in 1p

@@ -7,7 +7,7 @@ Ibias vdd ibias 1.818u
 Vpd pd 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 Vrst rst 0 pwl(0 {vdd} 30u {vdd} 30.001u 0)
 Vfine rst_fine 0 pwl(0 {vdd} 34u {vdd} 34.001u 0)
-Xdut in csa_out vdd vss ibias rst rst_fine pd csa
+Xdut in csa_out vdd vss ibias rst rst_fine pd vbp vbn vcn vcp csa
 Cd in 0 {cd}
 C2 csa_out shaper 1.9p
 R2 shaper vref 25k

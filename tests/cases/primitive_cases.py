@@ -167,17 +167,18 @@ def head_faults(cell: gdstk.Cell) -> list[str]:
     return faults
 
 
-def implant_faults(cell: gdstk.Cell) -> list[str]:
-    """urpm, psdm and npc as one rectangle each over the whole snake, with the kit's margins."""
+def implant_faults(cell: gdstk.Cell, implant: str = "urpm") -> list[str]:
+    """The resistor's implant (urpm for xhigh_po, rpm for high_po), psdm and npc as one rectangle
+    each over the whole snake, with the kit's margins."""
     poly = merged(cell, "poly")
     (x0, y0), (x1, y1) = gdstk.Polygon(np.concatenate([shape.points for shape in poly])).bounding_box()
-    return implants_over(cell, np.array((x0, y0, x1, y1)), "resistor")
+    return implants_over(cell, np.array((x0, y0, x1, y1)), "resistor", implant)
 
 
-def implants_over(cell: gdstk.Cell, extent: np.ndarray, what: str) -> list[str]:
+def implants_over(cell: gdstk.Cell, extent: np.ndarray, what: str, implant: str = "urpm") -> list[str]:
     """Faults of the resistor implants over the poly `extent`: each one rectangle, with the kit's margins."""
     faults = []
-    for layer, margin in (("urpm", RULES.urpm_enclosure), ("psdm", RULES.resistor_psdm_enclosure),
+    for layer, margin in ((implant, getattr(RULES, f"{implant}_enclosure")), ("psdm", RULES.resistor_psdm_enclosure),
                           ("npc", RULES.resistor_npc_enclosure)):
         shapes = [shape for shape in boxes(cell, layer)
                   if shape[0] < extent[2] and extent[0] < shape[2] and shape[1] < extent[3] and extent[1] < shape[3]]
@@ -185,9 +186,12 @@ def implants_over(cell: gdstk.Cell, extent: np.ndarray, what: str) -> list[str]:
             faults.append(f"{layer} is {len(shapes)} pieces over the {what}, not one rectangle")
         elif enclosure(shapes[0], extent) < margin - SLACK:
             faults.append(f"{layer} encloses the {what} by less than {margin} um")
-    urpm = boxes(cell, "urpm")
-    if len(urpm) and min(urpm[0][2] - urpm[0][0], urpm[0][3] - urpm[0][1]) < RULES.urpm_width - SLACK:
-        faults.append("urpm is narrower than urpm.1a")
+    found = boxes(cell, implant)
+    if len(found) and min(found[0][2] - found[0][0], found[0][3] - found[0][1]) < getattr(RULES, f"{implant}_width") - SLACK:
+        faults.append(f"{implant} is narrower than {implant}.1a")
+    other = {"urpm": "rpm", "rpm": "urpm"}[implant]
+    if len(boxes(cell, other)):
+        faults.append(f"{other} over a resistor drawn under {implant}")
     return faults
 
 
@@ -294,7 +298,7 @@ def slot_shortened(cell: gdstk.Cell, index: int, length: float) -> None:
 
 def implant_per_leg(cell: gdstk.Cell, layer: str) -> None:
     """`layer` redrawn as one rectangle per poly shape, as a per-leg drawing would leave it."""
-    margin = {"urpm": RULES.urpm_enclosure, "psdm": RULES.resistor_psdm_enclosure,
+    margin = {"urpm": RULES.urpm_enclosure, "rpm": RULES.rpm_enclosure, "psdm": RULES.resistor_psdm_enclosure,
               "npc": RULES.resistor_npc_enclosure}[layer]
     for shape in _on(cell, layer):
         cell.remove(shape)

@@ -79,11 +79,11 @@ def row_faults(cell: gdstk.Cell) -> list[str]:
     return faults
 
 
-def implant_faults(cell: gdstk.Cell) -> list[str]:
-    """urpm, psdm and npc as one rectangle each over the whole row, with the kit's margins."""
+def implant_faults(cell: gdstk.Cell, implant: str = "urpm") -> list[str]:
+    """The row's implant, psdm and npc as one rectangle each over the whole row, with the kit's margins."""
     poly = boxes(cell, "poly")
     extent = np.array((poly[:, 0].min(), poly[:, 1].min(), poly[:, 2].max(), poly[:, 3].max()))
-    return implants_over(cell, extent, "row")
+    return implants_over(cell, extent, "row", implant)
 
 
 def head_groups(cell: gdstk.Cell) -> list[int]:

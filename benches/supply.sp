@@ -1,0 +1,34 @@
+* supply bench: supply current with pd low and high, and the output baseline, from operating points
+.param code=1 trim=3
+.csparam vdd={vdd}
+.param tau0v={vdd * (code - 2 * floor(code / 2))} tau1v={vdd * floor(code / 2)}
+.param trim0v={vdd * (trim - 2 * floor(trim / 2))} trim1v={vdd * (floor(trim / 2) - 2 * floor(trim / 4))}
+.param trim2v={vdd * floor(trim / 4)}
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vpd pd 0 0
+Vtau0 tau0 0 {tau0v}
+Vtau1 tau1 0 {tau1v}
+Vtrim0 trim0 0 {trim0v}
+Vtrim1 trim1 0 {trim1v}
+Vtrim2 trim2 0 {trim2v}
+Cd in 0 10p
+Xdut in out pd tau0 tau1 trim0 trim1 trim2 vdd vss afe
+Cload out 0 2p
+* the shaper's string nodes have no DC path of their own
+.nodeset v(xdut.xshaper.vg)={vdd * 25 / 36} v(out)={vdd * 25 / 36}
+* the phase latches hold either state at DC; a wake leaves them set
+.nodeset v(xdut.xbias.done1)={vdd} v(xdut.xbias.done2)={vdd}
+
+.control
+op
+let idd_ua = -i(vdd) * 1e6
+let baseline_v = v(out)
+print idd_ua baseline_v
+alter vpd dc = $&vdd
+op
+let ipd_na = -i(vdd) * 1e9
+print ipd_na
+.endc
+.end

@@ -1,0 +1,86 @@
+* wake bench: pd released from its operating point; the last time out is 5 mV from its baseline with pd low, then 20 fC
+.param cd=10p qin=20f code=1 trim=3 tpd=0.1u tinj=90u
+.param tau0v={vdd * (code - 2 * floor(code / 2))} tau1v={vdd * floor(code / 2)}
+.param trim0v={vdd * (trim - 2 * floor(trim / 2))} trim1v={vdd * (floor(trim / 2) - 2 * floor(trim / 4))}
+.param trim2v={vdd * floor(trim / 4)}
+.csparam tpd={tpd}
+.csparam tinj={tinj}
+.csparam qin={qin}
+.csparam vdd={vdd}
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+* pd: low for the operating point that gives the final baseline, high at the start of the transient
+Vpd pd 0 dc 0 pwl(0 {vdd} {tpd} {vdd} {tpd + 1n} 0)
+Vtau0 tau0 0 {tau0v}
+Vtau1 tau1 0 {tau1v}
+Vtrim0 trim0 0 {trim0v}
+Vtrim1 trim1 0 {trim1v}
+Vtrim2 trim2 0 {trim2v}
+Cd in 0 {cd}
+Cinj in inj 1p
+Vinj inj 0 pwl(0 0 {tinj} 0 {tinj + 20n} {-qin / 1p})
+Xdut in out pd tau0 tau1 trim0 trim1 trim2 vdd vss afe
+Cload out 0 2p
+* the shaper's string nodes have no DC path of their own in the operating point with pd low
+.nodeset v(xdut.xshaper.vg)={vdd * 25 / 36} v(out)={vdd * 25 / 36}
+* the phase latches hold either state at DC; a wake leaves them set
+.nodeset v(xdut.xbias.done1)={vdd} v(xdut.xbias.done2)={vdd}
+* Trapezoidal integration rings on the bias cell's short resistor strings at this step, and
+* the hot corners stall at the release of pd without the tighter tolerance and gmin.
+.option method=gear reltol=1e-4 gmin=1e-13
+
+.control
+* the final baseline: the operating point with pd low
+op
+let base_op = v(out)
+let vref_op = v(xdut.vref)
+set base = $&base_op
+set vref_final = $&vref_op
+* 3,334 steps of 30 ns from the operating point with pd high
+tran 30n 100u 0 30n
+* the release: the fine reset, which also holds C3, opens
+let half = vdd / 2
+meas tran release when v(xdut.rst_fine)=half fall=last from=tpd to=tinj
+meas tran coarse when v(xdut.rst)=half fall=last from=tpd to=tinj
+let error = abs(v(out) - $base)
+meas tran settled when error=5m cross=last from=tpd to=tinj
+meas tran left find error at={tinj - 10n}
+let wake_us = (max(settled, release) - tpd) * 1e6
+let release_us = (release - tpd) * 1e6
+let coarse_us = (coarse - tpd) * 1e6
+* what the release leaves: the step of csa_out across it, its drift after it, and vref's error at it
+meas tran before find v(xdut.csa_out) at={release - 100n}
+let after_time = release + 0.3u
+meas tran after find v(xdut.csa_out) at=after_time
+let drift_start = release + 0.5u
+let drift_stop = release + 1.5u
+meas tran drift_a find v(xdut.csa_out) at=drift_start
+meas tran drift_b find v(xdut.csa_out) at=drift_stop
+meas tran vref_release find v(xdut.vref) at=release
+let residual_mv = (after - before) * 1e3
+let drift_mv_us = (drift_b - drift_a) * 1e3
+let vref_error_mv = (vref_release - $vref_final) * 1e3
+meas tran out_5us find v(out) at={tpd + 5u}
+let out_5us_mv = (out_5us - $base) * 1e3
+* the pulse after the wake must be there, and inside the gain window
+meas tran pulse_base find v(out) at={tinj - 10n}
+let drop = pulse_base - v(out)
+meas tran peak max drop from=tinj to=100u
+let gain_mv_fc = peak / qin * 1e-15 * 1e3
+print left release_us coarse_us residual_mv drift_mv_us vref_error_mv out_5us_mv gain_mv_fc
+if gain_mv_fc > 3
+  if gain_mv_fc < 6
+    if left < 5m
+      print wake_us
+    else
+      echo "wake: out is still more than 5 mV from its baseline when the pulse comes"
+    end
+  else
+    echo "wake: the pulse after the release reads outside 3 to 6 mV/fC"
+  end
+else
+  echo "wake: the pulse after the release is missing or reads outside 3 to 6 mV/fC"
+end
+.endc
+.end
