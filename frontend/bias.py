@@ -43,7 +43,7 @@ SHAPER_BOOST_FINGERS = 10
 # string of short units of the same ratio drives it while the filter is bypassed in the wake
 VREF_TOP_UNITS = 11
 VREF_BOTTOM_UNITS = 25
-VREF_UNIT = 21e3
+VREF_UNIT = 42e3
 VREF_FAST_UNIT = 3.6e3
 VREF_FILTER = 20e6
 
@@ -106,20 +106,20 @@ def _nand(name, a, b, out):
     )
 
 
-def _comparator(name, reference, line, out, line_width=2e-6):
+def _comparator(name, reference, line, out, enable, line_width=2e-6, tail_length=2e-6, tail_fingers=2):
     """An NMOS pair on a tail from nref; out is high until `line` passes `reference`, less the
     offset that a wider line device gives. pd holds out high."""
     return (
-        _nfet(f"M{name}tail", f"{name}_tail", "nref", f"{name}_on", 2e-6, 2e-6, 2),
-        Switch(f"S{name}on", "nfet", f"{name}_on", "vss", "listen", "vss", 1e-6, SWITCH_LENGTH),
+        _nfet(f"M{name}tail", f"{name}_tail", "nref", f"{name}_on", 2e-6, tail_length, tail_fingers),
+        Switch(f"S{name}on", "nfet", f"{name}_on", "vss", enable, "vss", 1e-6, SWITCH_LENGTH),
         _nfet(f"M{name}ref", f"{name}_diode", reference, f"{name}_tail", 2e-6, 1e-6),
         _nfet(f"M{name}line", out, line, f"{name}_tail", line_width, 1e-6),
         # lvt loads keep the pair in saturation with its inputs near 1.4 V at 1.62 V and -40 C
         _pfet(f"M{name}diode", f"{name}_diode", f"{name}_diode", "vdd", 2e-6, 1e-6, 1, "pfet_lvt"),
         _pfet(f"M{name}load", out, f"{name}_diode", "vdd", 2e-6, 1e-6, 1, "pfet_lvt"),
         Switch(f"S{name}pd", "pfet", out, "vdd", "pdb", "vdd", 1e-6, SWITCH_LENGTH),
-        # holds out high until the reference has started and after the wake, when the tail is off
-        _pfet(f"M{name}keep", out, "listen", "vdd", 1e-6, SWITCH_LENGTH),
+        # holds out high while the tail is off, so that the latch after it cannot be set
+        _pfet(f"M{name}keep", out, enable, "vdd", 1e-6, SWITCH_LENGTH),
     )
 
 
@@ -176,11 +176,17 @@ def bias(kit) -> Cell:
         unit("MP1", "ra", "pb", REFERENCE_UNITS),
         unit("MP2", "pb", "pb", REFERENCE_UNITS),
         # start-up: while rb is low, su lifts ra, which turns MR2 on and pulls the mirror's gate down
-        _pfet("MSup", "su", "pd", "vdd", LOGIC_WIDTH, 16e-6),
+        # three long devices in series keep the standing current near 0.3 uA at ff and -40 C
+        _pfet("MSup", "su", "pd", "su_b", LOGIC_WIDTH, 16e-6),
+        _pfet("MSupb", "su_b", "pd", "su_c", LOGIC_WIDTH, 16e-6),
+        _pfet("MSupc", "su_c", "pd", "vdd", LOGIC_WIDTH, 16e-6),
         _pfet("MSwake", "su", "wakeb", "vdd", LOGIC_WIDTH, 4e-6),
         _nfet("MSoff", "su", "rb", "vss", 10e-6, 0.5e-6, 4, "nfet_lvt"),
         _nfet("MSkick", "vdd", "su", "ra", 4e-6, 0.5e-6),
-        # the comparators run only while the reference is up and the wake lasts
+        # The copy's comparator runs only while the reference is up and the wake lasts. The
+        # timers' run on an eighth of the current whenever the reference is up, so that at DC
+        # the charged timers hold both latches set and the operating point has one solution.
+        *_inverter("Istarted", "su", "started"),
         *_nor("Glisten", "su", "wakeb", "listen"),
         # the outputs
         unit("MPcsa", "ibias_csa", "pb", CSA_UNITS),
@@ -290,21 +296,23 @@ def bias(kit) -> Cell:
     sequence = [
         *copy("copy", "copy", COPY_CAPACITOR_FINGERS),
         *copy("final", "copy_final", 0),
-        *_comparator("cmpcopy", "copy_final", "copy", "ready", 3e-6),
+        *_comparator("cmpcopy", "copy_final", "copy", "ready", "listen", 3e-6),
         *_timer(kit, 1, 4, "pd", False),
-        *_comparator("cmp1", "vref_div", "timer1", "cmp1"),
+        *_comparator("cmp1", "vref_div", "timer1", "cmp1", "started", tail_length=8e-6, tail_fingers=1),
         # The copy and its replica read alike before the boost runs, so the copy's verdict counts
         # only once one boost finger outdoes half a unit's sink.
         _pfet("Mboostsense", "boosting", "pboost", "vdd", BOOST_WIDTH, BOOST_LENGTH, 1, "pfet_lvt"),
         _nfet("Mboostsink", "boosting", "nref", "vss", 2e-6, 4e-6),
         *csa_cell.inverter("Iboosting", "boosting", "boostingb"),
         *_nor("Gcopied", "ready", "boostingb", "copied"),
-        *csa_cell.inverter("Icopied", "copied", "copiedb"),
-        *_nand("Gset1", "copiedb", "cmp1", "set1"),
+        # long inverters read the comparators, whose outputs stop at their tails' level
+        *_inverter("Icmp1", "cmp1", "cmp1b", 4e-6),
+        *_nor("Gset1", "copied", "cmp1b", "set1b"),
+        *csa_cell.inverter("Iset1", "set1b", "set1"),
         *_latch("done1", "set1", "done1"),
         *_timer(kit, 2, 5, "rst", True),
-        *_comparator("cmp2", "vref_div", "timer2", "cmp2"),
-        *csa_cell.inverter("Iset2", "cmp2", "set2"),
+        *_comparator("cmp2", "vref_div", "timer2", "cmp2", "started", tail_length=8e-6, tail_fingers=1),
+        *_inverter("Iset2", "cmp2", "set2", 4e-6),
         *_latch("done2", "set2", "done2"),
         *_nand("Grst", "pdb", "done1", "rst"),
         *_nand("Gfine", "pdb", "done2", "rst_fine"),

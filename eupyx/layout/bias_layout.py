@@ -1,4 +1,4 @@
-"""The bias cell's floorplan: n rows, the serpentines, and p rows in one n-well."""
+"""The bias cell's floorplan: the serpentines along the bottom, n rows, and p rows in one n-well."""
 
 from __future__ import annotations
 
@@ -6,8 +6,10 @@ from ..circuit import Cell
 from .floorplan import Floorplan, Rest, Serpentines, Well, draw_floorplan
 from .geometry import Drawing
 
-# No band names a device: the transistors, switches and resistors all go into the rest bands, in
-# the cell's order, so the floorplan follows the device list as it changes.
+# No band names a device, so the floorplan follows the device list as it changes. The
+# serpentines sit below the rows rather than between the n and p rows, so that the logic's many
+# nets between n and p need no tracks across them, and tallest first, so that the short units of
+# the vref strings share low lines.
 FLOORPLAN = Floorplan(
     bands=(
         Serpentines(legs=(20.0,), tallest_first=True),
