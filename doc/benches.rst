@@ -94,6 +94,24 @@ same way. The wake bench must therefore follow three rules:
 * the transient runs well past the wake time of the reset-removed fault (at least 100 us), so
   that the fault reads its true wake time.
 
+The final baseline is the operating point with ``pd`` low in the same deck, taken before the
+transient, never the end of the run (design review case 20): ``vref`` settles through a 1 kHz
+filter, and a baseline taken at 100 us would hide an error left on it. The transient starts from
+the operating point with ``pd`` high. Besides wake_us the bench prints release_us and coarse_us
+(the two resets), residual_mv (the step of ``csa_out`` from 0.1 us before the release to 0.3 us
+after it), drift_mv_us (its slope from 0.5 to 1.5 us after it), vref_error_mv (``vref`` at the
+release less its final value) and gain_mv_fc (the 20 fC pulse at 90 us). Two nodesets help the
+operating points: the shaper's ``vg`` and ``out`` at 25/36 of vdd, and the bias cell's phase
+latches set, the state a wake leaves them in. The run is 3,334 steps of 30 ns with Gear's method
+(``doc/bias.rst``). ``tests/test_wake_bench.py`` holds the deck's measurements to a stand-in cell
+with made waveforms.
+
+Supply bench
+------------
+
+The supply bench reads two operating points of the afe: ``pd`` low gives idd_ua and baseline_v,
+and ``pd`` high gives ipd_na. ``tests/test_supply_bench.py`` checks both states on a stand-in.
+
 Noise bench on sky130
 ---------------------
 
@@ -101,9 +119,12 @@ The sky130 poly resistor models are written as behavioural resistors, and ngspic
 resistor no thermal noise unless the instance carries ``noisy=1``. The sky130 noise bench is a
 ``command`` bench that writes a run-time copy of every behavioural resistor model the channel
 uses, with ``noisy=1``, into its run folder and includes it after ``$SIGNOFF_HEADER``. That
-covers xhigh_po (Rf, R2, R_int) and the poly resistor that degenerates the sink under M1. Its
-result is compared once with hand calculations of 4kT/R for Rf, R_int and the degeneration
-resistor.
+covers xhigh_po (Rf, R2, R_int) and the poly resistor that degenerates the sink under M1. The
+bias cell's high_po is a model resistor, which ngspice makes noisy as it is. The bench
+(``benches/noise.sp``) takes the gain from a 20 fC step through 1 pF in a transient of 5,000
+steps from the operating point with ``pd`` low, then runs ``.noise`` at ``out`` against the
+injection source. Its result is to be compared once with hand calculations of 4kT/R for Rf,
+R_int and the degeneration resistor, on the extracted afe.
 
 Input bench on SG13G2
 ---------------------

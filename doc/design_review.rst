@@ -4,7 +4,8 @@ Design review of the plan
 Before any design work the plan of the front end went through a design review by readers who
 had only the requirements and the plan, and who reported only faults they could show with a
 failing case. A later review of the revised CSA gave faults 11 to 15, a second reading of
-the plan gave cases 16 to 18, and a probe in the short studies behind them gave case 19. The
+the plan gave cases 16 to 18, and a probe in the short studies behind them gave case 19. A
+review of the wake and bias plan gave cases 20 to 23. The
 table keeps each case, how the plan was changed and what covers it. The
 last column says where the covering test or run stands. Most of them arrive with a later step
 of the plan (numbered as in its order of work), and until then the matching rows stay in
@@ -175,6 +176,44 @@ of the plan (numbered as in its order of work), and until then the matching rows
      - sizing model and agreement bench (``doc/sizing.rst``), the CSA's noise against the model,
        noise bench at every corner
      - step 4 on paper; CSA and noise bench in steps 2 and 6
+   * - 20
+     - ``vref`` reaches ``out`` at unity gain at DC, so an error left on it at the release stays
+       at ``out``; a wake bench that takes its baseline at the end of a short run passes a 10 mV
+       error.
+     - high
+     - ``vref`` within 0.5 mV at the release, driven by fast strings during the wake; the wake
+       bench takes its final baseline from the operating point with ``pd`` low in the same deck.
+     - wake bench on the afe schematic at the locked corners; the wake study at the crossings
+       (``doc/bias.rst``): 0.08 to 0.13 mV at the release
+     - schematic met; extracted afe in step 7
+   * - 21
+     - The csa's excess over its model was put down to its filter resistors, and a sum of
+       benches put ss_hot over the ENC limit.
+     - medium
+     - Per-device noise breakdown of the afe, the filters sized by what they pass and by the
+       wake, the ss_hot margin held by the noise bench on the afe.
+     - breakdown of the afe schematic at tt and ss_hot (``doc/bias.rst``): 627 and 722 e, the
+       five filter resistors 38 and 52 e with their gates; the bias lines, ``vref`` and the core
+       105 and 124 e against 100 e, open
+     - schematic measured; extracted afe in step 7
+   * - 22
+     - A reset residual is not over in half a microsecond, and the Rf Cf decay adds an
+       undershoot after the release.
+     - medium
+     - The wake budget is a sum with the tail: 1 mV residual, 1.5 mV/us drift, 1.1 mV for
+       ``vref``, the C3 switch and a late release.
+     - wake bench, and the residual as the step of ``csa_out`` across the release in the wake
+       study: at most 0.33 mV and 1.08 mV/us at the five corners
+     - schematic met; extracted afe in step 7
+   * - 23
+     - A phase timer charged from the reference current follows the reference resistor rather
+       than the lines it waits for, and ends the phases early at the cold corners.
+     - medium
+     - Phases ended by a comparator on a scaled copy of the slowest line, a timer as an upper
+       bound only.
+     - the coarse phase ends on a copy of the sink's gate line against its replica, timer1 as the
+       bound; timing table per corner and crossing in ``doc/bias.rst``
+     - schematic met; extracted afe in step 7
 
 On the model side, the sizing's ENC model (``eupyx/sizing/model.py``, ``doc/sizing.rst``) now
 covers four of these cases. The figures are the sky130 record's at tt unless named.

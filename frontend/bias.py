@@ -10,7 +10,6 @@ from .sizing import record
 # The reference: MR1's gate-source voltage across Rref, an xhigh_po part in series with a high_po
 # part. The kit's model cards give xhigh_po -2.47e-3/K and high_po +0.514e-3/K, so 4.81 times as
 # much high_po as xhigh_po cancels the first-order coefficient.
-REFERENCE_CURRENT = csa_cell.BIAS_CURRENT / 2
 XHIGH_PO_TC1 = -1.47e-3 - 5e-7 * 2000
 HIGH_PO_TC1 = 0.514e-3
 REFERENCE_RESISTANCE = 600e3
@@ -39,8 +38,8 @@ SINK_BOOST = 16
 # the shaper's bias current is raised while the coarse reset lasts, then falls back before release
 SHAPER_BOOST_FINGERS = 10
 
-# vref: 25/36 of vdd from 36 equal xhigh_po units, through a 20 MOhm, 7.5 pF filter (1 kHz); a
-# string of short units of the same ratio drives it while the filter is bypassed in the wake
+# vref: 25/36 of vdd from 36 equal xhigh_po units, through a 20 MOhm, 7.4 pF filter (1 kHz); two
+# strings of short units of the same ratio drive it while the filter is bypassed in the wake
 VREF_TOP_UNITS = 11
 VREF_BOTTOM_UNITS = 25
 VREF_UNIT = 42e3

@@ -5,20 +5,13 @@ from pathlib import Path
 import pytest
 
 from eupyx import ngspice
+from tests.cases.wake_standin import INNER
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
 def supply(tmp_path, active="250u", down="40n", baseline=1.25, cell=True):
-    text = f"""* stand-in afe
-.subckt standin_shaper vss
-Rvg vg vss 1g
-.ends standin_shaper
-.subckt standin_bias vss
-Rdone1 done1 vss 1g
-Rdone2 done2 vss 1g
-.ends standin_bias
-.subckt afe in out pd tau0 tau1 trim0 trim1 trim2 vdd vss
+    text = "* stand-in afe\n" + INNER + f""".subckt afe in out pd tau0 tau1 trim0 trim1 trim2 vdd vss
 Xshaper vss standin_shaper
 Xbias vss standin_bias
 Bload vdd vss I = v(pd) > 0.9 ? {down} : {active}

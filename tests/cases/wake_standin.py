@@ -5,17 +5,20 @@ moves by `gain` volts per volt of `in`; `rst_fine` falls at `release`, `csa_out`
 `residual` there, and `vref` is `vref_error` above 1.25 V until 1 us after the release."""
 
 
-def standin(settle: float, release: float, gain: float, offset: float = 0.02, residual: float = 1e-3,
-            vref_error: float = 0.3e-3, drift: float = 0.0) -> str:
-    return f"""* stand-in afe, with a shaper whose vg the bench's nodeset names
-.subckt standin_shaper vss
+# the inner nodes that the benches' nodesets name: the shaper's vg and the bias cell's latches
+INNER = """.subckt standin_shaper vss
 Rvg vg vss 1g
 .ends standin_shaper
 .subckt standin_bias vss
 Rdone1 done1 vss 1g
 Rdone2 done2 vss 1g
 .ends standin_bias
-.subckt afe in out pd tau0 tau1 trim0 trim1 trim2 vdd vss
+"""
+
+
+def standin(settle: float, release: float, gain: float, offset: float = 0.02, residual: float = 1e-3,
+            vref_error: float = 0.3e-3, drift: float = 0.0) -> str:
+    return "* stand-in afe\n" + INNER + f""".subckt afe in out pd tau0 tau1 trim0 trim1 trim2 vdd vss
 Xshaper vss standin_shaper
 Rin in vss 1g
 Xbias vss standin_bias

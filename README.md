@@ -8,7 +8,10 @@ for IHP SG13G2 later.
 
 What is built so far on sky130A, through layout and sign-off, is the charge-sensitive amplifier
 `csa` (`doc/csa.rst`) and the CR-RC `shaper` with its integrator select and trim
-(`doc/shaper.rst`). The csa is a folded cascode around the input device `csa_input` (M1 as 40
+(`doc/shaper.rst`). The `bias` cell (reference, bias currents, `vref`, the wake boost and the
+power-down sequence, `doc/bias.rst`) is drawn and signed off as a cell, and the channel `afe`
+joins the three as a schematic, on which `signoff` holds the wake, supply and noise rows until
+it is laid out whole. The csa is a folded cascode around the input device `csa_input` (M1 as 40
 fingers of 7.5/0.7 um pfet_01v8 with a dummy at each end, an n-well guard ring and a substrate
 ring), with an lvt follower inside the loop, its own bias mirror with filtered gate lines, a
 two-phase reset and a power-down pull-up, and `csa_feedback`, its Cf (MIM) in parallel with Rf
@@ -38,7 +41,8 @@ the built GDS), `make csa-core-study` (loop gain and reset settling of the CSA c
 `make csa-cell-study` (operating points, loop gain in both reset states and the reset sequence
 of the `csa` cell, `doc/csa.rst`), `make shaper-study` (loop gain, pulses, swing, noise and
 switches of the `shaper` at the corners and crossings, `doc/shaper.rst`), `make shaper-plots`
-(its charts in `doc/figures/shaper_*.png`, after the study)
+(its charts in `doc/figures/shaper_*.png`, after the study), `make wake-study` (the wake bench
+on the `afe` schematic at the corners and crossings, `doc/bias.rst`)
 and `make second-review` (the short studies behind cases 16 to 18 of
 `doc/design_review.rst`, which CI does not run).
 
@@ -65,7 +69,7 @@ measured figure as the reason, and is described in the document of the part it t
 | Folder | Contents |
 |---|---|
 | `eupyx/` | the tool: typed description, kit modules, SPICE writer, gdstk primitives, the floorplans of drawn cells with their row placer and router, ngspice runner, gm/ID tables, pulse shape and ENC equations, pulse measurement, sizing and its agreement check, layout check |
-| `frontend/` | the channel's cells (currently `csa`, `csa_input`, `csa_feedback` and `shaper`), the sizing plans and records (`frontend/sizing/`), and the reference channel and our own for the study |
+| `frontend/` | the channel's cells (currently `csa`, `csa_input`, `csa_feedback`, `shaper`, `bias` and the schematic `afe`), the sizing plans and records (`frontend/sizing/`), and the reference channel and our own for the study |
 | `benches/` | ngspice decks that `signoff` runs on the extracted cells |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `views/KIT/` | committed schematic netlists (`eupyx build`) and gm/ID summaries (`eupyx gmid`) |
