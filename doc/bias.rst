@@ -47,8 +47,8 @@ The reference
 -------------
 
 MR1 (nfet 10/2 um) holds its gate-source voltage across Rref, and the source follower MR2 closes
-the loop onto the PMOS mirror's diode, so the current is Vgs1/Rref. Rref is 600 kOhm: about
-103 kOhm of xhigh_po in series with 497 kOhm of high_po. The kit's model cards give xhigh_po
+the loop onto the PMOS mirror's diode, so the current is Vgs1/Rref. Rref is 660 kOhm: about
+113 kOhm of xhigh_po in series with 547 kOhm of high_po. The kit's model cards give xhigh_po
 -2.47e-3/K and high_po +0.514e-3/K, and that share cancels the first-order coefficient. In
 ngspice the xhigh_po body is a behavioural resistor whose value does not follow the temperature,
 so the simulated Rref rises by about 2.7 % from 27 to 85 C, through the high_po part alone.
@@ -56,17 +56,19 @@ so the simulated Rref rises by about 2.7 % from 27 to 85 C, through the high_po 
 At ff, 1.62 V, 85 C with R and C low, Rref by hand is 0.876 of its value at tt: the kit's low
 corner takes the xhigh_po sheet from 2000 to 1700 Ohm and the high_po sheet from 325 to 277 Ohm,
 and high_po's body coefficients (0.514e-3/K and 1.22e-6/K^2 about 30 C) add 3.4 % at 85 C. MR1's
-Vgs falls from 0.540 to 0.478 V there, so the reference current, and with it the channel's
-supply current, should be 1.011 times that at tt: 253.3 uA from the 250.5 uA that the supply deck
-reads at tt, against the 248.0 uA it reads at the crossing (-2.1 %). ``tests/test_bias_reference.py``
+Vgs falls from 0.536 to 0.473 V there, so the reference current, and with it the channel's
+supply current, should be 1.008 times that at tt: 228.4 uA from the 226.5 uA that the supply deck
+reads at tt, against the 223.9 uA it reads at the crossing (-2.0 %). ``tests/test_bias_reference.py``
 makes both runs and holds them within 5 %. Vgs comes from the two operating points, not from a
 hand model of the device.
 
 The PMOS mirror is pfet_01v8_lvt, 2/4 um units of 0.18 uA. The plain pfet needs 1.07 to 1.19 V
 of Vsg at that current, which leaves no room for MR2 above MR1's 0.55 to 0.62 V at 1.62 V and
 -40 C, and a first version with it did not bias at all. The lvt diode needs 0.5 to 0.73 V. The
-reference sits at 0.90 uA at tt (rb = 0.540 V), and rb reads 0.499, 0.589, 0.610 and 0.478 V at
-ss_hot, ff_cold, ss, -40 C and ff, 85 C.
+reference sits at 0.81 uA at tt (rb = 0.536 V), and rb reads 0.493, 0.585, 0.607 and 0.473 V at
+ss_hot, ff_cold, ss, -40 C and ff, 85 C. Rref was first 600 kOhm, for the csa's 1.818 uA, which
+put the channel at 323 uA at ff_cold in ``signoff``'s run; at 660 kOhm every current is 10 % lower
+than the table's nominal, and the csa gets 1.64 uA at tt.
 
 .. list-table:: Bias cell branches at tt
    :header-rows: 1
@@ -90,8 +92,8 @@ ss_hot, ff_cold, ss, -40 C and ff, 85 C.
      - 36 units of 42 kOhm
      - 1.2 uA
 
-The whole cell, with the currents it delivers into the csa and the shaper, draws 8.8 uA from vdd
-at tt, 6.9 uA at ss_hot, 11.6 uA at ff_cold, 8.5 uA at ss, -40 C and 10.1 uA at ff, 85 C, against
+The whole cell, with the currents it delivers into the csa and the shaper, draws 8.1 uA from vdd
+at tt, 6.4 uA at ss_hot, 10.8 uA at ff_cold, 7.8 uA at ss, -40 C and 9.4 uA at ff, 85 C, against
 the 15 uA that the bias cell may take in amplification. The comparators of the two phase timers
 run on an eighth of a unit's current between wakes (see below).
 
@@ -184,45 +186,45 @@ the operating point with ``pd`` low has one solution.
      - vref_error_mv
      - gain_mv_fc
    * - tt
-     - 2.22
-     - 3.62
-     - 3.62
-     - -0.05
-     - -0.59
-     - 0.12
-     - 3.88
-   * - ss_hot
-     - 2.62
-     - 4.17
-     - 4.17
-     - -0.28
-     - -0.75
-     - 0.12
-     - 3.25
-   * - ff_cold
-     - 1.87
-     - 3.04
-     - 3.04
-     - 0.06
-     - -0.51
-     - 0.08
-     - 4.61
-   * - ss, 1.62 V, -40 C
-     - 2.99
-     - 4.20
-     - 4.20
-     - -0.33
-     - -1.08
+     - 2.31
+     - 3.82
+     - 3.82
      - 0.09
-     - 3.52
-   * - ff, 1.62 V, 85 C
-     - 1.92
-     - 3.22
-     - 3.22
+     - -0.44
      - 0.11
-     - -0.31
+     - 3.81
+   * - ss_hot
+     - 2.70
+     - 4.41
+     - 4.41
+     - -0.09
+     - -0.58
+     - 0.11
+     - 3.18
+   * - ff_cold
+     - 1.96
+     - 3.23
+     - 3.23
+     - 0.20
+     - -0.37
+     - 0.08
+     - 4.55
+   * - ss, 1.62 V, -40 C
+     - 3.16
+     - 4.46
+     - 4.46
+     - -0.15
+     - -0.85
      - 0.13
-     - 4.09
+     - 3.47
+   * - ff, 1.62 V, 85 C
+     - 1.98
+     - 3.39
+     - 3.39
+     - 0.23
+     - -0.15
+     - 0.13
+     - 3.98
 
 In every run ``out`` is within 5 mV of the baseline from the release on, so wake_us is the
 release time. The residual is the step of ``csa_out`` from 0.1 us before the release to 0.3 us
@@ -230,8 +232,8 @@ after it, and the drift its slope from 0.5 to 1.5 us after it. The budget of the
 1.5 mV/us and 0.5 mV on ``vref``) holds everywhere. The release comes later than the plan's
 3.5 us at ss_hot and at ss, -40 C, and the wake row still holds there.
 
-The wake bench is one transient of 3,334 steps of 30 ns. On this machine it takes 59 s on one
-core at tt, close to the 60 s allowed. It integrates with Gear's method, because the trapezoidal
+The wake bench is one transient of 3,334 steps of 30 ns. On this machine it took 59 s on one
+core at tt with Rref at 600 kOhm, close to the 60 s allowed. It integrates with Gear's method, because the trapezoidal
 rule rang on the short units of the fast strings and read ``vref`` 17 mV off, and with reltol
 1e-4 and gmin 1e-13, without which the hot corners stopped on a too small time step at the release
 of ``pd``. With 40 ns steps ff_cold read 40 mV off its baseline at 90 us.
@@ -244,7 +246,8 @@ capacitors held through power-down by isolating switches (scheme B), was not sim
 bench starts from the operating point with ``pd`` high, where the held capacitors have no charge
 of their own to keep, so from a cold start scheme B charges the same 20 pF as an unboosted csa and
 would need the 12 to 16 us measured there. Its only gain is on a short power-down. Scheme A costs
-about 400 uA during the wake (the afe draws 360 to 530 uA in the runs, against 255 uA after it)
+about 200 to 300 uA during the wake (the afe drew 360 to 530 uA in the runs with Rref at 600 kOhm,
+against 255 uA after it)
 and nothing in amplification beyond the comparators' small tails, and its area is the boost
 diodes and the fast strings.
 
@@ -252,8 +255,8 @@ Noise
 -----
 
 The per-device totals of ``.noise`` (ngspice's summary, noisy xhigh_po bodies, 1 kHz to
-100 MHz), referred to the input with the gain of the same deck, give the afe schematic 627 e at
-tt and 722 e at ss_hot.
+100 MHz), referred to the input with the gain of the same deck, give the afe schematic 637 e at
+tt and 737 e at ss_hot.
 
 .. list-table:: Noise of the afe schematic by device group, in electrons
    :header-rows: 1
@@ -262,64 +265,66 @@ tt and 722 e at ss_hot.
      - tt
      - ss_hot
    * - csa: M1
-     - 438
-     - 475
+     - 441
+     - 478
    * - shaper: amplifier and switches
-     - 256
-     - 326
-   * - csa: Rf
-     - 220
      - 263
-   * - shaper: R2 and R_int
-     - 180
-     - 208
+     - 336
+   * - csa: Rf
+     - 223
+     - 268
    * - csa: sink and degeneration
-     - 172
-     - 206
-   * - csa: load
-     - 88
-     - 100
+     - 182
+     - 218
+   * - shaper: R2 and R_int
+     - 178
+     - 207
    * - csa: bias generators (mirror diode, replicas, diodes)
-     - 86
-     - 97
+     - 89
+     - 110
+   * - csa: load
+     - 90
+     - 102
    * - csa: follower and its sink
-     - 57
-     - 68
+     - 59
+     - 70
    * - csa: PMOS cascode
-     - 52
+     - 53
      - 58
    * - csa: filters (resistors, capacitors, bypass gates)
-     - 38
-     - 52
+     - 40
+     - 55
    * - bias: vref, its strings and filter
      - 32
-     - 40
+     - 41
    * - bias: reference core and start-up
-     - 29
-     - 35
+     - 31
+     - 41
    * - bias: csa current source
-     - 19
-     - 22
+     - 20
+     - 26
    * - csa: NMOS cascode
-     - 17
+     - 18
      - 21
    * - total
-     - 627
-     - 722
+     - 637
+     - 737
 
 The bias lines (each generator and its filter), ``vref`` and the reference core together come to
-105 e at tt and 124 e at ss_hot in quadrature, over the 100 e they may take. The largest single
-part is the csa's mirror diode Mbias (54 e at tt, 41 e of it flicker), whose noise reaches the
-follower's sink and the mirrored lines; Rvref gives 31 e and the reference's high_po part 11 e.
-The filters were not changed for the wake, so the filter figures above are those of the csa as
-built. The follower, its sink and the cascode were not changed either.
+109 e at tt and 138 e at ss_hot in quadrature, over the 100 e they may take. The largest single
+part is the csa's mirror diode Mbias (54 e at tt with Rref at 600 kOhm, 41 e of it flicker),
+whose noise reaches the follower's sink and the mirrored lines. Rvref gives 31 e and the
+reference's high_po part 11 e. The filters were not changed for the wake, so the filter figures
+above are those of the csa as built. The follower, its sink and the cascode were not changed
+either. Lowering the currents by 10 % for the supply row (below) moved the total from 627 to
+637 e at tt and from 722 to 737 e at ss_hot.
 
 Supply
 ------
 
-The supply bench (operating points with ``pd`` low and high, ``signoff sim`` on the schematic)
-reads 255 uA at tt, 203 uA at ss_hot
-and 330 uA at ff_cold on the schematic, and 9, 23 and 2.5 nA in power-down. The Vgs/R reference
-puts 29 % more current into the channel at ff_cold than at tt, and 330 uA is over the 300 uA row.
-The plan's answer (design review case 2) is a nominal near 220 uA, which this cell does not yet
-give; the row stays open.
+The supply deck (operating points with ``pd`` low and high) reads 226.5 uA at tt, 180.3 uA at
+ss_hot, 292.8 uA at ff_cold and 223.9 uA at ff, 1.62 V, 85 C on the schematic. In power-down it
+reads 11 nA at tt and 27 nA at ss_hot, but 17.8 uA at ff_cold and 1.6 uA at ff, 85 C, over the
+100 nA of the stretch row; the path has not been found yet. With Rref at 600 kOhm ``signoff``'s
+run read 322.9 uA at ff_cold, so Rref went to 660 kOhm. The Vgs/R reference puts 29 % more current
+into the channel at ff_cold than at tt, and 292.8 uA leaves 2.4 % of margin.

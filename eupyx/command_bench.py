@@ -7,6 +7,7 @@ netlist under test in $SIGNOFF_NETLIST. Each named figure must be printed once b
 from __future__ import annotations
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -29,10 +30,30 @@ def _environment(name: str) -> Path:
     return path
 
 
-def compose(bench: Path, header: Path, netlist: Path, folder: Path) -> str:
+# the variables that signoff sets for every run; any other SIGNOFF_NAME is a row's parameter
+STANDARD = {"DIR", "HEADER", "NETLIST", "CORNER", "PROCESS", "VDD", "TEMP", "SEED"}
+
+
+def row_parameters(environment) -> dict[str, str]:
+    """A row's parameters (its `at`), which signoff passes as SIGNOFF_NAME variables."""
+    return {key[len("SIGNOFF_"):].lower(): value for key, value in environment.items()
+            if key.startswith("SIGNOFF_") and key[len("SIGNOFF_"):] not in STANDARD}
+
+
+def with_parameters(text: str, parameters: dict[str, str]) -> str:
+    """The bench with each given parameter's default replaced in its .param lines."""
+    for name, value in parameters.items():
+        pattern = re.compile(rf"(?im)^(\.param\b.*?\s){re.escape(name)}=\S+")
+        text, count = pattern.subn(rf"\g<1>{name}={value}", text)
+        if count != 1:
+            raise BenchError(f"the row's parameter {name} is set by {count} .param lines of the bench, not one")
+    return text
+
+
+def compose(bench: Path, header: Path, netlist: Path, folder: Path, parameters: dict[str, str] | None = None) -> str:
     """The deck with the noisy wrapper before the header, and the noisy body and netlist after it."""
     wrapper, body = noisy_xhigh_po(folder)
-    title, _, rest = bench.read_text().partition("\n")
+    title, _, rest = with_parameters(bench.read_text(), parameters or {}).partition("\n")
     includes = [wrapper, header, body, netlist]
     return title + "\n" + "".join(f".include {path.resolve()}\n" for path in includes) + rest
 
@@ -46,7 +67,8 @@ def main(arguments: list[str]) -> int:
         if not bench.is_file():
             raise BenchError(f"bench {bench} is missing")
         folder = _environment("SIGNOFF_DIR")
-        deck = compose(bench, _environment("SIGNOFF_HEADER"), _environment("SIGNOFF_NETLIST"), folder)
+        deck = compose(bench, _environment("SIGNOFF_HEADER"), _environment("SIGNOFF_NETLIST"), folder,
+                       row_parameters(os.environ))
         figures = ngspice.run(deck, folder / "noisy", arguments[1:])
     except (BenchError, SizingError, ngspice.SimulationError, OSError) as error:
         print(f"command bench: {error}", file=sys.stderr)

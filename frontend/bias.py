@@ -12,7 +12,7 @@ from .sizing import record
 # much high_po as xhigh_po cancels the first-order coefficient.
 XHIGH_PO_TC1 = -1.47e-3 - 5e-7 * 2000
 HIGH_PO_TC1 = 0.514e-3
-REFERENCE_RESISTANCE = 600e3
+REFERENCE_RESISTANCE = 660e3
 REFERENCE_WIDTH = 10e-6
 REFERENCE_LENGTH = 2e-6
 HIGH_PO_SHARE = -XHIGH_PO_TC1 / (HIGH_PO_TC1 - XHIGH_PO_TC1)

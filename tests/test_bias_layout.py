@@ -8,6 +8,7 @@ from eupyx.circuit import Cell, DescriptionError, Mos, Port, Resistor, Ring, Swi
 from eupyx.kits import load
 from eupyx.layout.bias_layout import FLOORPLAN
 from eupyx.layout.floorplan import PAD_PITCH, PAD_START, PORT_PAD, RING_GAP, Floorplan, Rest, draw_floorplan
+from eupyx.layout.rows import as_mos, folded
 from frontend.bias import bias
 
 KIT = load("sky130")
@@ -37,8 +38,9 @@ def inside(polygons, cover):
 
 
 def fingers(devices, kinds):
-    return sum(device.fingers if isinstance(device, Mos) else 1
-               for device in devices if isinstance(device, (Mos, Switch)) and device.device in kinds)
+    """Gates drawn, with a finger too wide for its tap folded into several."""
+    return sum(part.fingers for device in devices if isinstance(device, (Mos, Switch)) and device.device in kinds
+               for part in folded(as_mos(device), KIT.RULES.grid))
 
 
 # the cell as built

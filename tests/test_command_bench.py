@@ -79,3 +79,19 @@ def test_a_missing_bench_or_no_figure_fails(tmp_path, capsys):
     assert command_bench.main([str(tmp_path / "none.sp"), "half_v"]) == 1
     assert "is missing" in capsys.readouterr().err
     assert command_bench.main([str(tmp_path / "none.sp")]) == 2
+
+
+def test_a_rows_parameter_replaces_the_benchs_default():
+    from eupyx.command_bench import row_parameters, with_parameters
+
+    parameters = row_parameters({"SIGNOFF_CD": "100p", "SIGNOFF_TEMP": "27", "SIGNOFF_DIR": "/tmp", "PATH": "/bin"})
+    assert parameters == {"cd": "100p"}
+    text = with_parameters("* t\n.param cd=10p qin=20f\nCd in 0 {cd}\n", parameters)
+    assert ".param cd=100p qin=20f" in text
+
+
+def test_a_parameter_the_bench_does_not_set_fails():
+    from eupyx.command_bench import BenchError, with_parameters
+
+    with pytest.raises(BenchError, match="cload"):
+        with_parameters("* t\n.param cd=10p\n", {"cload": "4p"})

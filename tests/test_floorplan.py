@@ -8,7 +8,7 @@ from eupyx.layout.csa_layout import FLOORPLAN
 from eupyx.layout.floorplan import Mims, Rows, Well, draw_floorplan, serpentines
 from eupyx.layout.geometry import Box, Drawing
 from eupyx.layout.router import Router, Unroutable
-from eupyx.layout.rows import JOG, NARROW, SPACER, as_mos, footprint, jogs, pack, place_row
+from eupyx.layout.rows import JOG, NARROW, SPACER, WIDEST_FINGER, as_mos, footprint, jogs, pack, place_row
 from eupyx.layout.shaper_layout import FLOORPLAN as SHAPER
 from frontend.csa import csa
 from frontend.shaper import shaper
@@ -67,6 +67,15 @@ def test_a_block_wider_than_its_row_is_split_evenly_by_fingers():
     rows = pack([mos], width)
     assert [[part.fingers for part in row] for row in rows] == [[4], [4], [3]]
     assert all(footprint(part) <= width for row in rows for part in row)
+
+
+@pytest.mark.parametrize("width, widths", [(12.0, [12.0]), (12.005, [6.005, 6.0]),
+                                           (46.665, [11.67, 11.665, 11.665, 11.665])])
+def test_a_finger_too_wide_for_its_tap_is_folded(width, widths):
+    switch = Switch("S1", "pfet", "vdd", "out", "g", "vdd", width * 1e-6, 0.15e-6)
+    (row,) = pack([switch], 100.0)
+    assert [round(part.width * 1e6, 6) for part in row] == widths
+    assert all(part.width * 1e6 <= WIDEST_FINGER for part in row)
 
 
 # router

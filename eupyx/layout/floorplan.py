@@ -117,7 +117,8 @@ class Rows:
     def draw(self, sheet: _Sheet) -> None:
         drawing, router = sheet.drawing, sheet.router
         rows = []
-        for line in pack([sheet.devices[name] for name in self.devices], sheet.row_width() - self.room):
+        for line in pack([sheet.devices[name] for name in self.devices], sheet.row_width() - self.room,
+                         sheet.kit.RULES.grid):
             rows.append(place_row(drawing, router, line, 0.0, sheet.y))
             sheet.y = rows[-1].extent.y1
         last = rows[-1]
@@ -149,7 +150,7 @@ class Rest:
         return []
 
     def draw(self, sheet: _Sheet) -> None:
-        for line in pack(sheet.rest("n"), sheet.row_width()):
+        for line in pack(sheet.rest("n"), sheet.row_width(), sheet.kit.RULES.grid):
             row = place_row(sheet.drawing, sheet.router, line, 0.0, sheet.y)
             sheet.ground_bar(row, row.extent.x1 - 0.18)
             sheet.y = row.extent.y1
@@ -199,7 +200,7 @@ class Well:
             half = around.fingers // 2
             first = lines[0] if lines else []
             lines[:1] = [[replace(around, fingers=half), *first, replace(around, fingers=around.fingers - half)]]
-        lines = [line for line in [*lines, *pack(sheet.rest("p"), sheet.row_width())] if line]
+        lines = [line for line in [*lines, *pack(sheet.rest("p"), sheet.row_width(), sheet.kit.RULES.grid)] if line]
         if not lines:
             return
         rows = []

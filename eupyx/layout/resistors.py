@@ -7,7 +7,8 @@ from typing import Sequence
 
 from ..circuit import DescriptionError, Resistor
 from .geometry import Box, Drawing
-from .primitives import ResistorGeometry, _resistor_head, poly_serpentine, resistor_implants, resistor_kind, resistor_length
+from .primitives import (ResistorGeometry, _resistor_head, poly_serpentine, resistor_implants, resistor_kind,
+                         resistor_length)
 
 
 @dataclass(frozen=True)

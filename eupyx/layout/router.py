@@ -24,6 +24,8 @@ NARROW_PIN = 4.0
 # the rows that the most of its pins can reach
 MAX_TRUNKS = 6
 SPLIT_ROWS = 40
+# how far past the rows a pin's reach estimate gives its track may yet get
+REACH_MARGIN = 1.0
 
 
 class Unroutable(DescriptionError):
@@ -161,7 +163,10 @@ class Router:
         else:
             target = float(np.median([pin.box.center[1] for pin in pins]))
             candidates = np.arange(self.area.y0 + 1.0, self.area.y1 - 1.0, ROW_STEP)
-            rows = sorted(candidates, key=lambda y: abs(y - target))
+            # only rows that every pin might reach are tried, which saves a long search in vain
+            reach = np.array([self._reach(pin) for pin in pins])
+            low, high = reach[:, 0].max() - REACH_MARGIN, reach[:, 1].min() + REACH_MARGIN
+            rows = sorted((y for y in candidates if low <= y <= high), key=lambda y: abs(y - target))
         for y in rows:
             tracks = self._tracks(pins, y)
             if len(tracks) < len(pins):
@@ -207,7 +212,9 @@ class Router:
         if not len(xs):
             return low, high
         boxes, owners = self._array("met3")
-        boxes = boxes[owners != pin.net] if len(boxes) else boxes
+        if len(boxes):
+            beside = (boxes[:, 0] - gap < pin.box.x1) & (pin.box.x0 < boxes[:, 2] + gap)
+            boxes = boxes[beside & (owners != pin.net)]
         usable = np.ones(len(xs), dtype=bool)
         if pin.layer == "met1":
             usable &= self.free("met2", xs, pin.box.y0, pin.box.y1, pin.net)

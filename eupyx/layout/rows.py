@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field, replace
 
 from ..circuit import Mos, Switch
@@ -16,6 +17,9 @@ SPACER = 0.6
 # A block of several fingers narrower than this gets the jogs too, because the tracks of its three
 # buses do not fit side by side over it.
 NARROW = 4.0
+# A finger wider than this is drawn as several blocks side by side, whose widths add up to it, so
+# that no diffusion lies 15 um or more from its block's tap (LU.2, LU.3).
+WIDEST_FINGER = 12.0
 
 
 def as_mos(device) -> Mos:
@@ -66,17 +70,30 @@ def footprint(mos: Mos) -> float:
     return _outline(mos) + sum(jogs(mos))
 
 
-def pack(devices, width: float) -> list[list[Mos]]:
-    """Devices in rows no wider than `width`; a block wider than a row is split evenly by fingers."""
+def folded(mos: Mos, grid: float) -> list[Mos]:
+    """The transistor as blocks of fingers no wider than WIDEST_FINGER, their widths on the grid."""
+    steps = round(mos.width * 1e6 / grid)
+    count = math.ceil(steps * grid / WIDEST_FINGER - 1e-9)
+    if count <= 1:
+        return [mos]
+    base, extra = divmod(steps, count)
+    return [replace(mos, width=round((base + (index < extra)) * grid, 6) * 1e-6) for index in range(count)]
+
+
+def pack(devices, width: float, grid: float = 0.005) -> list[list[Mos]]:
+    """Devices in rows no wider than `width`; a finger too wide is folded into several blocks, and
+    a block wider than a row is split evenly by fingers."""
     rows, row, used = [], [], 0.0
     for device in devices:
-        mos = as_mos(device)
-        parts = [mos]
-        count = 1
-        while not mos.dummies and count < mos.fingers and max(footprint(part) for part in parts) > width:
-            count += 1
-            parts = [replace(mos, fingers=mos.fingers // count + (index < mos.fingers % count))
-                     for index in range(count)]
+        parts = []
+        for mos in folded(as_mos(device), grid):
+            split = [mos]
+            count = 1
+            while not mos.dummies and count < mos.fingers and max(footprint(part) for part in split) > width:
+                count += 1
+                split = [replace(mos, fingers=mos.fingers // count + (index < mos.fingers % count))
+                         for index in range(count)]
+            parts += split
         for part in parts:
             if row and used + footprint(part) > width:
                 rows.append(row)

@@ -187,7 +187,8 @@ def implants_over(cell: gdstk.Cell, extent: np.ndarray, what: str, implant: str 
         elif enclosure(shapes[0], extent) < margin - SLACK:
             faults.append(f"{layer} encloses the {what} by less than {margin} um")
     found = boxes(cell, implant)
-    if len(found) and min(found[0][2] - found[0][0], found[0][3] - found[0][1]) < getattr(RULES, f"{implant}_width") - SLACK:
+    least = getattr(RULES, f"{implant}_width")
+    if len(found) and min(found[0][2] - found[0][0], found[0][3] - found[0][1]) < least - SLACK:
         faults.append(f"{implant} is narrower than {implant}.1a")
     other = {"urpm": "rpm", "rpm": "urpm"}[implant]
     if len(boxes(cell, other)):

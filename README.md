@@ -9,7 +9,7 @@ for IHP SG13G2 later.
 What is built so far on sky130A, through layout and sign-off, is the charge-sensitive amplifier
 `csa` (`doc/csa.rst`) and the CR-RC `shaper` with its integrator select and trim
 (`doc/shaper.rst`). The `bias` cell (reference, bias currents, `vref`, the wake boost and the
-power-down sequence, `doc/bias.rst`) is drawn and signed off as a cell, and the channel `afe`
+power-down sequence, `doc/bias.rst`) is drawn and passes signoff's drc, lvs and pex as a cell, and the channel `afe`
 joins the three as a schematic, on which `signoff` holds the wake, supply and noise rows until
 it is laid out whole. The csa is a folded cascode around the input device `csa_input` (M1 as 40
 fingers of 7.5/0.7 um pfet_01v8 with a dummy at each end, an n-well guard ring and a substrate
