@@ -31,7 +31,7 @@ def _environment(name: str) -> Path:
 
 
 # the variables that signoff sets for every run; any other SIGNOFF_NAME is a row's parameter
-STANDARD = {"DIR", "HEADER", "NETLIST", "CORNER", "PROCESS", "VDD", "TEMP", "SEED"}
+STANDARD = {"DIR", "HEADER", "NETLIST", "CORNER", "PROCESS", "VDD", "TEMP", "SEED", "RES", "CAP", "HBT"}
 
 
 def row_parameters(environment) -> dict[str, str]:
