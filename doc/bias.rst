@@ -53,11 +53,11 @@ the loop onto the PMOS mirror's diode, so the current is Vgs1/Rref. Rref is 660 
 ngspice the xhigh_po body is a behavioural resistor whose value does not follow the temperature,
 so the simulated Rref rises by about 2.7 % from 27 to 85 C, through the high_po part alone.
 
-At ff, 1.62 V, 85 C with R and C low, Rref by hand is 0.876 of its value at tt: the kit's low
+At ff, 1.62 V, 85 C with R and C low, Rref, calculated from the kit's sheet values, is 0.876 of its value at tt: the kit's low
 corner takes the xhigh_po sheet from 2000 to 1700 Ohm and the high_po sheet from 325 to 277 Ohm,
 and high_po's body coefficients (0.514e-3/K and 1.22e-6/K^2 about 30 C) add 3.4 % at 85 C. MR1's
 Vgs falls from 0.536 to 0.473 V there, so the reference current, and with it the channel's
-supply current, should be 1.008 times that at tt: 228.4 uA from the 226.5 uA that the supply deck
+supply current, should be 1.008 times that at tt: a calculated 228.4 uA from the 226.5 uA that the supply deck
 reads at tt, against the 223.9 uA it reads at the crossing (-2.0 %). ``tests/test_bias_reference.py``
 makes both runs and holds them within 5 %. Vgs comes from the two operating points, not from a
 hand model of the device.

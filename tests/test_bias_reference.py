@@ -1,4 +1,4 @@
-"""The reference current against temperature at ff, 1.62 V, 85 C with R low: Rref by hand from
+"""The reference current against temperature at ff, 1.62 V, 85 C with R low: Rref calculated from
 the kit's sheet resistances and coefficients, MR1's Vgs from the operating point, held against
 the supply bench's idd_ua there."""
 
@@ -33,7 +33,7 @@ def pobody(temp: float) -> float:
 
 
 def reference_resistance(passives: str, temp: float) -> float:
-    """Rref by hand; ngspice's xhigh_po body does not follow the temperature, high_po does."""
+    """Rref calculated from the sheets; ngspice's xhigh_po body does not follow the temperature, high_po does."""
     parameters = CONTINUOUS / f"parameters_res_{passives}.spice"
     high = bias.REFERENCE_RESISTANCE * bias.HIGH_PO_SHARE
     xhigh = bias.REFERENCE_RESISTANCE - high
@@ -68,7 +68,7 @@ def test_supply_current_follows_vgs_over_rref_at_the_hot_low_r_crossing(tmp_path
     assert resistance == pytest.approx(0.876, abs=0.005)
     hand = typical["idd_ua"] * (hot["rb"] / typical["rb"]) / resistance
     print(f"idd at tt {typical['idd_ua']:.1f} uA, rb {typical['rb']:.4f} V; at ff 85 C R low {hot['idd_ua']:.1f} uA, "
-          f"rb {hot['rb']:.4f} V, Rref ratio {resistance:.4f}, by hand {hand:.1f} uA")
+          f"rb {hot['rb']:.4f} V, Rref ratio {resistance:.4f}, calculated {hand:.1f} uA")
     assert hot["idd_ua"] == pytest.approx(hand, rel=0.05)
 
 
