@@ -96,3 +96,8 @@ clean:
 # the wake bench on the afe schematic at the locked corners and the crossings, outside CI
 wake-study: views
 	bash studies/wake/run.sh
+
+# the bias cell started from either rail at the locked corners and the crossings, outside CI
+.PHONY: startup-study
+startup-study: views
+	bash studies/startup/run.sh

@@ -20,6 +20,9 @@ Cload out 0 2p
 .nodeset v(xdut.xshaper.vg)={vdd * 25 / 36} v(out)={vdd * 25 / 36}
 * the phase latches hold either state at DC; a wake leaves them set
 .nodeset v(xdut.xbias.done1)={vdd} v(xdut.xbias.done2)={vdd}
+* At the default gmin the operating point at ff, 1.62 V, 85 C, read with ngbehavior hs or hsa,
+* ended on a false solution with the shaper's string at -528 V and 104.5 uA from vdd
+.option gmin=1e-13
 
 .control
 op

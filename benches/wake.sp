@@ -37,8 +37,8 @@ let base_op = v(out)
 let vref_op = v(xdut.vref)
 set base = $&base_op
 set vref_final = $&vref_op
-* 3,334 steps of 30 ns from the operating point with pd high
-tran 30n 100u 0 30n
+* 2,000 steps of 50 ns from the operating point with pd high
+tran 50n 100u 0 50n
 * the release: the fine reset, which also holds C3, opens
 let half = vdd / 2
 meas tran release when v(xdut.rst_fine)=half fall=last from=tpd to=tinj
@@ -61,6 +61,9 @@ meas tran vref_release find v(xdut.vref) at=release
 let residual_mv = (after - before) * 1e3
 let drift_mv_us = (drift_b - drift_a) * 1e3
 let vref_error_mv = (vref_release - $vref_final) * 1e3
+* the supply current that the wake itself costs, averaged from the release of pd to the release
+meas tran wake_current avg i(vdd) from=tpd to=release
+let wake_ua = -wake_current * 1e6
 meas tran out_5us find v(out) at={tpd + 5u}
 let out_5us_mv = (out_5us - $base) * 1e3
 * the pulse after the wake must be there, and inside the gain window
@@ -68,7 +71,7 @@ meas tran pulse_base find v(out) at={tinj - 10n}
 let drop = pulse_base - v(out)
 meas tran peak max drop from=tinj to=100u
 let gain_mv_fc = peak / qin * 1e-15 * 1e3
-print left release_us coarse_us residual_mv drift_mv_us vref_error_mv out_5us_mv gain_mv_fc
+print left release_us coarse_us residual_mv drift_mv_us vref_error_mv out_5us_mv gain_mv_fc wake_ua
 if gain_mv_fc > 3
   if gain_mv_fc < 6
     if left < 5m

@@ -100,9 +100,10 @@ filter, and a baseline taken at 100 us would hide an error left on it. The trans
 the operating point with ``pd`` high. Besides wake_us the bench prints release_us and coarse_us
 (the two resets), residual_mv (the step of ``csa_out`` from 0.1 us before the release to 0.3 us
 after it), drift_mv_us (its slope from 0.5 to 1.5 us after it), vref_error_mv (``vref`` at the
-release less its final value) and gain_mv_fc (the 20 fC pulse at 90 us). Two nodesets help the
+release less its final value), gain_mv_fc (the 20 fC pulse at 90 us) and wake_ua (the supply
+current averaged from the release of ``pd`` to the release, the cost of a wake). Two nodesets help the
 operating points: the shaper's ``vg`` and ``out`` at 25/36 of vdd, and the bias cell's phase
-latches set, the state a wake leaves them in. The run is 3,334 steps of 30 ns with Gear's method
+latches set, the state a wake leaves them in. The run is 2,000 steps of 50 ns with Gear's method
 (``doc/bias.rst``). ``tests/test_wake_bench.py`` holds the deck's measurements to a stand-in cell
 with made waveforms.
 

@@ -57,8 +57,8 @@ At ff, 1.62 V, 85 C with R and C low, Rref, calculated from the kit's sheet valu
 corner takes the xhigh_po sheet from 2000 to 1700 Ohm and the high_po sheet from 325 to 277 Ohm,
 and high_po's body coefficients (0.514e-3/K and 1.22e-6/K^2 about 30 C) add 3.4 % at 85 C. MR1's
 Vgs falls from 0.536 to 0.473 V there, so the reference current, and with it the channel's
-supply current, should be 1.008 times that at tt: a calculated 228.4 uA from the 226.5 uA that the supply deck
-reads at tt, against the 223.9 uA it reads at the crossing (-2.0 %). ``tests/test_bias_reference.py``
+supply current, should be 1.008 times that at tt: a calculated 228.7 uA from the 226.7 uA that the supply deck
+reads at tt, against the 224.0 uA it reads at the crossing (-2.1 %). ``tests/test_bias_reference.py``
 makes both runs and holds them within 5 %. Vgs comes from the two operating points, not from a
 hand model of the device.
 
@@ -92,10 +92,11 @@ than the table's nominal, and the csa gets 1.64 uA at tt.
      - 36 units of 42 kOhm
      - 1.2 uA
 
-The whole cell, with the currents it delivers into the csa and the shaper, draws 8.1 uA from vdd
-at tt, 6.4 uA at ss_hot, 10.8 uA at ff_cold, 7.8 uA at ss, -40 C and 9.4 uA at ff, 85 C, against
-the 15 uA that the bias cell may take in amplification. The comparators of the two phase timers
-run on an eighth of a unit's current between wakes (see below).
+The whole cell, with the currents it delivers into the csa and the shaper, draws 8.4 uA from vdd
+at tt, 6.5 uA at ss_hot, 11.2 uA at ff_cold, 8.0 uA at ss, -40 C and 9.6 uA at ff, 85 C, against
+the 15 uA that the bias cell may take in amplification (the supply deck with a 0 V source in the
+bias cell's vdd, on the netlist of this commit). The comparators of the two phase timers run on an
+eighth of a unit's current between wakes (see below).
 
 Start-up
 --------
@@ -103,9 +104,44 @@ Start-up
 While rb is low, su is pulled up and MSkick lifts ra, which turns MR2 on and pulls the mirror's
 gate down. MSoff (nfet_lvt, 4 x 10/0.5 um) pulls su down once rb has risen. Three long pfets in
 series hold su up in amplification with about 0.3 uA, and MSwake adds a stronger pull-up while the
-wake lasts. In the wake runs the reference is up about 1 us after ``pd`` falls at tt and 1.5 us at
-ss, -40 C, from every node at a rail, since the operating point with ``pd`` high ties every node of
-the cell to vdd or vss.
+wake lasts.
+
+The sequence takes "reference up" (``started``) from nref's current, two nref fingers (Mrefdown)
+against three long pfets in series, and not from su. su is low in power-down and for the first
+0.1 to 0.3 us after it, so a first version that took ``started`` from su enabled the comparators
+before their tails had any current, and their outputs floated for that time. At ss, -40 C that
+ended the coarse phase 1.6 us early once the csa's filters had grown. Timer1 is held at vss until
+the reference is up, so that its comparator never finds it above threshold as it is enabled.
+
+``make startup-study`` starts the afe from either rail. From the bottom every node starts at 0 V
+(``uic``) and vdd steps up in the first step, which leaves pb at vdd and the mirror off. From the
+top every node of the bias cell starts at vdd. In all ten runs rb ends within 1 mV of the
+operating point with ``pd`` low.
+
+.. list-table:: Start-up from either rail, afe schematic (``make startup-study``)
+   :header-rows: 1
+
+   * - Corner
+     - From 0 V, rb at half its level (us)
+     - From vdd, rb at half its level (us)
+   * - tt
+     - 0.42
+     - 0.60
+   * - ss_hot
+     - 1.09
+     - 1.27
+   * - ff_cold
+     - 0.25
+     - 0.42
+   * - ss, 1.62 V, -40 C
+     - 1.85
+     - 1.96
+   * - ff, 1.62 V, 85 C
+     - 0.72
+     - 0.89
+
+A copy of the tt deck without MSkick, run once on the netlist before the latch gates and the new
+``started``, stayed off (rb 536 mV low), so the study does catch a start-up that fails.
 
 vref
 ----
@@ -126,8 +162,8 @@ operating point.
 The wake
 --------
 
-The csa's five bias lines are filtered (5 MOhm into 2 to 8 pF of MOS gate), and each filter is
-bypassed by a gate while ``rst_fine`` is high. Unboosted, the lines took 12 to 16 us to settle
+The csa's five bias lines are filtered (10 to 20 MOhm into 2 to 12 pF of MOS gate, ``doc/csa.rst``),
+and each filter is bypassed by a gate while ``rst_fine`` is high. Unboosted, the lines took 12 to 16 us to settle
 (``doc/csa.rst``). During the wake each generator gets extra copies of its own diode at its own
 current density, behind a gate that opens when the wake ends.
 
@@ -170,11 +206,13 @@ gives the final level. The comparator's verdict counts only once a boost finger 
 unit's sink, because before the boost runs both replicas read alike. Timer1 (4 MOhm of xhigh_po
 into 4 gates of 5/8 um, against 25/36 of vdd) ends the phase if the copy never does. The fine
 phase then lasts for timer2 (one boost finger and 4 MOhm into 5 gates of 5/8 um, cleared by
-``rst``). Each phase ends in a latch that only ``pd`` clears. The comparators of the timers keep
-running on a small tail between wakes, so that at DC the charged timers hold both latches set and
-the operating point with ``pd`` low has one solution.
+``rst``). Each phase ends in a latch that only ``pd`` clears, with a 2/2 um gate on each of its
+nodes. Without those, ngspice flipped a latch within one step with its set input low, at ss,
+-40 C and at ff, 85 C with some step limits, while a fast edge passed elsewhere in the cell. The
+comparators of the timers keep running on a small tail between wakes, so that at DC the charged
+timers hold both latches set and the operating point with ``pd`` low has one solution.
 
-.. list-table:: Phase timing and wake, wake bench on the afe schematic (``make wake-study``)
+.. list-table:: Phase timing and wake of scheme A (the boost), wake bench on the afe schematic (``make wake-study``)
    :header-rows: 1
 
    * - Corner
@@ -185,146 +223,326 @@ the operating point with ``pd`` low has one solution.
      - drift_mv_us
      - vref_error_mv
      - gain_mv_fc
+     - wake_ua
    * - tt
-     - 2.31
-     - 3.82
-     - 3.82
-     - 0.09
-     - -0.44
+     - 2.30
+     - 3.79
+     - 3.79
+     - -0.07
+     - -0.16
      - 0.11
-     - 3.81
+     - 3.82
+     - 274
    * - ss_hot
-     - 2.70
-     - 4.41
-     - 4.41
-     - -0.09
-     - -0.58
-     - 0.11
-     - 3.18
+     - 2.71
+     - 4.43
+     - 4.43
+     - -0.20
+     - -0.34
+     - 0.09
+     - 3.20
+     - 199
    * - ff_cold
-     - 1.96
+     - 1.94
      - 3.23
      - 3.23
-     - 0.20
-     - -0.37
-     - 0.08
-     - 4.55
+     - 0.44
+     - -0.21
+     - 0.05
+     - 4.56
+     - 372
    * - ss, 1.62 V, -40 C
      - 3.16
-     - 4.46
-     - 4.46
-     - -0.15
-     - -0.85
-     - 0.13
-     - 3.47
+     - 4.48
+     - 4.48
+     - 0.05
+     - -0.48
+     - 0.12
+     - 3.49
+     - 175
    * - ff, 1.62 V, 85 C
-     - 1.98
-     - 3.39
-     - 3.39
-     - 0.23
-     - -0.15
-     - 0.13
-     - 3.98
+     - 2.00
+     - 3.41
+     - 3.41
+     - 0.30
+     - -0.12
+     - 0.11
+     - 3.99
+     - 275
 
 In every run ``out`` is within 5 mV of the baseline from the release on, so wake_us is the
 release time. The residual is the step of ``csa_out`` from 0.1 us before the release to 0.3 us
 after it, and the drift its slope from 0.5 to 1.5 us after it. The budget of the plan (1 mV,
 1.5 mV/us and 0.5 mV on ``vref``) holds everywhere. The release comes later than the plan's
-3.5 us at ss_hot and at ss, -40 C, and the wake row still holds there.
+3.5 us at ss_hot and at ss, -40 C, and the wake row still holds there. wake_ua is the supply
+current averaged over the wake, against 180 to 293 uA in amplification.
 
-The wake bench is one transient of 3,334 steps of 30 ns. On this machine it took 59 s on one
-core at tt with Rref at 600 kOhm, close to the 60 s allowed. It integrates with Gear's method, because the trapezoidal
-rule rang on the short units of the fast strings and read ``vref`` 17 mV off, and with reltol
-1e-4 and gmin 1e-13, without which the hot corners stopped on a too small time step at the release
-of ``pd``. With 40 ns steps ff_cold read 40 mV off its baseline at 90 us.
+The wake bench is one transient of 2,000 steps of 50 ns. It integrates with Gear's method,
+because the trapezoidal rule rang on the short units of the fast strings and read ``vref`` 17 mV
+off, and with reltol 1e-4 and gmin 1e-13, without which the hot corners of an earlier cell stopped
+on a too small time step at the release of ``pd``. With 30, 40 and 50 ns steps the figures above
+agree within 0.4 mV on the residual and 0.05 us on the release. On one core of this machine, with
+nothing else running, one run took 49 s at tt, 55 s at ff_cold and 63 s at ss, -40 C, each time
+with about 14 s of it in reading the models and the two operating points. The same host gave
+51 to 92 s for one deck on repeated runs, so these times are a guide only. At 30 ns steps the
+run took 57 s at tt and 67 s at ff_cold.
 
 Wake schemes
 ------------
 
-The boost above (scheme A) is the one built and measured. The plan's second candidate, filter
-capacitors held through power-down by isolating switches (scheme B), was not simulated. The wake
-bench starts from the operating point with ``pd`` high, where the held capacitors have no charge
-of their own to keep, so from a cold start scheme B charges the same 20 pF as an unboosted csa and
-would need the 12 to 16 us measured there. Its only gain is on a short power-down. Scheme A costs
-about 200 to 300 uA during the wake (the afe drew 360 to 530 uA in the runs with Rref at 600 kOhm,
-against 255 uA after it)
-and nothing in amplification beyond the comparators' small tails, and its area is the boost
-diodes and the fast strings.
+Two schemes were simulated on the same afe, from the operating point with ``pd`` high and with
+the same wake bench (``make wake-study``). Scheme A is the boost above. Scheme B holds the csa's
+filter capacitors through power-down and has no boost. Each capacitor sits behind a transmission
+gate (2/0.15 um) that opens while ``pd`` is high, and the bias cell loses its boost devices, so
+that its sequence runs on the two timers alone. ``studies/wake/held.py`` makes that variant from
+the product's own descriptions.
+
+.. list-table:: Phase timing and wake of scheme B (held capacitors, no boost)
+   :header-rows: 1
+
+   * - Corner
+     - coarse_us
+     - release_us
+     - wake_us
+     - residual_mv
+     - drift_mv_us
+     - vref_error_mv
+     - gain_mv_fc
+     - wake_ua
+   * - tt
+     - 5.95
+     - 12.41
+     - 13.19
+     - 1.54
+     - 1.36
+     - 0.09
+     - 3.82
+     - 146
+   * - ss_hot
+     - 6.84
+     - 14.17
+     - 14.82
+     - 1.10
+     - 0.98
+     - 0.07
+     - 3.20
+     - 99
+   * - ff_cold
+     - 5.02
+     - 10.58
+     - 10.88
+     - 1.02
+     - 0.32
+     - 0.04
+     - 4.56
+     - 228
+   * - ss, 1.62 V, -40 C
+     - 6.97
+     - 13.78
+     - 16.10
+     - 1.05
+     - 1.05
+     - 0.03
+     - 3.48
+     - 139
+   * - ff, 1.62 V, 85 C
+     - 5.17
+     - 10.82
+     - 11.31
+     - 1.63
+     - 1.04
+     - 0.09
+     - 3.98
+     - 124
+
+.. list-table:: The two schemes
+   :header-rows: 1
+
+   * - Figure
+     - Scheme A, boost
+     - Scheme B, held capacitors
+   * - wake_us over the five runs
+     - 3.23 to 4.48
+     - 10.9 to 16.1
+   * - residual_mv at the release
+     - -0.20 to 0.44
+     - 1.02 to 1.63
+   * - drift_mv_us after the release
+     - -0.48 to -0.12
+     - 0.32 to 1.36
+   * - vref_error_mv at the release
+     - 0.05 to 0.12
+     - 0.03 to 0.09
+   * - ENC at tt and ss_hot
+     - 629.5 and 725.9 e
+     - 640.6 and 740.4 e
+   * - supply during the wake
+     - 175 to 372 uA
+     - 99 to 228 uA
+   * - area, gates and resistor bodies
+     - 1,857 um2 of boost devices
+     - 3 um2 of isolating gates
+
+We keep scheme A. From a cold start scheme B charges the same capacitors as an unboosted csa,
+so it misses the 5 us row by a factor of 2 to 3 and leaves more than 1 mV at the release. The
+isolating gates also add their own thermal noise in series with the capacitors (114 e at tt and
+141 e at ss_hot in quadrature). Scheme B would only help after a short power-down, while the
+held charge lasts, which the wake row does not ask for. Scheme A costs the boost's area and up
+to 372 uA for 3 to 4.5 us per wake, and nothing in amplification beyond the comparators' small
+tails.
 
 Noise
 -----
 
 The per-device totals of ``.noise`` (ngspice's summary, noisy xhigh_po bodies, 1 kHz to
-100 MHz), referred to the input with the gain of the same deck, give the afe schematic 637 e at
-tt and 737 e at ss_hot.
+100 MHz), referred to the input with the gain of the same deck and added in quadrature by group,
+give the afe schematic 629.5 e at tt and 725.9 e at ss_hot. ``studies/noise/breakdown.py`` makes
+the table below, and ``make wake-study`` runs it for both schemes. The groups add up to the
+bench's own enc_e in every run.
 
 .. list-table:: Noise of the afe schematic by device group, in electrons
    :header-rows: 1
 
    * - Group
-     - tt
-     - ss_hot
+     - first filters, tt
+     - first filters, ss_hot
+     - this commit, tt
+     - this commit, ss_hot
    * - csa: M1
+     - 441
+     - 478
      - 441
      - 478
    * - shaper: amplifier and switches
      - 263
      - 336
+     - 263
+     - 336
    * - csa: Rf
+     - 223
+     - 268
      - 223
      - 268
    * - csa: sink and degeneration
      - 182
      - 218
+     - 182
+     - 218
    * - shaper: R2 and R_int
      - 178
      - 207
-   * - csa: bias generators (mirror diode, replicas, diodes)
-     - 89
-     - 110
+     - 180
+     - 208
    * - csa: load
      - 90
      - 102
+     - 93
+     - 105
    * - csa: follower and its sink
+     - 59
+     - 70
      - 59
      - 70
    * - csa: PMOS cascode
      - 53
      - 58
-   * - csa: filters (resistors, capacitors, bypass gates)
-     - 40
-     - 55
+     - 51
+     - 56
    * - bias: vref, its strings and filter
      - 32
      - 41
-   * - bias: reference core and start-up
-     - 31
+     - 32
      - 41
-   * - bias: csa current source
-     - 20
+   * - csa: bias generators (mirror diode, replicas, diodes)
+     - 89
+     - 110
+     - 31
+     - 37
+   * - csa: filters (resistors, capacitors, bypass gates)
+     - 40
+     - 55
+     - 19
      - 26
    * - csa: NMOS cascode
      - 18
      - 21
+     - 18
+     - 21
+   * - bias: reference core and start-up
+     - 31
+     - 41
+     - 12
+     - 15
+   * - bias: csa current source
+     - 20
+     - 26
+     - 7
+     - 9
+   * - bias lines, vref and the reference core
+     - 109
+     - 138
+     - 50
+     - 64
    * - total
      - 637
      - 737
+     - 629.5
+     - 725.9
 
-The bias lines (each generator and its filter), ``vref`` and the reference core together come to
-109 e at tt and 138 e at ss_hot in quadrature, over the 100 e they may take. The largest single
-part is the csa's mirror diode Mbias (54 e at tt with Rref at 600 kOhm, 41 e of it flicker),
-whose noise reaches the follower's sink and the mirrored lines. Rvref gives 31 e and the
-reference's high_po part 11 e. The filters were not changed for the wake, so the filter figures
-above are those of the csa as built. The follower, its sink and the cascode were not changed
-either. Lowering the currents by 10 % for the supply row (below) moved the total from 627 to
-637 e at tt and from 722 to 737 e at ss_hot.
+The first column pair is the run of the previous issue's closing note, with 5 MOhm on every
+csa filter and half the PMOS filter capacitance, and the groups were summed slightly differently
+there (the xhigh_po heads were left out). The bias lines (every generator and its filter),
+``vref`` and the reference core came to 109 and 138 e, over the 100 e they may take. Their
+largest parts were the csa's load mirror Mbp (62 e at tt, three quarters of it flicker) and its
+diode Mbias (55 e), whose noise reaches the load, the cascode and the follower's sink through the
+filters, and the filter resistors of the sink and the PMOS cascode (24 and 26 e). The filters
+now have twice the resistance on the load, cascode and follower lines, four times on the sink's
+line, and twice the capacitance on the two PMOS lines, which brings the bias lines to 50 and 64 e.
+Rvref's kT/C on the 7.4 pF of ``vref``'s filter (32 and 41 e) is now their largest part. The
+sink's line keeps its capacitance because the wake charges it last, and the wake table above is
+that of the new filters.
+
+The follower, its sink and the PMOS cascode were not changed. Together they give 78 e at tt and
+89 e at ss_hot, and taking them out altogether would move the total from 629.5 to 624.7 e at tt
+and from 725.9 to 720.4 e at ss_hot, less than 1 %. Every change to them moves the csa's loop and
+swing, which the csa's own studies would then have to repeat.
 
 Supply
 ------
 
-The supply deck (operating points with ``pd`` low and high) reads 226.5 uA at tt, 180.3 uA at
-ss_hot, 292.8 uA at ff_cold and 223.9 uA at ff, 1.62 V, 85 C on the schematic. In power-down it
-reads 11 nA at tt and 27 nA at ss_hot, but 17.8 uA at ff_cold and 1.6 uA at ff, 85 C, over the
-100 nA of the stretch row; the path has not been found yet. With Rref at 600 kOhm ``signoff``'s
-run read 322.9 uA at ff_cold, so Rref went to 660 kOhm. The Vgs/R reference puts 29 % more current
-into the channel at ff_cold than at tt, and 292.8 uA leaves 2.4 % of margin.
+The supply deck (operating points with ``pd`` low and high) reads, on the schematic of this
+commit:
+
+.. list-table:: Supply current of the afe schematic
+   :header-rows: 1
+
+   * - Corner
+     - idd_ua
+     - ipd_na
+   * - tt
+     - 226.7
+     - 10.7
+   * - ss_hot
+     - 180.4
+     - 26.0
+   * - ff_cold
+     - 293.2
+     - 3.3
+   * - ss, 1.62 V, -40 C
+     - 221.9
+     - 0.6
+   * - ff, 1.62 V, 85 C
+     - 224.1
+     - 1517
+
+With Rref at 600 kOhm ``signoff``'s run read 322.9 uA at ff_cold, so Rref went to 660 kOhm. The
+Vgs/R reference puts 29 % more current into the channel at ff_cold than at tt, and 293.2 uA
+leaves 2.3 % of margin.
+
+In power-down the boost sense's node (``boosting``) used to float, since neither of its devices
+is on, and at ff_cold it sat at 1.09 V and its inverter drew 17.8 uA. A switch now holds it at
+vss until the reference is up. At ff, 1.62 V, 85 C the channel still draws 1.5 uA in power-down,
+over the 100 nA of the stretch row. About 0.86 uA of it is the leakage of Sfasttop, the 47 um
+wide, 0.15 um long pfet at the top of the fast strings, which sees the whole supply while the
+strings sit at vss. Most of the rest is 20 to 50 nA in each of the short switches and inverters.
+Longer or stacked switches would take it down, and the row stays a stretch row that is not met.

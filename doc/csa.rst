@@ -112,10 +112,37 @@ The bias branches' noise is mirrored 11-fold into the load and 64-fold into the 
 cascodes' gate noise reaches the input divided only by M1's intrinsic gain, or by the load's,
 which runs near the edge of saturation. Without filters, and with the xhigh_po bodies still
 noiseless, the cell read about 3200 e at tt in the agreement bench below. Each of the five gate lines (load, sink, both cascodes and the follower's
-sink) therefore runs through 5 MOhm of xhigh_po to 2 to 8 pF of MOS capacitance. The sink's
-degeneration bootstraps most of its own gate capacitance, so its line needs the largest
-capacitor. A transmission gate across each filter resistor is closed until ``rst_fine`` falls, so
-that the filters do not slow the start-up.
+sink) therefore runs through xhigh_po into MOS capacitance. The sink's degeneration bootstraps
+most of its own gate capacitance, so its line needs the largest capacitor. A transmission gate
+across each filter resistor is closed until ``rst_fine`` falls, so that the filters do not slow
+the start-up.
+
+.. list-table:: Bias-line filters
+   :header-rows: 1
+
+   * - Line
+     - Resistor
+     - Capacitor
+   * - load (vbp)
+     - 10 MOhm
+     - 24 pfet gates of 5/8 um
+   * - sink (vbn)
+     - 20 MOhm
+     - 16 nfet gates of 7/8 um
+   * - NMOS cascode (vcn)
+     - 10 MOhm
+     - 4 nfet gates of 7/8 um
+   * - follower's sink (vbf)
+     - 10 MOhm
+     - 4 nfet gates of 7/8 um
+   * - PMOS cascode (vcp)
+     - 10 MOhm
+     - 24 pfet gates of 5/8 um
+
+The first version had 5 MOhm on every line and half the PMOS capacitance. The channel's noise
+breakdown (``doc/bias.rst``) put the bias lines, ``vref`` and the bias core at 109 e at tt with it,
+over their 100 e, and the larger filters bring them to about 50 e. The sink's line keeps its
+capacitor, because the wake charges it last, and takes a longer resistor instead.
 
 Reset and power-down
 ~~~~~~~~~~~~~~~~~~~~
@@ -421,7 +448,7 @@ row from the bottom up, the sub-cells, the order of the pads and the labelled no
 ``eupyx/layout/floorplan.py`` draws a floorplan from the cell's description, with the transistor
 rows of ``eupyx/layout/rows.py`` and the router of ``eupyx/layout/router.py``, and refuses one
 that names a device the cell does not have, places a device twice or leaves one out. The cell
-is 139.4 by 186.7 um with its substrate ring. The sink sits at the bottom in four rows of 32
+is 139.4 by 295.7 um with its substrate ring (186.7 um high with the first filters). The sink sits at the bottom in four rows of 32
 fingers beside one row of its 65 degeneration and replica strips. NMOS rows above it hold the bias mirror, the cascode, the
 follower, ``Mcomp``, the switches and the inverters, then the filter capacitors and the five
 filter resistors. One n-well holds the load with the PMOS cascode between its halves, the PMOS
@@ -431,9 +458,10 @@ references at the top, with the reset switches and the fine resistor between the
 tracks to its pins. The port pins are met3 pads along the top, ``in`` is on its bar and ``vss``
 on the ring, and ``hiz`` is labelled.
 
-``signoff run signoff/afe_sky130.toml`` on 2026-12-23 passed ``csa`` in drc, lvs (394 devices and
-8 ports) and pex (2030 fF and 56,216 resistors of wiring), with an area of 26,017 um2. The extracted wiring on
-``in`` is 109 fF, 36 fF of it to ``out``.
+``signoff run signoff/afe_sky130.toml --only drc,lvs,pex`` on 2026-12-24 passed ``csa`` in drc, lvs
+(418 devices and 12 ports) and pex (2690 fF and 68,168 resistors of wiring), with an area of
+41,204 um2. The wiring capacitors on ``in`` in that extracted netlist add up to 112 fF, 36 fF of
+it to ``out`` (109 and 36 fF with the first filters).
 
 Design review
 ~~~~~~~~~~~~~

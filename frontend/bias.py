@@ -138,7 +138,14 @@ def _timer(kit, index, capacitor_fingers, clear, boosted):
 
 def _latch(name, set_, out):
     """Set by `set_`, cleared by pd, so that a later glitch on the comparators cannot undo a phase."""
-    return (*_nor(f"G{name}a", "pd", f"{name}_b", out), *_nor(f"G{name}b", set_, out, f"{name}_b"))
+    # In the wake bench ngspice flipped done1 within one step with its set input low, at ss,
+    # -40 C and at ff, 85 C with some step limits, as a fast edge elsewhere in the cell passed.
+    # A gate capacitor on each node made it hold in every run since.
+    return (
+        *_nor(f"G{name}a", "pd", f"{name}_b", out), *_nor(f"G{name}b", set_, out, f"{name}_b"),
+        _nfet(f"M{name}cap", "vss", out, "vss", 2e-6, 2e-6),
+        _nfet(f"M{name}capb", "vss", f"{name}_b", "vss", 2e-6, 2e-6),
+    )
 
 
 def bias(kit) -> Cell:
@@ -185,8 +192,15 @@ def bias(kit) -> Cell:
         # The copy's comparator runs only while the reference is up and the wake lasts. The
         # timers' run on an eighth of the current whenever the reference is up, so that at DC
         # the charged timers hold both latches set and the operating point has one solution.
-        *_inverter("Istarted", "su", "started"),
-        *_nor("Glisten", "su", "wakeb", "listen"),
+        # "Up" is read from nref's current against a weak pull-up, because su is low both in
+        # power-down and for the first 0.1 to 0.3 us after it, and a comparator enabled then has
+        # no tail current and leaves its output floating.
+        _pfet("Mrefupa", "refup", "vss", "refup_b", LOGIC_WIDTH, 16e-6),
+        _pfet("Mrefupb", "refup_b", "vss", "refup_c", LOGIC_WIDTH, 16e-6),
+        _pfet("Mrefupc", "refup_c", "vss", "vdd", LOGIC_WIDTH, 16e-6),
+        _nfet("Mrefdown", "refup", "nref", "vss", 2e-6, 2e-6, 2),
+        *csa_cell.inverter("Istarted", "refup", "started"),
+        *_nor("Glisten", "refup", "wakeb", "listen"),
         # the outputs
         unit("MPcsa", "ibias_csa", "pb", CSA_UNITS),
         unit("MPshaper", "ibias_shaper", "pb", SHAPER_UNITS),
@@ -278,6 +292,9 @@ def bias(kit) -> Cell:
         Switch("Spdsu", "nfet", "su", "vss", "pd", "vss", LOGIC_WIDTH, SWITCH_LENGTH),
         Switch("Spdnref", "nfet", "nref", "vss", "pd", "vss", LOGIC_WIDTH, SWITCH_LENGTH),
         Switch("Spdshaper", "nfet", "ibias_shaper", "vss", "pd", "vss", LOGIC_WIDTH, SWITCH_LENGTH),
+        # Neither of the boost sense's devices is on in power-down or before nref flows. Left
+        # floating, its node sat at 1.09 V at ff, -40 C and its inverter drew 17.8 uA.
+        Switch("Spdboosting", "nfet", "boosting", "vss", "refup", "vss", LOGIC_WIDTH, SWITCH_LENGTH),
     ]
 
     # sequence: the coarse reset and the shaper's boost last until the copy of the sink's gate
@@ -296,7 +313,9 @@ def bias(kit) -> Cell:
         *copy("copy", "copy", COPY_CAPACITOR_FINGERS),
         *copy("final", "copy_final", 0),
         *_comparator("cmpcopy", "copy_final", "copy", "ready", "listen", 3e-6),
-        *_timer(kit, 1, 4, "pd", False),
+        # held until the reference is up, so that the comparator never sees it above threshold
+        # as it is enabled
+        *_timer(kit, 1, 4, "refup", False),
         *_comparator("cmp1", "vref_div", "timer1", "cmp1", "started", tail_length=8e-6, tail_fingers=1),
         # The copy and its replica read alike before the boost runs, so the copy's verdict counts
         # only once one boost finger outdoes half a unit's sink.

@@ -27,8 +27,11 @@ FOLLOWER_SINK_FINGERS = 11
 # the xhigh_po resistor in series with the fine reset switch
 FINE_RESET_RESISTANCE = 300e3
 
-# the bias lines' filter resistors, bypassed until the fine reset ends
-FILTER_RESISTANCE = 5e6
+# the bias lines' filter resistors, bypassed until the fine reset ends. The sink's line keeps its
+# capacitance, which the wake charges last, and takes a longer resistor instead; the load's and
+# the PMOS cascode's lines have twice the resistance and twice the capacitance of the first
+# version (5 MOhm each), which took 109 e at tt with the bias cell's noise (doc/bias.rst)
+FILTER_RESISTANCE = {"p": 10e6, "n": 20e6, "cn": 10e6, "f": 10e6, "cp": 10e6}
 
 SWITCH_LENGTH = 0.15e-6
 LOGIC_WIDTH = 0.42e-6
@@ -66,7 +69,7 @@ def _pair(name: str, a: str, b: str, control: str, inverse: str) -> tuple[Switch
 
 def _filter(kit, name: str, source: str, filtered: str, capacitor: Mos):
     return (
-        Resistor(f"Rfilter{name}", "poly_resistor", source, filtered, 0.35e-6, kit.xhigh_po_length(FILTER_RESISTANCE),
+        Resistor(f"Rfilter{name}", "poly_resistor", source, filtered, 0.35e-6, kit.xhigh_po_length(FILTER_RESISTANCE[name]),
                  "vss"),
         capacitor,
         *_pair(f"Sfilter{name}", source, filtered, "rst_fine", "rst_fineb"),
@@ -135,12 +138,12 @@ def csa(kit) -> Cell:
         # replicas restore the sink's gate after the step of the fold node at the end of the
         # reset. The kit refuses a 7/8 um pfet at ff and -40 C (negative pclm), so the PMOS
         # capacitors are 5/8 um.
-        *_filter(kit, "p", "vbp", "vbpf", Mos("Mfilterp", "pfet", "vdd", "vbpf", "vdd", "vdd", 5e-6, 8e-6, 12)),
+        *_filter(kit, "p", "vbp", "vbpf", Mos("Mfilterp", "pfet", "vdd", "vbpf", "vdd", "vdd", 5e-6, 8e-6, 24)),
         *_filter(kit, "n", "vbn", "vbnf", Mos("Mfiltern", "nfet", "vss", "vbnf", "vss", "vss", 7e-6, 8e-6, 16)),
         *_filter(kit, "cn", "vcn", "vcnf", Mos("Mfiltercn", "nfet", "vss", "vcnf", "vss", "vss", 7e-6, 8e-6, 4)),
         # the follower's sink injects its noise at csa_out, where the loop gain is small in the shaper's band
         *_filter(kit, "f", "ibias", "vbf", Mos("Mfilterf", "nfet", "vss", "vbf", "vss", "vss", 7e-6, 8e-6, 4)),
-        *_filter(kit, "cp", "vcp", "vcpf", Mos("Mfiltercp", "pfet", "vdd", "vcpf", "vdd", "vdd", 5e-6, 8e-6, 12)),
+        *_filter(kit, "cp", "vcp", "vcpf", Mos("Mfiltercp", "pfet", "vdd", "vcpf", "vdd", "vdd", 5e-6, 8e-6, 24)),
     ]
 
     # power-down: every bias line off and the output at vdd

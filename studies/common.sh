@@ -17,3 +17,37 @@ command -v ngspice > /dev/null || fail "ngspice is not on PATH"
 [[ -n "${PDK_ROOT:-}" ]] || fail "PDK_ROOT is not set"
 library="$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 [[ -f "$library" ]] || fail "$library is missing"
+
+# The locked corners and the two crossings as process, temperature, vdd and passives; the crossings
+# take the passives that make them worse (slow cold with R and C high, fast hot at low supply with
+# R and C low).
+declare -A channel_corners=(
+    [tt]="tt 27 1.8 typical" [ss_hot]="ss 85 1.62 high" [ff_cold]="ff -40 1.98 low"
+    [ss_cold]="ss -40 1.62 high" [ff_hot]="ff 85 1.62 low"
+)
+channel_order=(tt ss_hot ff_cold ss_cold ff_hot)
+
+# models_header PROCESS TEMP VDD PASSIVES: the models as signoff reads them, so that a study's runs
+# match the benches' own
+models_header() {
+    local process=$1 temp=$2 vdd=$3 passives=$4 resistor rescap
+    local combined="$PDK_ROOT/sky130A/libs.tech/combined"
+    case $passives in
+        typical) resistor=nom; rescap=res_typical__cap_typical ;;
+        *) resistor=$passives; rescap=res_${passives}__cap_$passives ;;
+    esac
+    echo ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"
+    echo ".include $combined/continuous/parameters_fet_$process.spice"
+    echo ".include $combined/continuous/parameters_res_$resistor.spice"
+    echo ".include $combined/continuous/parameters_cap_$resistor.spice"
+    for part in global fet bjt diodes resistors capacitors; do
+        echo ".include $combined/continuous/models_$part.spice"
+    done
+    echo ".include $combined/corners/$process.spice"
+    echo ".include $combined/corners/$process/specialized_cells.spice"
+    echo ".include $combined/rescap/$rescap.spice"
+    echo ".include $combined/rescap/${rescap}__lin.spice"
+    echo ".option seed=1"
+    echo ".temp $temp"
+    echo ".param vdd=$vdd"
+}

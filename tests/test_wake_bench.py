@@ -41,6 +41,12 @@ def test_the_release_figures_have_their_signs(tmp_path):
     assert figures["gain_mv_fc"] == pytest.approx(3.9, rel=0.01)
 
 
+def test_the_wake_current_is_averaged_over_the_wake_only(tmp_path):
+    # 300 uA from the release of pd to the release, 50 uA before and after
+    figures = wake(tmp_path, names=("wake_ua",), settle=2e-6, release=3e-6, gain=GAIN, waking=300e-6, idle=50e-6)
+    assert figures["wake_ua"] == pytest.approx(300, rel=0.02)
+
+
 def test_out_that_never_returns_gives_no_wake_time(tmp_path):
     with pytest.raises(ngspice.SimulationError):
         wake(tmp_path, settle=200e-6, release=3e-6, gain=GAIN)

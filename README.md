@@ -42,7 +42,9 @@ the built GDS), `make csa-core-study` (loop gain and reset settling of the CSA c
 of the `csa` cell, `doc/csa.rst`), `make shaper-study` (loop gain, pulses, swing, noise and
 switches of the `shaper` at the corners and crossings, `doc/shaper.rst`), `make shaper-plots`
 (its charts in `doc/figures/shaper_*.png`, after the study), `make wake-study` (the wake bench
-on the `afe` schematic at the corners and crossings, `doc/bias.rst`)
+on the `afe` schematic at the corners and crossings for the boost and for held filter capacitors,
+with the noise breakdown of `studies/noise/breakdown.py` at tt and ss_hot, `doc/bias.rst`),
+`make startup-study` (the bias cell started from either rail, `doc/bias.rst`)
 and `make second-review` (the short studies behind cases 16 to 18 of
 `doc/design_review.rst`, which CI does not run).
 
