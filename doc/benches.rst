@@ -53,13 +53,14 @@ Benches and figures
      - built
    * - pulse
      - gain_mv_fc, fwhm_ns
-     - peak of the output pulse below the baseline over qin, and its full width at half of that
-     - step 6
+     - peak of the output pulse below the baseline over qin, and its full width at half of that,
+       1,000 steps of 6 ns
+     - built, not yet in signoff's configuration
    * - inl
      - inl_pct
      - 10 to 100 fC in 10 fC steps, largest residual from the least-squares line as a
-       percentage of the line at 100 fC
-     - step 6
+       percentage of the line at 100 fC, ten runs of 500 steps of 8 ns
+     - built, not yet in signoff's configuration
    * - noise
      - enc_e
      - ``.noise`` output integrated from 1 kHz to 100 MHz, over the gain per electron from the
@@ -76,7 +77,7 @@ Benches and figures
    * - psrr
      - psrr_db
      - supply ripple over output ripple, worst from 1 kHz to 10 MHz
-     - step 6
+     - built, not yet in signoff's configuration
 
 Wake bench
 ----------
@@ -144,3 +145,37 @@ its degeneration resistor, written per kit into the run folder, in an ideal CSA 
 ideal CR-RC. Newton steps in the deck's control section set the sink's gate for its current,
 one transient of 5000 fixed steps gives the charge gain, and ``.noise`` from 1 kHz to 100 MHz
 gives the output noise. M1 must come out within 1 % of its sized current, or the run fails.
+
+Pulse, inl and psrr benches
+---------------------------
+
+The three decks take the same defaults, nodesets and gmin as the supply bench.
+``tests/test_pulse_benches.py`` holds them against a stand-in afe whose output is a raised cosine
+of known height and width. The INL case with a bent response is checked against numpy's
+least-squares line through the same ten peaks. On the afe schematic at tt, one run per deck read
+the figures below.
+
+.. list-table:: Pulse, inl and psrr on the afe schematic at tt, one run each
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run time on one core, with other runs beside it
+   * - gain_mv_fc
+     - 3.776
+     - 29 s
+   * - fwhm_ns
+     - 455.3, over the row's 450 ns
+     -
+   * - inl_pct
+     - 0.27
+     - 114 s
+   * - psrr_db
+     - -35.1, worst near 1 MHz
+     - 11 s
+
+The FWHM misses the row by 1.2 % on the schematic. The pulse also undershoots by 15 % of its height
+2.5 to 3 us after the charge. The supply rejection is negative in the shaper's band, because vdd
+is the source of M1 while the detector capacitance holds its gate to vss, so supply ripple acts on
+M1 as an input signal. The rows that these benches hold stay in ``signoff/pending`` until they run
+in signoff's configuration, on the extracted channel.
