@@ -32,7 +32,7 @@ Vsense alone_in 0 0
 * The operating point is solved only to reltol, and csa_out drifts back from it with Rf Cf, so
 * the decay is fitted from three samples 3 us apart, which needs no baseline.
 .control
-tran 5n 10.5u 0 5n
+tran 10n 10.5u 0 10n
 meas tran base find v(csa_out) at=0.99u
 meas tran top max v(csa_out) from=1u to=3u
 meas tran first find v(csa_out) at=4u

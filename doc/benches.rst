@@ -113,6 +113,13 @@ Supply bench
 
 The supply bench reads two operating points of the afe: ``pd`` low gives idd_ua and baseline_v,
 and ``pd`` high gives ipd_na. ``tests/test_supply_bench.py`` checks both states on a stand-in.
+The deck sets gmin to 1e-13. At the default gmin the operating point at ff, 1.62 V, 85 C ended
+on a false solution (104.5 uA, the shaper's string at -528 V). The operating point is still not
+robust over mismatch. In 12 of the 30 samples of signoff's run the first Newton step overflowed
+the xhigh_po model's expression, which makes the run fail (7 of 30 at the default gmin).
+Skipping that step (``noopiter``) removed the errors, but 2 of the 30 samples then ended on false
+solutions (124.6 uA and 3131 uA) without any error, so it is not used. The pulse, inl and psrr
+decks set the same gmin.
 
 Noise bench on sky130
 ---------------------

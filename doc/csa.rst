@@ -437,8 +437,12 @@ so the wiring's resistance takes 0.4 to 0.8 % off the gain and leaves the decay 
 extracted network carries 0.834 pF at tt, 34 fF above the MIM's own 0.8 pF. Magic extracts that
 coupling between ``in`` and ``out`` inside ``csa_feedback``, and another 2 fF in the ``csa``
 wiring. The schematic reads 1.206 mV/fC and 1.987 us at tt. One run of the bench on the
-extracted cell, 56,216 wire resistors in its flat netlist, takes 11 minutes at tt on one core of
-this machine, against 9.2 s with capacitance alone.
+extracted cell, 56,216 wire resistors in its flat netlist, took 11 minutes at tt on one core of
+this machine, against 9.2 s with capacitance alone. With the larger filters the netlist holds
+68,168 wire resistors, and runs of 2,100 steps of 5 ns had not finished after 17 minutes at tt
+and at ff_cold (in CI, ff_cold hit signoff's 30 minute limit). The bench now takes 1,050 steps of
+10 ns, which moves the schematic's gain by at most 0.1 % and its decay by less than 0.01 %, and
+one run at ff_cold on the extracted cell took 13.3 minutes.
 
 Layout
 ~~~~~~

@@ -13,6 +13,7 @@ import gdstk
 from . import spice
 from .circuit import Cell, DescriptionError
 from .kits import load
+from .layout.afe_layout import afe_layout
 from .layout.bias_layout import bias_layout
 from .layout.csa_layout import csa_layout
 from .layout.primitives import guarded_mos, parallel_rc
@@ -43,8 +44,7 @@ def catalogue() -> dict[str, Entry]:
         "csa": Entry(csa, "frontend/csa.py", csa_layout),
         "shaper": Entry(shaper, "frontend/shaper.py", shaper_layout),
         "bias": Entry(bias, "frontend/bias.py", bias_layout),
-        # laid out whole in a later step; until then only its netlist is written
-        "afe": Entry(afe, "frontend/afe.py", None),
+        "afe": Entry(afe, "frontend/afe.py", afe_layout),
     }
 
 

@@ -1,6 +1,6 @@
 """A cell drawn from its floorplan: bands of rows, strips, serpentines and MIM capacitors from the
-bottom up, sub-cells at the top, a substrate ring around them, port pads along the top, and every
-net routed.
+bottom up, sub-cells at the top or in a row of their own, a substrate ring around them, port pads
+along the top, and every net routed.
 
 A floorplan is data. Each band names the devices it draws; the transistors, switches and
 resistors that no band names go into the bands that take the rest (`Rest`, `Serpentines` and
@@ -13,8 +13,9 @@ from dataclasses import dataclass, field, replace
 from typing import Callable, Mapping
 
 import gdstk
+import numpy as np
 
-from ..circuit import Capacitor, Cell, DescriptionError, Instance, Mos, Resistor, Switch
+from ..circuit import Capacitor, Cell, DescriptionError, Instance, Mos, Resistor, Ring, Switch
 from .geometry import Box, Drawing
 from .primitives import PLATE_MARGIN, mim_capacitor, tap_ring
 from .resistors import join_heads, placed_serpentine, resistor_array
@@ -364,7 +365,103 @@ class Mims:
         sheet.y = top + BAND_GAP
 
 
-Band = Degenerated | Rows | Rest | Serpentines | Well | InputAndFeedback | Mims
+@dataclass(frozen=True)
+class Subcells:
+    """Sub-cells side by side from the left, in this order, unmirrored so that their port pads stay
+    along their top, and with their lower edges level. Their port pins are the router's, and their
+    own metal its obstacles. One met1 strap along their substrate rings' lower sides joins the
+    rings to the cell's ring, so each ring must be on that ring's net. `channel` um are left above
+    the tallest for trunks, and the cell's pads start over the pin of `pads_over` (sub-cell, port)."""
+
+    cells: tuple[str, ...]
+    channel: float
+    pads_over: tuple[str, str] | None = None
+
+    def names(self, cell: Cell) -> list[tuple[str, tuple]]:
+        instances = {device.cell.name for device in cell.devices if isinstance(device, Instance)}
+        unknown = [name for name in self.cells if name not in instances]
+        if unknown:
+            raise DescriptionError(f"cell {cell.name}: the floorplan places sub-cell {', '.join(unknown)}, "
+                                   f"which the cell does not have")
+        twice = sorted({name for name in self.cells if self.cells.count(name) > 1})
+        if twice:
+            raise DescriptionError(f"cell {cell.name}: the floorplan places sub-cell {', '.join(twice)} twice")
+        if not self.channel >= 0:
+            raise DescriptionError(f"cell {cell.name}: a channel of {self.channel:g} um above the sub-cells")
+        return []
+
+    def draw(self, sheet: _Sheet) -> None:
+        drawing, router, ground = sheet.drawing, sheet.router, sheet.ground
+        placed = {}
+        x = 0.0
+        for name in self.cells:
+            drawn = sheet.subcell(name)
+            (_, y0), (_, y1) = drawn.bounding_box()
+            placed[name] = place_subcell(drawing, drawn, x, sheet.y + y1 - y0, mirrored=False)
+            x = drawing.snap(placed[name].extent.x1 + BAND_GAP)
+
+        rings = []
+        for name, sub in placed.items():
+            instance = sheet.instances[name]
+            nets = dict(zip(instance.cell.port_names, instance.nets))
+            pins = {}
+            for port, net in nets.items():
+                layer = sub.label_layers.get(port)
+                if layer is None:
+                    raise DescriptionError(f"{name}: no label for its port {port}")
+                pins[port] = layer, sub.pin(layer, port)
+            for port, (layer, box) in pins.items():
+                if layer == "met1":
+                    if nets[port] != ground:
+                        raise DescriptionError(f"{name}: its ring is on {nets[port]}, which is not the "
+                                               f"{ground} ring's net")
+                    rings.append(box)
+                else:
+                    router.pin(nets[port], layer, box)
+
+            # the sub-cell's own metal, as obstacles with the nets of the pins they reach
+            for layer in ("met3", "met4"):
+                boxes = sub.shapes.get(layer, [])
+                owned = [(box, nets[port]) for port, (pin_layer, box) in pins.items() if pin_layer == layer]
+                owners = _connected(boxes, owned)
+                for box, owner in zip(boxes, owners):
+                    if owner is None:
+                        router.block(layer, box.grow(WIDE_MARGIN), None)
+                        continue
+                    # A box inside another of its net is left out, as the router would keep a
+                    # track that misses it at the spacing from it.
+                    if not any(other != box and net == owner and _inside(box, other)
+                               for other, net in zip(boxes, owners)):
+                        router.block(layer, box, owner)
+            for box in sub.shapes.get("capm", []):
+                router.block("met3", box.grow(CAPM_KEEPOUT), None)
+            # No trunk runs over a sub-cell, so the nets between them keep off its nodes, and its
+            # pins are reached from above.
+            router.block("met4", sub.extent, None)
+
+        # the rings' lower sides are level, so one strap joins them all and runs out to both sides
+        if not rings:
+            raise DescriptionError(f"cell {sheet.cell.name}: no sub-cell has a ring on {ground}")
+        if len({(box.y0, box.y1) for box in rings}) != 1:
+            raise DescriptionError(f"cell {sheet.cell.name}: the sub-cells' rings are not level at the bottom")
+        strap = Box(min(box.x0 for box in rings), rings[0].y0, max(box.x1 for box in rings), rings[0].y1)
+        sheet.joins += [(-1, strap), (1, strap)]
+
+        top = drawing.snap(drawing.extent.y1 + self.channel)
+        drawing.extent = drawing.extent.union(Box(drawing.extent.x0, drawing.extent.y0, drawing.extent.x1, top))
+        if self.pads_over is not None:
+            name, port = self.pads_over
+            if name not in placed:
+                raise DescriptionError(f"cell {sheet.cell.name}: the pads start over {name}, which the band "
+                                       f"does not place")
+            if port not in placed[name].label_layers:
+                raise DescriptionError(f"{name}: no label for its port {port}, over which the pads start")
+            pin = placed[name].pin(placed[name].label_layers[port], port)
+            sheet.pad_x = drawing.snap(pin.center[0] - PAD_START - PORT_PAD / 2)
+        sheet.y = top + BAND_GAP
+
+
+Band = Degenerated | Rows | Rest | Serpentines | Well | InputAndFeedback | Mims | Subcells
 
 
 @dataclass(frozen=True)
@@ -373,13 +470,15 @@ class Floorplan:
     to right, the function that draws each sub-cell, and the nets that get a label only (on their
     met4 trunk, for probes in the extracted netlist). The substrate ring's net and the nets whose
     trunk a band draws are pinned on the ring and the trunk instead of a pad. `width` (um) sets the
-    rows' width where no band at the bottom does."""
+    rows' width where no band at the bottom does, and `ring` names the substrate ring's net for a
+    cell whose description has no ring."""
 
     bands: tuple[Band, ...]
     pads: tuple[str, ...]
     subcells: Mapping[str, Callable] = field(default_factory=dict)
     labels: tuple[str, ...] = ()
     width: float | None = None
+    ring: str = ""
 
 
 @dataclass
@@ -454,6 +553,13 @@ def _sheet(cell: Cell, kit, floorplan: Floorplan) -> _Sheet:
         if name not in floorplan.subcells:
             raise DescriptionError(f"cell {cell.name}: the floorplan does not place sub-cell {name}")
     rings = [ring for ring in cell.rings if ring.kind == "substrate"]
+    if floorplan.ring:
+        if rings:
+            raise DescriptionError(f"cell {cell.name}: the cell has its own substrate ring, and the floorplan "
+                                   f"adds one on {floorplan.ring}")
+        if floorplan.ring not in cell.port_names:
+            raise DescriptionError(f"cell {cell.name}: the floorplan's ring net {floorplan.ring} is not a port")
+        rings = [Ring("substrate", floorplan.ring)]
     if len(rings) != 1:
         raise DescriptionError(f"cell {cell.name}: a floorplan's layout needs exactly one substrate ring")
 
@@ -496,8 +602,7 @@ def draw_floorplan(cell: Cell, kit, floorplan: Floorplan) -> Drawing:
     content = drawing.extent.grow(RING_GAP)
     top_pads = content.y1 + PORT_PAD
     inner = Box(content.x0, content.y0, content.x1, top_pads + PORT_PAD + RING_GAP)
-    ring = next(ring for ring in cell.rings if ring.kind == "substrate")
-    _, ring_side = tap_ring(drawing, ring, inner)
+    _, ring_side = tap_ring(drawing, Ring("substrate", ground), inner)
     metal_x0 = inner.x0 - 0.25
     metal_x1 = inner.x1 + 0.25
     for row, end in sheet.bars:
@@ -586,11 +691,13 @@ def serpentines(drawing: Drawing, router: Router, resistors, legs, x0: float, y:
 
 @dataclass
 class Placed:
-    """A sub-cell mirrored in y, so the pins along its bottom face up; its boxes and labels where placed."""
+    """A sub-cell as placed: its boxes (its own sub-cells' included) and labels where they landed,
+    and the metal that each label is on."""
 
     extent: Box
     shapes: dict[str, list[Box]]
     labels: dict[str, tuple[float, float]]
+    label_layers: dict[str, str] = field(default_factory=dict)
 
     def pin(self, layer: str, name: str) -> Box:
         x, y = self.labels[name]
@@ -600,28 +707,59 @@ class Placed:
         raise DescriptionError(f"no {layer} pin under the label {name}")
 
 
-def place_subcell(drawing: Drawing, cell: gdstk.Cell, x0: float, top: float) -> Placed:
-    """The sub-cell, mirrored, with its bounding box's upper-left at (x0, top)."""
+def place_subcell(drawing: Drawing, cell: gdstk.Cell, x0: float, top: float, mirrored: bool = True) -> Placed:
+    """The sub-cell with its bounding box's upper-left at (x0, top). Mirrored in y, the pins along
+    its bottom face up and its port pads along the top face down; unmirrored, they stay where the
+    cell has them."""
     kit = drawing.kit
     (bx0, by0), (bx1, by1) = cell.bounding_box()
-    dx, dy = drawing.snap(x0 - bx0), drawing.snap(top + by0)
-    drawing.cell.add(gdstk.Reference(cell, (dx, dy), x_reflection=True))
+    dx = drawing.snap(x0 - bx0)
+    dy = drawing.snap(top + by0) if mirrored else drawing.snap(top - by1)
+    drawing.cell.add(gdstk.Reference(cell, (dx, dy), x_reflection=mirrored))
 
     def moved(x0, y0, x1, y1):
-        return Box(round(x0 + dx, 6), round(dy - y1, 6), round(x1 + dx, 6), round(dy - y0, 6))
+        if mirrored:
+            return Box(round(x0 + dx, 6), round(dy - y1, 6), round(x1 + dx, 6), round(dy - y0, 6))
+        return Box(round(x0 + dx, 6), round(y0 + dy, 6), round(x1 + dx, 6), round(y1 + dy, 6))
 
     names = {value: name for name, value in kit.LAYERS.items()}
     pins = {value: f"{name}.pin" for name, value in kit.PINS.items()}
     shapes: dict[str, list[Box]] = {}
-    for polygon in cell.polygons:
+    for polygon in cell.get_polygons():
         key = (polygon.layer, polygon.datatype)
         (x0, y0), (x1, y1) = polygon.bounding_box()
         if key in names or key in pins:
             shapes.setdefault(names.get(key) or pins[key], []).append(moved(x0, y0, x1, y1))
-    labels = {label.text: (round(label.origin[0] + dx, 6), round(dy - label.origin[1], 6)) for label in cell.labels}
+    sign = -1 if mirrored else 1
+    labels = {label.text: (round(label.origin[0] + dx, 6), round(dy + sign * label.origin[1], 6))
+              for label in cell.labels}
+    texts = {value: name for name, value in kit.LABELS.items()}
+    layers = {label.text: texts[(label.layer, label.texttype)] for label in cell.labels
+              if (label.layer, label.texttype) in texts}
     extent = moved(bx0, by0, bx1, by1)
-    drawing.extent = drawing.extent.union(extent)
-    return Placed(extent, shapes, labels)
+    drawing.extent = extent if drawing.extent is None else drawing.extent.union(extent)
+    return Placed(extent, shapes, labels, layers)
+
+
+def _connected(boxes: list[Box], pins: list[tuple[Box, str]]) -> list[str | None]:
+    """The net of each box that touches a pin, directly or through other boxes of its layer."""
+    corners = np.array([[box.x0, box.y0, box.x1, box.y1] for box in boxes]).reshape(-1, 4)
+    nets: list[str | None] = [None] * len(boxes)
+    for pin, net in pins:
+        found = [pin]
+        while found:
+            box = found.pop()
+            touching = ((corners[:, 0] <= box.x1) & (box.x0 <= corners[:, 2])
+                        & (corners[:, 1] <= box.y1) & (box.y0 <= corners[:, 3]))
+            for index in np.flatnonzero(touching):
+                if nets[index] is None:
+                    nets[index] = net
+                    found.append(boxes[index])
+    return nets
+
+
+def _inside(box: Box, other: Box) -> bool:
+    return other.x0 <= box.x0 and box.x1 <= other.x1 and other.y0 <= box.y0 and box.y1 <= other.y1
 
 
 def pin_depth(cell: gdstk.Cell, layer: str, name: str, kit) -> float:

@@ -10,8 +10,9 @@ What is built so far on sky130A, through layout and sign-off, is the charge-sens
 `csa` (`doc/csa.rst`) and the CR-RC `shaper` with its integrator select and trim
 (`doc/shaper.rst`). The `bias` cell (reference, bias currents, `vref`, the wake boost and the
 power-down sequence, `doc/bias.rst`) is drawn and passes signoff's drc, lvs and pex as a cell, and the channel `afe`
-joins the three as a schematic, on which `signoff` holds the wake, supply and noise rows until
-it is laid out whole. The csa is a folded cascode around the input device `csa_input` (M1 as 40
+joins the three. Its layout (`eupyx/layout/afe_layout.py`) places and routes the three cells and
+passes DRC and LVS on a trial configuration, but it is not yet in `signoff`'s configuration, so
+`signoff` still holds the wake, supply and noise rows on the schematic. The csa is a folded cascode around the input device `csa_input` (M1 as 40
 fingers of 7.5/0.7 um pfet_01v8 with a dummy at each end, an n-well guard ring and a substrate
 ring), with an lvt follower inside the loop, its own bias mirror with filtered gate lines, a
 two-phase reset and a power-down pull-up, and `csa_feedback`, its Cf (MIM) in parallel with Rf
