@@ -184,7 +184,7 @@ of the plan (numbered as in its order of work), and until then the matching rows
      - ``vref`` within 0.5 mV at the release, driven by fast strings during the wake; the wake
        bench takes its final baseline from the operating point with ``pd`` low in the same deck.
      - wake bench on the afe schematic at the locked corners; the wake study at the crossings
-       (``doc/bias.rst``): 0.08 to 0.13 mV at the release
+       (``doc/bias.rst``): 0.05 to 0.12 mV at the release
      - schematic met; extracted afe in step 7
    * - 21
      - The csa's excess over its model was put down to its filter resistors, and a sum of
@@ -192,10 +192,10 @@ of the plan (numbered as in its order of work), and until then the matching rows
      - medium
      - Per-device noise breakdown of the afe, the filters sized by what they pass and by the
        wake, the ss_hot margin held by the noise bench on the afe.
-     - breakdown of the afe schematic at tt and ss_hot (``doc/bias.rst``): 627 and 722 e, the
-       five filter resistors 38 and 52 e with their gates; the bias lines, ``vref`` and the core
-       105 and 124 e against 100 e, open
-     - schematic measured; extracted afe in step 7
+     - breakdown of the afe schematic at tt and ss_hot by ``studies/noise/breakdown.py``
+       (``make wake-study``, ``doc/bias.rst``): 629.5 and 725.9 e; with larger filters the bias
+       lines, ``vref`` and the core give 50 and 64 e against 100 e
+     - schematic met; extracted afe in step 7
    * - 22
      - A reset residual is not over in half a microsecond, and the Rf Cf decay adds an
        undershoot after the release.
@@ -203,7 +203,7 @@ of the plan (numbered as in its order of work), and until then the matching rows
      - The wake budget is a sum with the tail: 1 mV residual, 1.5 mV/us drift, 1.1 mV for
        ``vref``, the C3 switch and a late release.
      - wake bench, and the residual as the step of ``csa_out`` across the release in the wake
-       study: at most 0.33 mV and 1.08 mV/us at the five corners
+       study: at most 0.44 mV and 0.48 mV/us at the five runs
      - schematic met; extracted afe in step 7
    * - 23
      - A phase timer charged from the reference current follows the reference resistor rather

@@ -47,7 +47,7 @@ def test_build_writes_the_same_bytes_twice(tmp_path):
     first = {path.name: path.read_bytes() for path in build("sky130", tmp_path / "a")}
     second = {path.name: path.read_bytes() for path in build("sky130", tmp_path / "b")}
     views = {"csa_input.spice", "csa_input.gds", "csa_feedback.spice", "csa_feedback.gds", "csa.spice", "csa.gds",
-             "shaper.spice", "shaper.gds", "bias.spice", "bias.gds", "afe.spice"}
+             "shaper.spice", "shaper.gds", "bias.spice", "bias.gds", "afe.spice", "afe.gds"}
     assert first == second and set(first) == views
 
 
