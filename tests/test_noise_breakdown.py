@@ -69,7 +69,7 @@ def test_two_resistors_against_ngspice_total_and_a_hand_calculation(tmp_path):
     total = float(next(line.split()[-1] for line in run.stdout.splitlines() if line.startswith("onoise_total")))
     assert math.hypot(*devices.values()) == pytest.approx(total, rel=1e-4)
 
-    # by hand: 4kT of 10k || 20k onto 1 pF from 1 kHz to 10 MHz; 10k gives twice 20k's power
+    # calculated: 4kT of 10k || 20k onto 1 pF from 1 kHz to 10 MHz; 10k gives twice 20k's power
     kt4 = 4 * 1.380649e-23 * 300.15
     parallel = 10e3 * 20e3 / 30e3
     corner = 1 / (2 * math.pi * parallel * 1e-12)

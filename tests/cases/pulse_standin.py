@@ -5,17 +5,11 @@ The input step x = -v(in) (qin over 11 pF) gives a peak of gain * x + bend * x *
 injection's end at 1.02 us, on a raised cosine 2 `rise` wide, so its full width at half is `rise`.
 `ripple` of vdd reaches out."""
 
+from tests.cases.wake_standin import INNER
+
 
 def standin(gain: float, rise: float = 300e-9, bend: float = 0.0, ripple: float = 0.0) -> str:
-    return f"""* stand-in afe
-.subckt standin_shaper vss
-Rvg vg vss 1g
-.ends standin_shaper
-.subckt standin_bias vss
-Rdone1 done1 vss 1g
-Rdone2 done2 vss 1g
-.ends standin_bias
-.subckt afe in out pd tau0 tau1 trim0 trim1 trim2 vdd vss
+    return "* stand-in afe\n" + INNER + f""".subckt afe in out pd tau0 tau1 trim0 trim1 trim2 vdd vss
 Xshaper vss standin_shaper
 Xbias vss standin_bias
 Rin in vss 1g
