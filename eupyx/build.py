@@ -15,6 +15,7 @@ from .circuit import Cell, DescriptionError
 from .kits import load
 from .layout.afe_layout import afe_layout
 from .layout.bias_layout import bias_layout
+from .layout.floorplan import drawn
 from .layout.csa_layout import csa_layout
 from .layout.primitives import guarded_mos, parallel_rc
 from .layout.shaper_layout import shaper_layout
@@ -63,7 +64,7 @@ def views(kit_name: str, cells: list[str] | None = None) -> dict[str, bytes | st
         made[f"spice/{name}.spice"] = spice.netlist(cell, kit, entry.source)
         if entry.draw is not None:
             library = gdstk.Library(name=name, unit=1e-6, precision=1e-9)
-            top = entry.draw(cell, kit).cell
+            top = drawn(entry.draw, cell, kit)
             library.add(top, *top.dependencies(True))
             with tempfile.TemporaryDirectory() as folder:
                 path = Path(folder) / f"{name}.gds"

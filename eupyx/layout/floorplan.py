@@ -9,6 +9,7 @@ one twice or leaves one out."""
 
 from __future__ import annotations
 
+import functools
 from dataclasses import dataclass, field, replace
 from typing import Callable, Mapping
 
@@ -17,7 +18,7 @@ import numpy as np
 
 from ..circuit import Capacitor, Cell, DescriptionError, Instance, Mos, Resistor, Ring, Switch
 from .geometry import Box, Drawing
-from .primitives import PLATE_MARGIN, mim_capacitor, tap_ring
+from .primitives import PLATE_MARGIN, TAP_GROUP, TAP_PITCH, mim_capacitor, tap_ring
 from .resistors import join_heads, placed_serpentine, resistor_array
 from .router import Router
 from .rows import Row, body_bar, body_pad, n_well, pack, place_row
@@ -526,7 +527,7 @@ class _Sheet:
     def subcell(self, name: str) -> gdstk.Cell:
         if name not in self.floorplan.subcells:
             raise DescriptionError(f"cell {self.cell.name}: the floorplan has no drawing for sub-cell {name}")
-        return self.floorplan.subcells[name](self.instances[name].cell, self.kit).cell
+        return drawn(self.floorplan.subcells[name], self.instances[name].cell, self.kit)
 
 
 def _kind(device, kit) -> str:
@@ -602,7 +603,7 @@ def draw_floorplan(cell: Cell, kit, floorplan: Floorplan) -> Drawing:
     content = drawing.extent.grow(RING_GAP)
     top_pads = content.y1 + PORT_PAD
     inner = Box(content.x0, content.y0, content.x1, top_pads + PORT_PAD + RING_GAP)
-    _, ring_side = tap_ring(drawing, Ring("substrate", ground), inner)
+    _, ring_side = tap_ring(drawing, Ring("substrate", ground), inner, TAP_PITCH, TAP_GROUP)
     metal_x0 = inner.x0 - 0.25
     metal_x1 = inner.x1 + 0.25
     for row, end in sheet.bars:
@@ -705,6 +706,13 @@ class Placed:
             if box.x0 - 1e-6 <= x <= box.x1 + 1e-6 and box.y0 - 1e-6 <= y <= box.y1 + 1e-6:
                 return box
         raise DescriptionError(f"no {layer} pin under the label {name}")
+
+
+@functools.cache
+def drawn(draw: Callable, cell: Cell, kit) -> gdstk.Cell:
+    """The drawing of a cell, made once in a process: a sub-cell is placed as the same drawing
+    that its own build writes, and the afe's three sub-cells take a minute and a half to draw."""
+    return draw(cell, kit).cell
 
 
 def place_subcell(drawing: Drawing, cell: gdstk.Cell, x0: float, top: float, mirrored: bool = True) -> Placed:

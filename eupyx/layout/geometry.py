@@ -82,6 +82,22 @@ class Drawing:
                 self.rect(layer, Box(x0, y0, x0 + size, y0 + size))
         return columns * rows
 
+    def cut_groups(self, layer: str, region: Box, size: float, spacing: float, count: int, pitch: float) -> int:
+        """Groups of `count` cuts along the longer side of `region`, one in the middle of each of
+        the fewest equal lengths no longer than `pitch`, so that no point of the region is more
+        than half a pitch from a group."""
+        horizontal = region.width >= region.height
+        start, length = (region.x0, region.width) if horizontal else (region.y0, region.height)
+        group = min(count * size + (count - 1) * spacing, length)
+        groups = max(1, math.ceil(length / pitch - 1e-9))
+        placed = 0
+        for index in range(groups):
+            low = self.snap(start + (index + 0.5) * length / groups - group / 2)
+            high = self.snap(low + group)
+            part = Box(low, region.y0, high, region.y1) if horizontal else Box(region.x0, low, region.x1, high)
+            placed += self.cuts(layer, part, size, spacing)
+        return placed
+
     def _half_slack(self, slack: float) -> float:
         return math.floor(slack / 2 / self.grid + 1e-6) * self.grid
 

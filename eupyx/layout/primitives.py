@@ -16,6 +16,15 @@ DUMMY_CONTACT_GAP = 0.38
 # device to the inner edge of the n-well ring, and n-well to the substrate ring
 RING_MARGIN = 0.8
 SUBSTRATE_GAP = 0.5
+# Body taps and the cells' substrate rings are contacted at one cut to every 10 um or less of tap,
+# not along their whole length: a tap carries no current, and every cut of a continuous row is a
+# node of Magic's resistance network. The farthest diffusion of a block is then 5 um along and at
+# most 14 um across from a contact (LU.2, LU.3: 15 um).
+TAP_GROUP = 1
+TAP_PITCH = 10.0
+# The input device's guard rings keep a contact to every um of tap, so that no point of their tap
+# is more than 0.6 um from one (the layout check's reach).
+GUARD_PITCH = 1.0
 
 
 @dataclass
@@ -114,8 +123,9 @@ def mos_array(drawing: Drawing, mos: Mos) -> MosGeometry:
     return MosGeometry(diffusion, gate, drain_bus, source_bus, drawing.extent, poly)
 
 
-def tap_ring(drawing: Drawing, ring: Ring, inner: Box) -> tuple[Box, Box]:
-    """A contacted tap ring whose tap starts at `inner`; returns the tap's outer edge and a met1 side for the pin."""
+def tap_ring(drawing: Drawing, ring: Ring, inner: Box, pitch: float, count: int) -> tuple[Box, Box]:
+    """A contacted tap ring whose tap starts at `inner`, its contacts in groups of `count` cuts,
+    one group to every `pitch` um or less; returns the tap's outer edge and a met1 side for the pin."""
     r = drawing.kit.RULES
     outer = inner.grow(r.tap_width)
     implant = "nsdm" if ring.kind == "nwell" else "psdm"
@@ -129,14 +139,17 @@ def tap_ring(drawing: Drawing, ring: Ring, inner: Box) -> tuple[Box, Box]:
     # contacts along the ring's centre line; the sides stop short of the corner rows
     center = outer.grow(-r.tap_width / 2)
     half = r.licon / 2
+    def cuts(layer: str, region: Box, size: float, spacing: float) -> None:
+        drawing.cut_groups(layer, region, size, spacing, count, pitch)
+
     for y in (center.y0, center.y1):
         row = Box(center.x0 - half, y - half, center.x1 + half, y + half)
-        drawing.cuts("licon", row, r.licon, r.licon_spacing)
-        drawing.cuts("mcon", row, r.mcon, r.mcon_spacing)
+        cuts("licon", row, r.licon, r.licon_spacing)
+        cuts("mcon", row, r.mcon, r.mcon_spacing)
     for x in (center.x0, center.x1):
         column = Box(x - half, center.y0 + half + r.licon_spacing, x + half, center.y1 - half - r.licon_spacing)
-        drawing.cuts("licon", column, r.licon, r.licon_spacing)
-        drawing.cuts("mcon", column.grow(0, -0.02), r.mcon, r.mcon_spacing)
+        cuts("licon", column, r.licon, r.licon_spacing)
+        cuts("mcon", column.grow(0, -0.02), r.mcon, r.mcon_spacing)
     return outer, sides[0]
 
 
@@ -157,7 +170,7 @@ def guarded_mos(cell: Cell, kit) -> Drawing:
         well = drawing.rect("nwell", geometry.extent.grow(kit.RULES.nwell_enclosure_diff + 0.3))
         inner = well.grow(SUBSTRATE_GAP)
     for ring in sorted(cell.rings, key=lambda ring: ring.kind != "nwell"):
-        outer, side = tap_ring(drawing, ring, inner)
+        outer, side = tap_ring(drawing, ring, inner, GUARD_PITCH, 1)
         if ring.kind == "nwell":
             well = drawing.rect("nwell", outer.grow(kit.RULES.nwell_enclosure_diff + 0.02))
             inner = well.grow(SUBSTRATE_GAP)
@@ -413,7 +426,7 @@ def parallel_rc(cell: Cell, kit) -> Drawing:
     drawing.pin("met4", capacitor.top, row)
     drawing.pin("met3", capacitor.bottom, Box(bottom_pad.x0, bottom_pad.y0, tab.x1, bottom_pad.y1))
     for ring in cell.rings:
-        _, side = tap_ring(drawing, ring, drawing.extent.grow(RING_MARGIN))
+        _, side = tap_ring(drawing, ring, drawing.extent.grow(RING_MARGIN), TAP_PITCH, TAP_GROUP)
         drawing.pin("met1", ring.net, side)
     drawing.rect("boundary", drawing.extent)
     return drawing

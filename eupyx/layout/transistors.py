@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 from ..circuit import DescriptionError, Mos
 from .geometry import Box, Drawing
-from .primitives import CONTACTED_DIFFUSION, DUMMY_CONTACT_GAP, GATE_BAR_GAP
+from .primitives import CONTACTED_DIFFUSION, DUMMY_CONTACT_GAP, GATE_BAR_GAP, TAP_GROUP, TAP_PITCH
 
 # Diffusion and tap stop this far inside the outline, and implants, n-well and lvtn reach it,
 # so two blocks of one kind butt with their implants merged. It is the n-well's enclosure of
@@ -48,6 +48,9 @@ class _Place:
 
     def cuts(self, layer: str, local: Box, size: float, spacing: float) -> int:
         return self.drawing.cuts(layer, self.box(local), size, spacing)
+
+    def cut_groups(self, layer: str, local: Box, size: float, spacing: float, count: int, pitch: float) -> int:
+        return self.drawing.cut_groups(layer, self.box(local), size, spacing, count, pitch)
 
 
 def _micrometres(drawing: Drawing, mos: Mos) -> tuple[float, float]:
@@ -116,9 +119,10 @@ def mos_block(drawing: Drawing, mos: Mos, x: float = 0.0, y: float = 0.0, bus: f
     # body tap
     place.rect("tap", tap)
     place.rect(tap_implant, Box(outline.x0, outline.y0, outline.x1, tap.y1 + r.implant_enclosure))
-    place.cuts("licon", tap.grow(-r.tap_enclosure_licon), r.licon, r.licon_spacing)
+    place.cut_groups("licon", tap.grow(-r.tap_enclosure_licon), r.licon, r.licon_spacing, TAP_GROUP, TAP_PITCH)
     place.rect("li", tap_metal)
-    place.cuts("mcon", tap_metal.grow(-r.met1_end_enclosure_mcon, -r.li_enclosure_licon), r.mcon, r.mcon_spacing)
+    place.cut_groups("mcon", tap_metal.grow(-r.met1_end_enclosure_mcon, -r.li_enclosure_licon), r.mcon, r.mcon_spacing,
+                     TAP_GROUP, TAP_PITCH)
     body = place.rect("met1", tap_metal)
 
     # source and drain columns, one per diffusion strip
