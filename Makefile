@@ -63,7 +63,7 @@ check-layout: venv
 	$(PY) -m eupyx.checks.layout build/sky130/gds/csa_input.gds --cell csa_input --kit sky130
 
 unit: venv
-	$(PY) -m pytest -q
+	$(PY) -m pytest -q -n auto
 
 signoff: views gmid
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

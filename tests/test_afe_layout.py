@@ -3,7 +3,6 @@ import math
 import gdstk
 import pytest
 
-from eupyx.build import views
 from eupyx.circuit import DescriptionError
 from eupyx.kits import load
 from eupyx.layout.floorplan import draw_floorplan
@@ -17,10 +16,8 @@ IN_REACH = 40.0
 
 
 @pytest.fixture(scope="module")
-def library(tmp_path_factory):
-    path = tmp_path_factory.mktemp("afe") / "afe.gds"
-    path.write_bytes(views("sky130", ["afe"])["gds/afe.gds"])
-    return gdstk.read_gds(str(path))
+def library(cell_views):
+    return gdstk.read_gds(str(cell_views("afe") / "gds" / "afe.gds"))
 
 
 def top(library):

@@ -3,7 +3,6 @@ from dataclasses import replace
 import gdstk
 import pytest
 
-from eupyx.build import views
 from eupyx.circuit import Cell, DescriptionError, Mos, Port, Resistor, Ring, Switch
 from eupyx.kits import load
 from eupyx.layout.bias_layout import FLOORPLAN
@@ -17,10 +16,8 @@ RING_EDGE = KIT.RULES.tap_width + KIT.RULES.implant_enclosure
 
 
 @pytest.fixture(scope="module")
-def cell(tmp_path_factory):
-    path = tmp_path_factory.mktemp("bias") / "bias.gds"
-    path.write_bytes(views("sky130", ["bias"])["gds/bias.gds"])
-    (top,) = gdstk.read_gds(str(path)).top_level()
+def cell(cell_views):
+    (top,) = gdstk.read_gds(str(cell_views("bias") / "gds" / "bias.gds")).top_level()
     return top
 
 

@@ -14,8 +14,8 @@ KIT = load("sky130")
 
 
 @pytest.fixture(scope="module")
-def bench(built, tmp_path_factory):
-    netlists = [built / "spice" / "csa.spice"]
+def bench(cell_views, tmp_path_factory):
+    netlists = [cell_views("csa") / "spice" / "csa.spice"]
     head = ngspice.header(KIT, includes=netlists)
     deck = ngspice.with_header(ROOT / "benches" / "csa.sp", head)
     return ngspice.run(deck, tmp_path_factory.mktemp("csa"), ["gain_mv_fc", "decay_us"])

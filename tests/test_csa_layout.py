@@ -1,7 +1,6 @@
 import gdstk
 import pytest
 
-from eupyx.build import views
 from eupyx.circuit import Instance, Mos, Resistor, Switch
 from eupyx.kits import load
 from frontend.csa import csa
@@ -10,10 +9,8 @@ KIT = load("sky130")
 
 
 @pytest.fixture(scope="module")
-def library(tmp_path_factory):
-    path = tmp_path_factory.mktemp("csa") / "csa.gds"
-    path.write_bytes(views("sky130")["gds/csa.gds"])
-    return gdstk.read_gds(str(path))
+def library(cell_views):
+    return gdstk.read_gds(str(cell_views("csa") / "gds" / "csa.gds"))
 
 
 def top(library):

@@ -19,16 +19,16 @@ OVERLAP = 2 * 52.5e-12
 
 
 @pytest.fixture(scope="module")
-def bench(built, tmp_path_factory):
-    head = ngspice.header(KIT, includes=[built / "spice" / "csa_input.spice"])
+def bench(cell_views, tmp_path_factory):
+    head = ngspice.header(KIT, includes=[cell_views("csa_input") / "spice" / "csa_input.spice"])
     deck = ngspice.with_header(ROOT / "benches" / "input.sp", head)
     folder = tmp_path_factory.mktemp("input")
     return ngspice.run(deck, folder, ["idrain_ua", "vsg_v", "gm_ms", "cgg_pf"])
 
 
 @pytest.fixture(scope="module")
-def second(built, bench, tmp_path_factory):
-    head = ngspice.header(KIT, includes=[built / "spice" / "csa_input.spice"])
+def second(cell_views, bench, tmp_path_factory):
+    head = ngspice.header(KIT, includes=[cell_views("csa_input") / "spice" / "csa_input.spice"])
     deck = input_op.deck(KIT.SUPPLY, bench["vsg_v"])
     title, _, rest = deck.partition("\n")
     folder = tmp_path_factory.mktemp("input_op")

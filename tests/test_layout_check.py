@@ -9,8 +9,8 @@ KIT = load("sky130")
 
 
 @pytest.fixture(scope="module")
-def gds(built):
-    return built / "gds" / "csa_input.gds"
+def gds(cell_views):
+    return cell_views("csa_input") / "gds" / "csa_input.gds"
 
 
 def faults(path):

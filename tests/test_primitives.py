@@ -30,14 +30,14 @@ def resistor(length: float, longest: float = 8.0, width: float = WIDTH, device: 
 
 
 @pytest.fixture(scope="module")
-def feedback(built):
-    library = gdstk.read_gds(str(built / "gds" / "csa_feedback.gds"))
+def feedback(cell_views):
+    library = gdstk.read_gds(str(cell_views("csa_feedback") / "gds" / "csa_feedback.gds"))
     return next(cell for cell in library.cells if cell.name == "csa_feedback")
 
 
 @pytest.fixture(scope="module")
-def netlist(built):
-    return (built / "spice" / "csa_feedback.spice").read_text()
+def netlist(cell_views):
+    return (cell_views("csa_feedback") / "spice" / "csa_feedback.spice").read_text()
 
 
 # the cell as built

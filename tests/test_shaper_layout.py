@@ -1,7 +1,6 @@
 import gdstk
 import pytest
 
-from eupyx.build import views
 from eupyx.circuit import Capacitor, Mos, Resistor, Switch
 from eupyx.kits import load
 from frontend.shaper import shaper
@@ -10,10 +9,8 @@ KIT = load("sky130")
 
 
 @pytest.fixture(scope="module")
-def cell(tmp_path_factory):
-    path = tmp_path_factory.mktemp("shaper") / "shaper.gds"
-    path.write_bytes(views("sky130", ["shaper"])["gds/shaper.gds"])
-    (top,) = gdstk.read_gds(str(path)).top_level()
+def cell(cell_views):
+    (top,) = gdstk.read_gds(str(cell_views("shaper") / "gds" / "shaper.gds")).top_level()
     return top
 
 

@@ -41,11 +41,14 @@ def test_build_of_an_unknown_kit_fails_and_writes_nothing(tmp_path, capsys):
     assert not (tmp_path / "out").exists()
 
 
-def test_build_writes_the_same_bytes_twice(tmp_path):
+def test_build_writes_the_same_bytes_twice(tmp_path, request):
     from eupyx.build import build
 
-    first = {path.name: path.read_bytes() for path in build("sky130", tmp_path / "a")}
-    second = {path.name: path.read_bytes() for path in build("sky130", tmp_path / "b")}
+    first = {path.name: path.read_bytes() for path in build("sky130", tmp_path)}
+    # the session's shared views are the second build, asked for only now so that the worker
+    # building them can run alongside this one
+    built = request.getfixturevalue("built")
+    second = {path.name: path.read_bytes() for path in built.rglob("*") if path.is_file()}
     views = {"csa_input.spice", "csa_input.gds", "csa_feedback.spice", "csa_feedback.gds", "csa.spice", "csa.gds",
              "shaper.spice", "shaper.gds", "bias.spice", "bias.gds", "afe.spice", "afe.gds"}
     assert first == second and set(first) == views

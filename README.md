@@ -37,8 +37,9 @@ Smaller targets: `make views` (netlists and GDS only), `make gmid` (the gm/ID ta
 `doc/figures/study_*.png`), `make sizing` (the sizing records into `build/sizing/`),
 `make sizing-plots` (ENC against M1's current and width, `doc/figures/sizing_*.png`),
 `make agreement-tables` (the agreement check, also writing its tables into `doc/sizing/`),
-`make unit` (the unit tests only), `make check-layout` (the layout check of the input device on
-the built GDS), `make csa-core-study` (loop gain and reset settling of the CSA core, `doc/csa.rst`),
+`make unit` (the unit tests only, spread over every core with pytest-xdist),
+`make check-layout` (the layout check of the input device on the built GDS),
+`make csa-core-study` (loop gain and reset settling of the CSA core, `doc/csa.rst`),
 `make csa-cell-study` (operating points, loop gain in both reset states and the reset sequence
 of the `csa` cell, `doc/csa.rst`), `make shaper-study` (loop gain, pulses, swing, noise and
 switches of the `shaper` at the corners and crossings, `doc/shaper.rst`), `make shaper-plots`
@@ -59,7 +60,7 @@ measured figure as the reason, and is described in the document of the part it t
 | `signoff` | the project's sign-off: DRC, LVS, extraction, our benches on the extracted netlists at every corner, the planted faults and the locked limits |
 | ngspice | the benches, through `signoff` and in the unit tests |
 | Magic, netgen, KLayout | called by `signoff` |
-| Python 3.11 with venv | the tool itself, with numpy, scipy, gdstk, matplotlib and pytest from PyPI |
+| Python 3.11 with venv | the tool itself, with numpy, scipy, gdstk, matplotlib, pytest and pytest-xdist from PyPI |
 | sky130A under `$PDK_ROOT` | models, DRC and LVS set-up |
 | ihp-sg13g2 under `$PDK_ROOT` | transistor models (`cornerMOSlv.lib` and the PSP OSDI files) |
 
