@@ -113,7 +113,7 @@ Files
      - committed summary at tt, half the supply and VSB = 0: gm/ID, ID/W, gm/gds and Cgg/W
        against VGS for each length, at every second VGS step of the sweep
    * - ``views/KIT/gmid/midpoint.csv``
-     - committed record of the midpoint check (see Between grid lengths)
+     - committed record of the midpoint check (see Between grid points)
 
 Every table starts with a line that says ``eupyx gmid`` wrote it and a line of metadata (kit,
 device, corner, temperature, finger width). Values are in SI units. Both ``signoff``
@@ -142,10 +142,11 @@ span decades. Between grid lengths they are blended on log L, and between VDS an
 linearly. The noise figures are interpolated in gm/ID at the point's length, and hold at half
 the supply whatever VDS the query names.
 
-A length between two grid lengths is allowed only where the midpoint check below passed for
-that pair. Elsewhere the lookup refuses it with an error that names the two grid lengths and the
-measured miss, and a grid length must be used. Without the midpoint record every length off the
-grid is refused, while grid lengths are still served.
+A point between grid lengths or between grid values of VDS is allowed only where the midpoint
+check below passed at the corner asked for. Elsewhere the lookup refuses it with an error that
+names the corner, the grid values around the point and the measured miss, and a grid length or
+grid VDS must be used. Without the midpoint record every point off the grid in length or VDS is
+refused, while grid points are still served.
 
 gm/ID is looked up on its monotonic branch, the falling run of gm/ID that ends at full VGS.
 The shortest sky130 pfet shows a second, lower hump in moderate inversion (at L = 0.15 um and
@@ -153,31 +154,47 @@ VDS = 0.9 V, gm/ID falls to 14.2 /V and rises again to 15.3 /V), and its branch 
 table is an error that names the limit: a gm/ID above the length's branch or outside the noise
 subset, a length, VDS or VSB off the grid, an unknown kit, device or corner.
 
-Between grid lengths
---------------------
+Between grid points
+-------------------
 
-The lookup blends two grid lengths on a log scale, so the grid must be dense wherever the models
-bend with length. We hold it against a second simulation. For every device at tt and every pair
-of neighbouring lengths, ``eupyx gmid`` looks up a device at the geometric midpoint of the pair,
-at VDS between two grid values (0.75 V on sky130, 0.45 V on SG13G2) and VSB = 0, at three
-gm/ID values:
+The lookup blends two grid lengths on a log scale and two grid values of VDS linearly, so both
+grids must be dense wherever the models bend. We hold the blend against a second simulation at
+every corner of the tables, for every device and every pair of neighbouring lengths. The device
+is looked up at the geometric midpoint of the pair, at VSB = 0 and at three gm/ID values:
 
 * weak inversion, 90 % of the lower peak gm/ID of the curves that the lookup blends;
 * moderate inversion, 12 /V (or 70 % of that peak where it is lower);
 * strong inversion, 5 /V.
 
-A deck then biases a 5 um device of the midpoint length at the looked-up VGS, reads its drain
-current and the model's gm and gds from an operating point, and its Cgg from the imaginary part
-of the gate current at 1 MHz. Each figure of the lookup must be within its tolerance of the
-simulation: ID/W within 3 %, gm/ID within 2 %, Cgg/W within 3 % and gm/gds within 10 %. The
-comparison is made at the same VGS, so an error in the looked-up gate voltage shows up in ID/W.
-The record goes to ``build/KIT/gmid/midpoint.csv`` with the tables, and the lookup reads it.
+Two checks differ only in VDS, which always lies between two grid values. The length check runs
+in saturation, at 0.75 and 1.65 V on sky130 and at 0.45 and 1.15 V on SG13G2, because some of the
+length misses grow with VDS. The edge check runs where the devices leave saturation, at 0.2 and
+0.45 V on sky130 and at 0.15, 0.25 and 0.35 V on SG13G2, because gds changes fastest there.
+
+One deck per corner then biases a 5 um device of the midpoint length at each looked-up VGS,
+reads its drain current and the model's gm and gds from an operating point, and its Cgg from
+the imaginary part of the gate current at 1 MHz. Each figure of the lookup must be within its
+tolerance of the simulation: ID/W within 3 %, gm/ID within 2 %, Cgg/W within 3 % and gm/gds
+within 10 %. The comparison is made at the same VGS, so an error in the looked-up gate voltage
+shows up in ID/W. The record goes to ``build/KIT/gmid/midpoint.csv`` with the tables, one row
+per probe with its corner, check and VDS, and the lookup reads it.
+
+A probe that misses is refused at its own corner only. The lookup then refuses every point whose
+length lies in the probe's pair, grid lengths included, and whose VDS lies strictly between the
+grid values around the probe's VDS. A miss of the length check also refuses the lengths strictly
+inside its pair at every VDS. For example, an ``nfet_01v8`` edge probe between 0.42 and 0.5 um
+at 0.45 V that misses at ``ss_hot`` refuses L = 0.5 um at VDS = 0.464 V at ``ss_hot``, but
+serves the same point at ``tt`` if that corner passed, and serves VDS = 0.3 or 0.6 V at every
+corner.
+
+Grid choice
+~~~~~~~~~~~
 
 The grid was first 8 lengths per kit, with 0.2 V steps of VDS on SG13G2. Worst miss per device
-and figure of the same check, on that grid (``eupyx gmid`` tables of the earlier grid and the
-check as it now runs) and on the present one (``make gmid``, the committed record):
+and figure of the length check at tt and 0.75 V (0.45 V on SG13G2), on that grid (``eupyx gmid``
+tables of the earlier grid) and on the present one (``make gmid``):
 
-.. list-table:: Worst miss of the lookup between grid lengths at tt
+.. list-table:: Worst miss of the length check at tt and 0.75 V (0.45 V on SG13G2)
    :header-rows: 1
 
    * - Device
@@ -211,14 +228,81 @@ The sky130 lengths now include every edge of the model bins (0.15, 0.18, 0.25, 0
 came from VDS, not length. At gm/ID = 5 /V and VDS = 0.5 V the device sits near the edge of
 saturation, where gds changes too fast for 0.2 V steps, so that grid now has 0.1 V steps.
 
-One pair still misses. ``pfet_01v8`` between 2.8 and 4 um reads gm/gds 10.3 % low in strong
-inversion at 0.75 V. At VDS = 0.9 V, on the grid, the same length reads within 3.2 %, so this miss
-also comes from blending 0.6 and 0.9 V near the edge of saturation. We kept the sky130 VDS grid,
-because the sizing's operating points sit on it, so the lookup refuses ``pfet_01v8`` lengths
-strictly between 2.8 and 4 um. The unit tests list this pair as an expected failure
-(``tests/cases/midpoint_misses.py``), and any other pair of the committed record that misses
-fails them. No sized value moved, because the sizing uses only grid lengths, and both sizing
-records rebuild byte for byte.
+The sky130 VDS grid keeps its 0.3 V steps, and the edge check refuses what misses instead. A
+random draw of points reported gm/gds 14 to 26 % low in strong inversion near the edge of
+saturation at ``ss_hot`` and ``ff_cold``. We ran one of them again (``nfet_01v8``,
+L = 0.425 um, VGS = 0.909 V, VDS = 0.464 V, ``ss_hot``), and the lookup gives gm/gds = 19.42
+against 26.24 from a direct operating point, 26.0 % low. At the grid length 0.42 um it is 25.9 % low, and at
+VDS = 0.3 and 0.6 V within 0.2 %, so the miss comes from blending 0.3 and 0.6 V and not from
+length (``tests/test_gmid_midpoint.py`` runs this point).
+
+We also swept trial tables of all four corners at VSB = 0 with 0.1 V steps of VDS and probed
+them between every pair of grid values. Outside the pairs that the length check refuses, the
+worst gm/gds miss at 0.45 V fell from 50.5 % to 9.9 % (``nfet_01v8_lvt`` at ``ss_hot``, 2.8 to
+4 um), which is within the tolerance but only just. Between 0.1 and 0.3 V the probes still missed
+by up to 28.7 % in gm/gds. The finer grid would also need 18 DC sweeps per VSB instead of 7, and
+it would put M1's VDS of 1.4 V on the grid and so change its looked-up figures. The edge check
+covers the whole low-VDS range without changing the sized design.
+
+Refusals
+~~~~~~~~
+
+With the committed records (``make gmid``), the sky130 lookup refuses every pair of lengths at VDS
+strictly between 0.1 and 0.6 V, for every device at every corner. The edge probes there read
+gm/gds up to 56.5 % low and ID/W up to 23.4 % off. On SG13G2 every pair is refused between 0.1
+and 0.2 V (gm/gds up to 46.6 % low), and so are some of the longer pairs between 0.2 and 0.4 V
+(gm/gds up to 18.2 % low). The length check refuses these pairs of lengths, each at its own
+corner:
+
+.. list-table:: Pairs refused by the length check (``make gmid``), with the worst miss against its tolerance
+   :header-rows: 1
+
+   * - Device
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+   * - ``pfet_01v8``
+     - 0.15 to 0.16 and 2.8 to 4 um (ID/W +3.8 %)
+     - 0.17 to 0.18, 0.22 to 0.25 and 2.8 to 4 um (ID/W +9.3 %)
+     - 0.15 to 0.18 (three pairs) and 2.8 to 4 um (ID/W +9.5 %)
+     - 0.17 to 0.18 and 2.8 to 4 um (ID/W -4.9 %)
+   * - ``nfet_01v8``
+     - 0.18 to 0.19 and 0.5 to 0.6 um (ID/W -4.2 %)
+     - 0.17 to 0.18 and 0.22 to 0.25 um (ID/W +21.6 %)
+     - 0.15 to 0.25 (seven pairs) and 0.5 to 0.6 um (ID/W -17.8 %)
+     - 0.17 to 0.18 and 0.22 to 0.25 um (ID/W +28.1 %)
+   * - ``nfet_01v8_lvt``
+     - none
+     - 0.17 to 0.18 and 0.22 to 0.25 um (ID/W +4.9 %)
+     - 0.17 to 0.18 and 0.22 to 0.25 um (ID/W -9.2 %)
+     - 0.17 to 0.18 and 0.22 to 0.25 um (ID/W +8.2 %)
+   * - ``sg13_lv_pmos``
+     - none
+     - none
+     - 0.13 to 0.15 um (ID/W +3.6 %)
+     - none
+   * - ``sg13_lv_nmos``
+     - none
+     - none
+     - none
+     - none
+
+Most of these misses are in weak inversion between the short sky130 lengths, and they are larger
+at the three outer corners than at tt. Many of them grow with VDS, so the check at 1.65 V (1.15 V
+on SG13G2) finds pairs that 0.75 V (0.45 V) passes, ``nfet_01v8`` between 0.5 and 0.6 um at tt
+among them, which reads gm/gds 10.9 % low in moderate inversion. ``pfet_01v8`` between 2.8 and
+4 um reads gm/gds 10.1 to 10.3 % low in strong inversion at 0.75 V at every corner. At tt and
+VDS = 0.9 V, on the grid, the same length reads within 3.2 %, so that miss also comes from the
+VDS blend. Before this check ran at every corner and at 1.65 V, the record held tt at 0.75 V
+only, and the lookup refused ``pfet_01v8`` between 2.8 and 4 um and nothing else.
+
+The unit tests list each group of probes with a miss as an expected failure
+(``tests/cases/midpoint_misses.py``, which ``tests/cases/list_midpoint_misses.py`` generates from
+the committed records), and they check that the lookup refuses every probe that misses. No sized
+value moved, because the sizing uses grid lengths and grid VDS values except for M1 at 1.4 V,
+which no refusal reaches, and both sizing records rebuild byte for byte. VSB is still blended
+between grid values without a check.
 
 Reading the charts
 ------------------
@@ -353,19 +437,26 @@ Build time
 ----------
 
 Measured on this machine with the build restricted to two cores (``taskset -c 0,1 eupyx gmid
---kit KIT --jobs 2``), three runs each, with the grid above and the midpoint check:
+--kit KIT --jobs 2``), two runs each, alternating with the build as it was while the midpoint
+check ran at tt and 0.75 V (0.45 V) only. Other jobs shared the machine, and the CPU time of the
+build and its ngspice runs is given as well because it varies less.
 
 .. list-table::
    :header-rows: 1
 
    * - Kit
      - Runs (decks)
-     - Time
+     - Time (CPU)
+     - Check at tt only: runs, time (CPU)
    * - sky130
-     - 27
-     - 76.5, 73.5 and 76.3 s
+     - 28
+     - 130.7 and 130.6 s (253 and 250 s)
+     - 27, 121.6 and 102.7 s (237 and 201 s)
    * - SG13G2
-     - 18
-     - 14.4, 13.9 and 13.9 s
+     - 20
+     - 32.8 and 26.9 s (58 and 50 s)
+     - 18, 22.6 and 21.4 s (40 and 41 s)
 
-On the earlier grid of 8 lengths the same builds took 35 to 41 s and 3.2 to 3.5 s.
+The check runs one deck per corner, which holds every device of the kit. Earlier, on a quieter
+machine, the build with the check at tt only took 73.5 to 76.5 s and 13.9 to 14.4 s, and on the
+grid of 8 lengths 35 to 41 s and 3.2 to 3.5 s.

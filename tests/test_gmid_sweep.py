@@ -25,13 +25,11 @@ PMOS = {"sky130": "pfet_01v8", "sg13g2": "sg13_lv_pmos"}
 
 
 @pytest.fixture(scope="session")
-def folders(tmp_path_factory):
-    built = {}
-    for kit in ("sky130", "sg13g2"):
-        out = tmp_path_factory.mktemp(f"gmid_{kit}")
-        sweep.build(kit, out, corners=["tt"], progress=lambda message: None)
-        built[kit] = out
-    return built
+def folders(shared):
+    def sweep_tt(kit):
+        return lambda out: sweep.build(kit, out, corners=["tt"], progress=lambda message: None)
+
+    return {kit: shared(f"gmid_{kit}", sweep_tt(kit)) for kit in ("sky130", "sg13g2")}
 
 
 def tables(folders, kit):
@@ -91,10 +89,11 @@ def test_the_midpoint_checks_own_figures_agree_with_a_single_point_deck(folders,
     kit_module = load(kit)
     width = kit_module.GMID_WIDTH
     chosen, = [item for item in record if item.probe.device == device and item.probe.inversion == "moderate"
+               and item.probe.check == "length" and item.probe.vds == kit_module.GMID_CHECK_VDS[0]
                and math.isclose(item.probe.low, 0.5e-6) and math.isclose(item.probe.high, 0.6e-6)]
     simulated = chosen.simulated
     deck = cases.op_deck(kit_module, kit_module.GMID_DEVICES[device][0], -1, width, chosen.probe.length,
-                         kit_module.GMID_CHECK_VDS, simulated["id_w"] * width, round(chosen.probe.vgs, 3))
+                         chosen.probe.vds, simulated["id_w"] * width, round(chosen.probe.vgs, 3))
     measured = simulate(kit, deck, tmp_path / "op", ["id_a", "vgs_v", "gm_s", "cgg_f"])
     assert measured["vgs_v"] == pytest.approx(chosen.probe.vgs, abs=1e-3)
     assert measured["gm_s"] / measured["id_a"] == pytest.approx(simulated["gm_id"], rel=0.01)

@@ -79,4 +79,11 @@ def plan(kit_name: str, corners=None, devices=None) -> Plan:
         raise GmidError(f"kit {kit_name}: half the supply, {result.noise_vds} V, is not on the VDS grid")
     if 0.0 not in result.vsb:
         raise GmidError(f"kit {kit_name}: VSB = 0 is not on the grid")
+    checked = [*kit.GMID_CHECK_VDS, *kit.GMID_EDGE_VDS]
+    for vds in checked:
+        if not result.vds[0] < vds < result.vds[-1] or any(abs(vds - value) < 1e-9 for value in result.vds):
+            raise GmidError(f"kit {kit_name}: the midpoint check's VDS of {vds:g} V is not strictly between "
+                            "grid values")
+    if len(set(checked)) != len(checked):
+        raise GmidError(f"kit {kit_name}: the midpoint check names a VDS twice")
     return result

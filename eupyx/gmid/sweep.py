@@ -15,7 +15,8 @@ import numpy as np
 from .. import ngspice
 from . import midpoint
 from .plan import Corner, Device, GmidError, Plan, plan
-from .table import COLUMNS, MIDPOINT_NAME, NOISE_COLUMNS, WRITTEN_BY, DeviceTable, full_name, noise_name
+from .table import (COLUMNS, MIDPOINT_NAME, NOISE_COLUMNS, WRITTEN_BY, DeviceTable, full_name, noise_name,
+                    read_wrdata)
 
 BOLTZMANN = 1.380649e-23
 
@@ -29,13 +30,19 @@ NOISE_STOP_HZ = 1e9
 
 @dataclass(frozen=True)
 class Run:
-    device: Device
+    """One ngspice deck; the midpoint check has one deck per corner for every device."""
+
+    device: Device | None
     corner: Corner
     kind: str
 
     @property
+    def parts(self) -> list[str]:
+        return ([self.device.name] if self.device else []) + [self.corner.name, self.kind]
+
+    @property
     def name(self) -> str:
-        return f"{self.device.name}_{self.corner.name}_{self.kind}"
+        return "_".join(self.parts)
 
 
 def _instance(index: int) -> str:
@@ -79,24 +86,6 @@ def dc_deck(plan: Plan, device: Device, corner: Corner) -> tuple[str, list[tuple
     return "\n".join(lines + control) + "\n", files
 
 
-def _read_wrdata(path: Path, names: list[str], rows: int) -> dict[str, np.ndarray]:
-    if not path.is_file():
-        raise GmidError(f"ngspice wrote no data to {path}")
-    lines = path.read_text().split("\n")
-    header = lines[0].split()
-    if header[1:] != names:
-        raise GmidError(f"{path}: columns {header[1:]} are not the {len(names)} vectors asked for")
-    try:
-        data = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        raise GmidError(f"{path}: {error}") from None
-    if data.shape != (rows, len(names) + 1):
-        raise GmidError(f"{path}: {data.shape[0] if data.ndim else 0} rows of data, expected {rows}")
-    if not np.all(np.isfinite(data)):
-        raise GmidError(f"{path}: a value is not finite")
-    return {"scale": data[:, 0], **{name: data[:, column + 1] for column, name in enumerate(names)}}
-
-
 def _figures(kit, columns: dict[str, np.ndarray], instance: str, model: str) -> dict[str, np.ndarray]:
     figures = {}
     for name, terms in kit.OP_FIGURES.items():
@@ -114,7 +103,7 @@ def read_dc(plan: Plan, device: Device, folder: Path, files) -> np.ndarray:
     expected_vgs = np.array(plan.vgs)
     rows = []
     for vsb, vds, name in files:
-        columns = _read_wrdata(folder / name, vectors, len(plan.vgs))
+        columns = read_wrdata(folder / name, vectors, len(plan.vgs))
         if not np.allclose(np.abs(columns["scale"]), expected_vgs, atol=1e-6):
             raise GmidError(f"{folder / name}: the gate sweep does not match the VGS grid")
         for index, length in enumerate(plan.lengths):
@@ -232,9 +221,9 @@ def read_noise(plan: Plan, device: Device, corner: Corner, folder: Path, files, 
         instance = _instance(length_index)
         names = [kit.op_vector(instance, device.model, _op_name(kit, "id")),
                  kit.op_vector(instance, device.model, _op_name(kit, "gm"))]
-        op = _read_wrdata(folder / op_file, names, 1)
+        op = read_wrdata(folder / op_file, names, 1)
         current, gm = abs(op[names[0]][0]), abs(op[names[1]][0])
-        spectrum = _read_wrdata(folder / noise_file, ["onoise_spectrum"], points)
+        spectrum = read_wrdata(folder / noise_file, ["onoise_spectrum"], points)
         sid = (spectrum["onoise_spectrum"] / SENSE_OHMS) ** 2
         try:
             white, flicker, slope = split_noise(spectrum["scale"], sid)
@@ -309,10 +298,18 @@ def build(kit_name: str, out: Path, corners=None, devices=None, jobs: int | None
     jobs = jobs or cores()
     init = ngspice.init_lines(chosen.kit)
     runs_folder = Path(out) / "runs"
-    # the midpoint record covers every device, so a run of some devices leaves it as it was
+    # the midpoint record covers every device, so a run of some devices leaves it as it was; a run of
+    # some corners keeps the earlier record's rows of the others, and that record must read
     everything = len(chosen.devices) == len(chosen.kit.GMID_DEVICES)
-    checked = [corner for corner in chosen.corners if corner.name == "tt" and everything]
-    planned = (2 * len(chosen.corners) + len(checked)) * len(chosen.devices)
+    checked = list(chosen.corners) if everything else []
+    record_path = Path(out) / MIDPOINT_NAME
+    earlier = []
+    if checked and len(checked) < len(chosen.kit.GMID_CORNERS) and record_path.exists():
+        try:
+            earlier = midpoint.read_record(record_path)
+        except GmidError as error:
+            raise GmidError(f"{error}; sweep every corner to rebuild the midpoint record") from None
+    planned = 2 * len(chosen.corners) * len(chosen.devices) + len(checked)
     done = 0
     progress(f"gmid {kit_name}: {planned} runs planned on {jobs} workers")
     tables: dict[tuple[str, str], DeviceTable] = {}
@@ -326,10 +323,11 @@ def build(kit_name: str, out: Path, corners=None, devices=None, jobs: int | None
         ngspice.run(deck, folder, [], init)
         return read_dc(chosen, run.device, folder, files)
 
-    def check(run: Run, table: DeviceTable):
+    def check(run: Run):
         folder = runs_folder / run.name
         _fresh(folder)
-        return midpoint.run(chosen, run.device, run.corner, table, folder)
+        swept = [(device, tables[(device.name, run.corner.name)]) for device in chosen.devices]
+        return midpoint.run(chosen, run.corner, swept, folder)
 
     def noise(run: Run, table: DeviceTable):
         targets = noise_targets(chosen, table)
@@ -352,7 +350,7 @@ def build(kit_name: str, out: Path, corners=None, devices=None, jobs: int | None
                     run = pending.pop(future)
                     result = future.result()
                     done += 1
-                    progress(f"gmid {kit_name}: {run.device.name} {run.corner.name} {run.kind} done, "
+                    progress(f"gmid {kit_name}: {' '.join(run.parts)} done, "
                              f"{done} of {planned} runs")
                     if run.kind == "dc":
                         where = f"{kit_name} {run.device.name} {run.corner.name}"
@@ -363,13 +361,14 @@ def build(kit_name: str, out: Path, corners=None, devices=None, jobs: int | None
                             chosen, run.device, run.corner, COLUMNS, result)
                         if run.corner.name == "tt":
                             texts[Path(out) / f"{run.device.name}.csv"] = summary_text(chosen, run.device, table)
-                        if run.corner in checked:
-                            follow = Run(run.device, run.corner, "midpoint")
-                            pending[pool.submit(check, follow, table)] = follow
+                        if run.corner in checked and all((device.name, run.corner.name) in tables
+                                                         for device in chosen.devices):
+                            follow = Run(None, run.corner, "midpoint")
+                            pending[pool.submit(check, follow)] = follow
                         follow = Run(run.device, run.corner, "noise")
                         pending[pool.submit(noise, follow, table)] = follow
                     elif run.kind == "midpoint":
-                        checks[run.device.name] = result
+                        checks[run.corner.name] = result
                     else:
                         extra = f" vds={chosen.noise_vds:g} vsb=0"
                         texts[Path(out) / "full" / noise_name(run.device.name, run.corner.name)] = table_text(
@@ -380,8 +379,9 @@ def build(kit_name: str, out: Path, corners=None, devices=None, jobs: int | None
             raise
 
     if checked:
-        results = [result for device in chosen.devices for result in checks[device.name]]
-        texts[Path(out) / MIDPOINT_NAME] = midpoint.record_text(kit_name, "tt", chosen.kit.GMID_CHECK_VDS, results)
+        fresh = [result for corner in checked for result in checks[corner.name]]
+        results = midpoint.merged(chosen.kit, [corner.name for corner in checked], fresh, earlier)
+        texts[record_path] = midpoint.record_text(chosen.kit, results)
 
     written = []
     for path, text in texts.items():

@@ -74,6 +74,30 @@ def read_csv(path: Path, columns: tuple[str, ...]) -> tuple[dict[str, str], np.n
     return meta, np.array(rows)
 
 
+def read_wrdata(path: Path, names: list[str], rows: int, complex_values: bool = False) -> dict[str, np.ndarray]:
+    """Columns that ngspice's wrdata wrote with wr_singlescale and wr_vecnames set; a complex vector
+    takes two columns, its real and imaginary parts."""
+    if not path.is_file():
+        raise GmidError(f"ngspice wrote no data to {path}")
+    lines = path.read_text().split("\n")
+    header = lines[0].split()
+    width = 2 if complex_values else 1
+    if header[1:] != [name for name in names for _ in range(width)]:
+        raise GmidError(f"{path}: columns {header[1:]} are not the {len(names)} vectors asked for")
+    try:
+        data = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise GmidError(f"{path}: {error}") from None
+    if data.shape != (rows, width * len(names) + 1):
+        raise GmidError(f"{path}: {data.shape[0] if data.ndim else 0} rows of data, expected {rows}")
+    if not np.all(np.isfinite(data)):
+        raise GmidError(f"{path}: a value is not finite")
+    if complex_values:
+        return {"scale": data[:, 0], **{name: data[:, 2 * column + 1] + 1j * data[:, 2 * column + 2]
+                                        for column, name in enumerate(names)}}
+    return {"scale": data[:, 0], **{name: data[:, column + 1] for column, name in enumerate(names)}}
+
+
 def _axis(values: np.ndarray) -> np.ndarray:
     return np.unique(np.round(values, 12))
 
@@ -189,11 +213,18 @@ class Curve:
                 raise GmidError(f"{self.where}: gm/ID = {gm_id:g} /V is above this length's maximum of {ratio[0]:.4g} /V")
             if gm_id < ratio[-1]:
                 raise GmidError(f"{self.where}: gm/ID = {gm_id:g} /V is below the table's least {ratio[-1]:.4g} /V at full VGS")
-            return float(PchipInterpolator(ratio[::-1], branch_vgs[::-1])(gm_id))
+            return float(self._on_branch("gm_id", ratio[::-1], branch_vgs[::-1])(gm_id))
         current = self.values["id_w"][self.branch]
         if not current[0] <= id_w <= current[-1]:
             raise GmidError(f"{self.where}: ID/W = {id_w:g} A/m is outside this branch's {current[0]:.4g} to {current[-1]:.4g} A/m")
-        return float(PchipInterpolator(np.log(current), branch_vgs)(math.log(id_w)))
+        return float(self._on_branch("id_w", np.log(current), branch_vgs)(math.log(id_w)))
+
+    def _on_branch(self, given: str, abscissa: np.ndarray, branch_vgs: np.ndarray):
+        """VGS along the monotonic branch as a spline of the given figure, built once per curve."""
+        key = ("branch", given)
+        if key not in self._interpolators:
+            self._interpolators[key] = PchipInterpolator(abscissa, branch_vgs)
+        return self._interpolators[key]
 
     def at(self, vgs: float) -> dict[str, float]:
         point = {name: self._at_vgs(name)(vgs) for name in self.values}
@@ -331,33 +362,53 @@ class Tables:
         if not math.isclose(width, self.kit.GMID_WIDTH, rel_tol=1e-9):
             raise GmidError(f"table {path} was swept at width {meta.get('width')}, not the kit's {self.kit.GMID_WIDTH:g}")
 
-    def _check_between(self, device: str, table: DeviceTable, length: float) -> None:
-        """A length between grid lengths needs the midpoint record, and none of its refusals."""
+    def _check_between(self, device: str, corner: str, table: DeviceTable, length: float, vds: float) -> None:
+        """A point between grid lengths or grid VDS values needs the midpoint record of its corner, and none
+        of that corner's refusals."""
         from . import midpoint
 
-        if not table.lengths[0] < length < table.lengths[-1]:
-            return
         if self._refusals is None:
-            self._record = midpoint.read_record(self.midpoint)
-            self._refusals = midpoint.refusals(self._record)
-        pairs = {(round(result.probe.low, 12), round(result.probe.high, 12)) for result in self._record
-                 if result.probe.device == device}
+            record = midpoint.read_record(self.midpoint)
+            unknown = {result.probe.corner for result in record} - set(self.kit.GMID_CORNERS)
+            if unknown:
+                raise GmidError(f"midpoint record {self.midpoint} names corners that kit {self.kit_name} does not "
+                                f"have: {', '.join(sorted(unknown))}")
+            self._record = record
+            self._refusals = midpoint.refusals(record)
+        rows = [result.probe for result in self._record
+                if result.probe.device == device and result.probe.corner == corner]
+        if not rows:
+            held = sorted({result.probe.corner for result in self._record})
+            raise GmidError(f"midpoint record {self.midpoint} holds no rows for {device} at {corner} (it holds "
+                            f"{', '.join(held)}); rebuild it with 'eupyx gmid'")
         expected = {(round(low, 12), round(high, 12)) for low, high in zip(table.lengths[:-1], table.lengths[1:])}
-        if pairs != expected:
-            raise GmidError(f"midpoint record {self.midpoint} does not match the length grid of {device}: "
-                            f"{len(expected - pairs)} pairs unprobed, {len(pairs - expected)} off the grid; "
-                            f"rebuild it with 'eupyx gmid'")
-        for refusal in self._refusals.get(device, []):
-            if refusal.low < length < refusal.high:
-                raise GmidError(refusal.message(device, length))
+        voltages = midpoint.check_voltages(self.kit)
+        found = {(probe.check, round(probe.vds, 9)) for probe in rows}
+        if found != {(check, round(value, 9)) for check, value in voltages}:
+            raise GmidError(f"midpoint record {self.midpoint} probes {device} at {corner} at the VDS values "
+                            f"{sorted(found)}, not the kit's {voltages}; rebuild it with 'eupyx gmid'")
+        for check, value in voltages:
+            pairs = {(round(probe.low, 12), round(probe.high, 12)) for probe in rows
+                     if probe.check == check and math.isclose(probe.vds, value, rel_tol=1e-9)}
+            if pairs != expected:
+                raise GmidError(f"midpoint record {self.midpoint} does not match the length grid of {device} at "
+                                f"{corner} ({check} check at VDS = {value:g} V): {len(expected - pairs)} pairs "
+                                f"unprobed, {len(pairs - expected)} off the grid; rebuild it with 'eupyx gmid'")
+        refused = midpoint.refusal(self._refusals, device, corner, length, vds, table.vdss)
+        if refused is not None:
+            raise GmidError(refused.message(device, length, vds, table.vdss))
 
     def lookup(self, device: str, corner: str, length: float, vds: float, vsb: float = 0.0, *,
                gm_id: float | None = None, id_w: float | None = None, vgs: float | None = None,
                noise: bool = True) -> OperatingPoint:
         """Interpolated figures of `device` at one bias; noise figures are at half the supply and VSB = 0."""
         table = self.device(device, corner)
-        if not np.any(np.isclose(table.lengths, length, rtol=1e-9, atol=0)):
-            self._check_between(device, table, length)
+        off_length = table.lengths[0] < length < table.lengths[-1] and not np.any(
+            np.isclose(table.lengths, length, rtol=1e-9, atol=0))
+        off_vds = table.vdss[0] < vds < table.vdss[-1] and not np.any(
+            np.isclose(table.vdss, vds, rtol=1e-9, atol=1e-12))
+        if off_length or off_vds:
+            self._check_between(device, corner, table, length, vds)
         point = table.point(length, vds, vsb, gm_id=gm_id, id_w=id_w, vgs=vgs)
         figures = {name: point[name] for name in ("vgs", "gm_id", "id_w", "gm_w", "gds_w", "gmb_w", "gm_gds",
                                                    "cgg_w", "cgs_w", "cgd_w", "vth", "vdsat", "ft")}

@@ -82,8 +82,11 @@ GMID_VGS_STEP = 0.015
 GMID_VDS = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2)
 GMID_VSB = (0.0, 0.2, 0.4)
 GMID_NOISE_GM_ID = (4.0, 8.0, 12.0, 16.0, 20.0, 24.0)
-# the midpoint check runs between grid values of VDS
-GMID_CHECK_VDS = 0.45
+# midpoint check VDS values, each between grid values: the length check's at two points in
+# saturation, because some length misses grow with VDS, and the edge check's where the devices
+# leave saturation, because gds moves fastest there
+GMID_CHECK_VDS = (0.45, 1.15)
+GMID_EDGE_VDS = (0.15, 0.25, 0.35)
 
 
 def mos_line(name: str, nets: str, model: str, width: float, length: float) -> str:

@@ -98,13 +98,13 @@ def humped_rows(descending: bool = False):
     return rows[::-1] if descending else rows
 
 
-def grid_rows(lengths=(1e-6, 2e-6)):
-    """Two lengths, two VSB and two VDS, each with the humped curve scaled by length."""
+def grid_rows(lengths=(1e-6, 2e-6), vdss=(0.3, 0.6)):
+    """Each length, two VSB and each VDS, with the humped curve scaled by length."""
     rows = []
     base = humped_rows()
     for length in lengths:
         for vsb in (0.0, 0.3):
-            for vds in (0.3, 0.6):
+            for vds in vdss:
                 for row in base:
                     scaled = list(row)
                     scaled[0], scaled[1], scaled[2] = length, vsb, vds
@@ -128,19 +128,37 @@ NOISE = NOISE_COLUMNS
 
 # midpoint records
 
-def midpoint_row(device="pfet_01v8", low=1e-6, high=2e-6, inversion="moderate", misses=None):
+def midpoint_row(device="pfet_01v8", low=1e-6, high=2e-6, inversion="moderate", misses=None, corner="tt",
+                 check="length", vds=0.75):
     """One record line whose lookup misses the simulation by the given fractions (default none)."""
     misses = misses or {}
     simulated = {"id_w": 2.0, "gm_id": 12.0, "cgg_w": 1e-9, "gm_gds": 40.0}
-    fields = [device, f"{low:.6g}", f"{high:.6g}", f"{np.sqrt(low * high):.6g}", inversion, "12", "0.5"]
+    fields = [device, corner, check, f"{vds:g}", f"{low:.6g}", f"{high:.6g}", f"{np.sqrt(low * high):.6g}",
+              inversion, "12", "0.5"]
     for figure, value in simulated.items():
         fields += [f"{value * (1 + misses.get(figure, 0.0)):.9g}", f"{value:.9g}"]
     return ",".join(fields)
 
 
+def record_rows(lengths, corner="tt", device="pfet_01v8", misses=None):
+    """Every probe of sky130's checks for one device and corner; `misses` maps (check VDS, low length,
+    inversion) to the misses of that probe."""
+    from eupyx.gmid.midpoint import INVERSIONS
+
+    misses = misses or {}
+    rows = []
+    for check, vds in (("length", 0.75), ("length", 1.65), ("edge", 0.2), ("edge", 0.45)):
+        for low, high in zip(lengths[:-1], lengths[1:]):
+            for inversion in INVERSIONS:
+                rows.append(midpoint_row(device, low, high, inversion, misses.get((vds, low, inversion)), corner,
+                                         check, vds))
+    return rows
+
+
 def write_midpoint(path: Path, rows) -> Path:
     from eupyx.gmid.midpoint import RECORD_COLUMNS
 
-    lines = [f"{WRITTEN_BY} (test case)", "# kit=sky130 corner=tt vds=0.75 vsb=0", ",".join(RECORD_COLUMNS), *rows]
+    lines = [f"{WRITTEN_BY} (test case)", "# kit=sky130 check_vds=0.75,1.65 edge_vds=0.2,0.45 vsb=0",
+             ",".join(RECORD_COLUMNS), *rows]
     path.write_text("\n".join(lines) + "\n")
     return path
