@@ -1,18 +1,16 @@
 * inl bench: pulse peaks for 10 to 100 fC in 10 fC steps, largest residual from their least-squares line over the line at 100 fC
-.param cd=10p qin=20f code=1 trim=3 tinj=1u
-.param tau0v={vdd * (code - 2 * floor(code / 2))} tau1v={vdd * floor(code / 2)}
-.param trim0v={vdd * (trim - 2 * floor(trim / 2))} trim1v={vdd * (floor(trim / 2) - 2 * floor(trim / 4))}
-.param trim2v={vdd * floor(trim / 4)}
+.param cd=10p qin=20f code=1 trim=3 tinj=0.2u
 .csparam tinj={tinj}
+.csparam code={code}
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vpd pd 0 0
-Vtau0 tau0 0 {tau0v}
-Vtau1 tau1 0 {tau1v}
-Vtrim0 trim0 0 {trim0v}
-Vtrim1 trim1 0 {trim1v}
-Vtrim2 trim2 0 {trim2v}
+Vtau0 tau0 0 {vdd * (code - 2 * floor(code / 2))}
+Vtau1 tau1 0 {vdd * floor(code / 2)}
+Vtrim0 trim0 0 {vdd * (trim - 2 * floor(trim / 2))}
+Vtrim1 trim1 0 {vdd * (floor(trim / 2) - 2 * floor(trim / 4))}
+Vtrim2 trim2 0 {vdd * floor(trim / 4)}
 Cd in 0 {cd}
 Cinj in inj 1p
 * one volt on the injection capacitor is 1 pC; each run scales it to its charge
@@ -28,19 +26,25 @@ Cload out 0 2p
 .control
 let charge = vector(10)
 let amplitude = vector(10)
+let remainder = vector(10)
 let index = 0
 let tend = tinj + 20e-9
-* ten runs of 500 steps of 8 ns from the operating point
+* ten runs from the operating point, each of 175 steps to 0.4 us times (code + 2) after the
+* charge (8 ns at code 1). A pulse that is not back below half by then may have lost its peak,
+* so no figure is printed.
+let tstop = tinj + 0.4u * (code + 2)
+let tstep = tstop / 175
 while index < 10
   let q = (index + 1) * 10e-15
   let step = -q / 1e-12
   alter @vinj[pwl] = [ 0 0 $&tinj 0 $&tend $&step ]
-  tran 8n 4u 0 8n
+  tran $&tstep $&tstop 0 $&tstep
   meas tran base find v(out) at={tinj - 10n}
   let drop = base - v(out)
-  meas tran peak max drop from=tinj to=4u
+  meas tran peak max drop from=tinj to=tstop
   let charge[index] = q
   let amplitude[index] = peak
+  let remainder[index] = drop[length(drop) - 1]
   destroy all
   let index = index + 1
 end
@@ -50,6 +54,10 @@ let slope = (mean(charge * amplitude) - mean(charge) * mean(amplitude)) / (mean(
 let offset = mean(amplitude) - slope * mean(charge)
 let residual = amplitude - (offset + slope * charge)
 let inl_pct = vecmax(abs(residual)) / (offset + slope * 100e-15) * 100
-print inl_pct
+if vecmax(remainder / amplitude) > 0.5
+  echo "inl: the pulse is not back below half of its peak by the end of the window"
+else
+  print inl_pct
+end
 .endc
 .end

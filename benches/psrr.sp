@@ -1,17 +1,14 @@
 * psrr bench: supply ripple over output ripple, the worst from 1 kHz to 10 MHz
 .param cd=10p code=1 trim=3
-.param tau0v={vdd * (code - 2 * floor(code / 2))} tau1v={vdd * floor(code / 2)}
-.param trim0v={vdd * (trim - 2 * floor(trim / 2))} trim1v={vdd * (floor(trim / 2) - 2 * floor(trim / 4))}
-.param trim2v={vdd * floor(trim / 4)}
 
 Vdd vdd 0 dc {vdd} ac 1
 Vss vss 0 0
 Vpd pd 0 0
-Vtau0 tau0 0 {tau0v}
-Vtau1 tau1 0 {tau1v}
-Vtrim0 trim0 0 {trim0v}
-Vtrim1 trim1 0 {trim1v}
-Vtrim2 trim2 0 {trim2v}
+Vtau0 tau0 0 {vdd * (code - 2 * floor(code / 2))}
+Vtau1 tau1 0 {vdd * floor(code / 2)}
+Vtrim0 trim0 0 {vdd * (trim - 2 * floor(trim / 2))}
+Vtrim1 trim1 0 {vdd * (floor(trim / 2) - 2 * floor(trim / 4))}
+Vtrim2 trim2 0 {vdd * floor(trim / 4)}
 Cd in 0 {cd}
 Xdut in out pd tau0 tau1 trim0 trim1 trim2 vdd vss afe
 Cload out 0 2p

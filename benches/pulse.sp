@@ -1,19 +1,17 @@
 * pulse bench: the output pulse of 20 fC, its peak below the baseline over the charge and its full width at half of that
-.param cd=10p qin=20f code=1 trim=3 tinj=1u
-.param tau0v={vdd * (code - 2 * floor(code / 2))} tau1v={vdd * floor(code / 2)}
-.param trim0v={vdd * (trim - 2 * floor(trim / 2))} trim1v={vdd * (floor(trim / 2) - 2 * floor(trim / 4))}
-.param trim2v={vdd * floor(trim / 4)}
+.param cd=10p qin=20f code=1 trim=3 tinj=0.2u
 .csparam qin={qin}
 .csparam tinj={tinj}
+.csparam code={code}
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vpd pd 0 0
-Vtau0 tau0 0 {tau0v}
-Vtau1 tau1 0 {tau1v}
-Vtrim0 trim0 0 {trim0v}
-Vtrim1 trim1 0 {trim1v}
-Vtrim2 trim2 0 {trim2v}
+Vtau0 tau0 0 {vdd * (code - 2 * floor(code / 2))}
+Vtau1 tau1 0 {vdd * floor(code / 2)}
+Vtrim0 trim0 0 {vdd * (trim - 2 * floor(trim / 2))}
+Vtrim1 trim1 0 {vdd * (floor(trim / 2) - 2 * floor(trim / 4))}
+Vtrim2 trim2 0 {vdd * floor(trim / 4)}
 Cd in 0 {cd}
 Cinj in inj 1p
 Vinj inj 0 pwl(0 0 {tinj} 0 {tinj + 20n} {-qin / 1p})
@@ -26,14 +24,17 @@ Cload out 0 2p
 .option gmin=1e-13
 
 .control
-* 1,000 steps of 6 ns from the operating point; the 1200 ns setting is back below half by 5 us
-tran 6n 6u 0 6n
+* 250 steps from the operating point to 0.6 us times (code + 2) after the charge, so that the
+* window and the step grow with the shaping time
+let tstop = tinj + 0.6u * (code + 2)
+let tstep = tstop / 250
+tran $&tstep $&tstop 0 $&tstep
 meas tran base find v(out) at={tinj - 10n}
 let drop = base - v(out)
-meas tran peak max drop from=tinj to=6u
+meas tran peak max drop from=tinj to=tstop
 let half = peak / 2
-meas tran lead when drop=half rise=1 from=tinj to=6u
-meas tran trail when drop=half fall=last from=tinj to=6u
+meas tran lead when drop=half rise=1 from=tinj to=tstop
+meas tran trail when drop=half fall=last from=tinj to=tstop
 let gain_mv_fc = peak / qin * 1e-15 * 1e3
 let fwhm_ns = (trail - lead) * 1e9
 print gain_mv_fc fwhm_ns

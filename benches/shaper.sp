@@ -24,7 +24,11 @@ Xdut in out vref ibias rst tau0 tau1 trim0 trim1 trim2 vdd vss shaper
 Cload out 0 2p
 
 * the pulse falls from the baseline; gain is its peak over the step
+* KLU with its default pivot tolerance fails the first time step of the extracted shaper at a vdd
+* node, where Sparse runs from the same operating point; at 0.5 both give the same figures.
+* ngspice's .noise does not run with KLU, so it takes Sparse.
 .control
+option pivrel=0.5
 tran 1n 4u 0 1n
 meas tran base find v(out) at=0.99u
 let drop = base - v(out)
@@ -36,6 +40,7 @@ let gain = peak / vstep
 let fwhm_ns = (trail - lead) * 1e9
 print gain fwhm_ns
 set gain_value = $&gain
+option sparse pivrel=1e-3
 noise v(out) vin dec 20 1k 100meg
 let enc_e = onoise_total / ($gain_value * 1.602176634e-19 / cf)
 print enc_e

@@ -1,18 +1,15 @@
 * supply bench: supply current with pd low and high, and the output baseline, from operating points
 .param code=1 trim=3
 .csparam vdd={vdd}
-.param tau0v={vdd * (code - 2 * floor(code / 2))} tau1v={vdd * floor(code / 2)}
-.param trim0v={vdd * (trim - 2 * floor(trim / 2))} trim1v={vdd * (floor(trim / 2) - 2 * floor(trim / 4))}
-.param trim2v={vdd * floor(trim / 4)}
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vpd pd 0 0
-Vtau0 tau0 0 {tau0v}
-Vtau1 tau1 0 {tau1v}
-Vtrim0 trim0 0 {trim0v}
-Vtrim1 trim1 0 {trim1v}
-Vtrim2 trim2 0 {trim2v}
+Vtau0 tau0 0 {vdd * (code - 2 * floor(code / 2))}
+Vtau1 tau1 0 {vdd * floor(code / 2)}
+Vtrim0 trim0 0 {vdd * (trim - 2 * floor(trim / 2))}
+Vtrim1 trim1 0 {vdd * (floor(trim / 2) - 2 * floor(trim / 4))}
+Vtrim2 trim2 0 {vdd * floor(trim / 4)}
 Cd in 0 10p
 Xdut in out pd tau0 tau1 trim0 trim1 trim2 vdd vss afe
 Cload out 0 2p

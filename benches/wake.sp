@@ -1,8 +1,5 @@
 * wake bench: pd released from its operating point; the last time out is 5 mV from its baseline with pd low, then 20 fC
 .param cd=10p qin=20f code=1 trim=3 tpd=0.1u tinj=90u
-.param tau0v={vdd * (code - 2 * floor(code / 2))} tau1v={vdd * floor(code / 2)}
-.param trim0v={vdd * (trim - 2 * floor(trim / 2))} trim1v={vdd * (floor(trim / 2) - 2 * floor(trim / 4))}
-.param trim2v={vdd * floor(trim / 4)}
 .csparam tpd={tpd}
 .csparam tinj={tinj}
 .csparam qin={qin}
@@ -12,11 +9,11 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 * pd: low for the operating point that gives the final baseline, high at the start of the transient
 Vpd pd 0 dc 0 pwl(0 {vdd} {tpd} {vdd} {tpd + 1n} 0)
-Vtau0 tau0 0 {tau0v}
-Vtau1 tau1 0 {tau1v}
-Vtrim0 trim0 0 {trim0v}
-Vtrim1 trim1 0 {trim1v}
-Vtrim2 trim2 0 {trim2v}
+Vtau0 tau0 0 {vdd * (code - 2 * floor(code / 2))}
+Vtau1 tau1 0 {vdd * floor(code / 2)}
+Vtrim0 trim0 0 {vdd * (trim - 2 * floor(trim / 2))}
+Vtrim1 trim1 0 {vdd * (floor(trim / 2) - 2 * floor(trim / 4))}
+Vtrim2 trim2 0 {vdd * floor(trim / 4)}
 Cd in 0 {cd}
 Cinj in inj 1p
 Vinj inj 0 pwl(0 0 {tinj} 0 {tinj + 20n} {-qin / 1p})
@@ -37,7 +34,8 @@ let base_op = v(out)
 let vref_op = v(xdut.vref)
 set base = $&base_op
 set vref_final = $&vref_op
-* 2,000 steps of 50 ns from the operating point with pd high
+* 2,000 steps of 50 ns from the operating point with pd high. At 100 ns the ff_cold run
+* released both resets together 0.57 us after pd and read a wake of 63 us, so keep this step.
 tran 50n 100u 0 50n
 * the release: the fine reset, which also holds C3, opens
 let half = vdd / 2
