@@ -101,3 +101,13 @@ wake-study: views
 .PHONY: startup-study
 startup-study: views
 	bash studies/startup/run.sh
+
+# every cell extracted with wire resistance, the afe laid out whole, and its elements counted, outside CI
+.PHONY: extraction-counts
+extraction-counts: views
+	bash studies/extraction/run.sh
+
+# each bench once at tt under KLU and under Sparse, outside CI
+.PHONY: solver-study
+solver-study: views
+	bash studies/solvers/run.sh
