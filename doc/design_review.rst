@@ -5,7 +5,8 @@ Before any design work the plan of the front end went through a design review by
 had only the requirements and the plan, and who reported only faults they could show with a
 failing case. A later review of the revised CSA gave faults 11 to 15, a second reading of
 the plan gave cases 16 to 18, and a probe in the short studies behind them gave case 19. A
-review of the wake and bias plan gave cases 20 to 23. The
+review of the wake and bias plan gave cases 20 to 23, and a review of the trim, noise and CI
+plan after the shaper and bias steps gave cases 24 to 33, of which 27 and 32 are here. The
 table keeps each case, how the plan was changed and what covers it. The
 last column says where the covering test or run stands. Most of them arrive with a later step
 of the plan (numbered as in its order of work), and until then the matching rows stay in
@@ -214,6 +215,27 @@ of the plan (numbered as in its order of work), and until then the matching rows
      - the coarse phase ends on a copy of the sink's gate line against its replica, timer1 as the
        bound; timing table per corner and crossing in ``doc/bias.rst``
      - schematic met; extracted afe in step 7
+   * - 27
+     - The rc-extracted afe has 194,332 resistors, 95 % of them on ``vss`` and ``vdd``. A pulse
+       run takes about 3.3 hours with ngspice's default solver and 340 CPU seconds with KLU, so
+       30 mismatch samples alone take 21 minutes on 8 cores.
+     - high
+     - KLU in both configurations, fewer tap and ring contacts in the layout, each bench
+       budgeted in time points.
+     - the CI time table and the pulse bench's CPU time on the extracted afe
+       (``doc/benches.rst``)
+     - KLU in both configurations; the afe extracts to 23,154 resistors and its 1,000-step
+       pulse takes 129 CPU s (0.099 s a point); extracted afe benches in step 7
+   * - 32
+     - The decks need about 23,000 time points a corner, and three corners with 30 samples make
+       about 99,000, or 33,400 CPU seconds at 0.337 s a point, against 7,200 for a 15-minute
+       share on 8 cores.
+     - medium
+     - Each bench budgeted in time points, the sky130 set at most 60,000, the netlist at most
+       0.09 CPU s a point, the trim from an operating point and one AC sweep, and step 9a
+       before step 7.
+     - the time points per bench and the CI time table in ``doc/benches.rst``
+     - the set counts 36,333 points on the schematic; trim in step 13
 
 On the model side, the sizing's ENC model (``eupyx/sizing/model.py``, ``doc/sizing.rst``) now
 covers four of these cases. The figures are the sky130 record's at tt unless named.
