@@ -107,6 +107,11 @@ startup-study: views
 extraction-counts: views
 	bash studies/extraction/run.sh
 
+# the pulse bench on the rc-extracted afe at tt on one core, with its time points and CPU time, outside CI
+.PHONY: extraction-pulse
+extraction-pulse: views
+	bash studies/extraction/pulse.sh
+
 # each bench once at tt under KLU and under Sparse, outside CI
 .PHONY: solver-study
 solver-study: views

@@ -579,9 +579,9 @@ over the upper half joins the drain strips. The active gates meet in a contacted
 the diffusion, which carries a met1 and a met2 bus for the gate. The dummy gates are contacted
 above the diffusion and tied in li to the outer source strips.
 
-The n-well guard ring is n+ tap, 0.41 um wide, 0.8 um outside the device, contacted every
-0.34 um to an li and a met1 ring. The n-well ends 0.2 um outside it. The substrate ring is p+
-tap of the same width, 0.5 um outside the n-well. The cell is 53.9 um by 14.0 um. The gate,
+The n-well guard ring is n+ tap, 0.41 um wide, 0.8 um outside the device, contacted at one cut
+to every um of tap or less, to an li and a met1 ring. The n-well ends 0.2 um outside it. The
+substrate ring is p+ tap of the same width, 0.5 um outside the n-well, contacted the same way. The cell is 53.9 um by 14.0 um. The gate,
 drain and source pins are on met2, so the CSA can route them across the rings, and ``vdd`` and
 ``vss`` are pinned on the rings' met1.
 

@@ -50,10 +50,67 @@ def with_parameters(text: str, parameters: dict[str, str]) -> str:
     return text
 
 
+PROBE = re.compile(r"(?i)\bv\(\s*xdut\.([\w.]+)\s*\)")
+DUT = re.compile(r"(?im)^xdut\s.*\s(\S+)\s*$")
+
+
+def _cell_body(netlist: str, cell: str) -> tuple[set[str], set[str]]:
+    """The instance names and the node names of a subcircuit, in lower case."""
+    lines: list[str] = []
+    inside = False
+    for raw in netlist.splitlines():
+        text = raw.strip()
+        words = text.split()
+        if not inside:
+            inside = len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell
+            continue
+        if words[:1] and words[0].lower() == ".ends":
+            break
+        if text.startswith("+") and lines:
+            lines[-1] += " " + text[1:]
+        elif text and not text.startswith("*"):
+            lines.append(text)
+    else:
+        if not inside:
+            raise BenchError(f"the netlist under test has no subcircuit {cell}")
+        raise BenchError(f"the subcircuit {cell} of the netlist under test has no .ends")
+    instances = {line.split()[0].lower() for line in lines}
+    nodes = {word.lower() for line in lines for word in line.split()[1:] if "=" not in word}
+    return instances, nodes
+
+
+def flat_probes(text: str, netlist: str) -> str:
+    """The bench with each probe of an inner net, v(xdut.x1.n), written for the netlist under test.
+
+    signoff rewrites a deck's probes for an extracted netlist, but a command bench writes its own
+    deck. Magic's extracted cell is flat and names an inner net x1_n, so a probe whose instance
+    x1 is not in the cell takes the flat name, which must be a net of the cell."""
+    if not PROBE.search(text):
+        return text
+    found = DUT.search(text)
+    if not found:
+        raise BenchError("the bench has no Xdut line, so the cell under test is unknown")
+    cell = found.group(1).lower()
+    instances, nodes = _cell_body(netlist, cell)
+
+    def probe(match: re.Match) -> str:
+        path = match.group(1).lower().split(".")
+        if path[0] in instances:
+            return match.group(0)
+        flat = "_".join(path)
+        if flat not in nodes:
+            raise BenchError(f"the bench probes xdut.{match.group(1)}, which {cell} holds neither as an "
+                             f"instance's net nor as the flat net {flat}")
+        return f"v(xdut.{flat})"
+
+    return PROBE.sub(probe, text)
+
+
 def compose(bench: Path, header: Path, netlist: Path, folder: Path, parameters: dict[str, str] | None = None) -> str:
     """The deck with the noisy wrapper before the header, and the noisy body and netlist after it."""
     wrapper, body = noisy_xhigh_po(folder)
-    title, _, rest = with_parameters(bench.read_text(), parameters or {}).partition("\n")
+    text = flat_probes(with_parameters(bench.read_text(), parameters or {}), netlist.read_text())
+    title, _, rest = text.partition("\n")
     includes = [wrapper, header, body, netlist]
     return title + "\n" + "".join(f".include {path.resolve()}\n" for path in includes) + rest
 

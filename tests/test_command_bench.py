@@ -95,3 +95,59 @@ def test_a_parameter_the_bench_does_not_set_fails():
 
     with pytest.raises(BenchError, match="cload"):
         with_parameters("* t\n.param cd=10p\n", {"cload": "4p"})
+
+
+PROBED = """* probed bench
+Xdut in out vdd vss afe
+.nodeset v(xdut.xshaper.vg)=1.25 v(out)=1.25
+.nodeset v(XDUT.xbias.done1)=1.8
+.end
+"""
+
+HIERARCHICAL = """.subckt afe in out vdd vss
+Xshaper in out vdd vss shaper
+Xbias vdd vss bias
+.ends
+"""
+
+FLAT = """* afe, extracted by Magic
+.subckt afe in out vdd vss
+X0 xshaper_vg__a_1_2t0 xshaper_vg vss
++ vss sky130_fd_pr__nfet_01v8 w=1 l=1
+R0 xbias_done1 xbias_done1__a_3_4t0 12.5
+.ends
+"""
+
+
+def test_a_probe_into_an_instance_is_kept():
+    assert command_bench.flat_probes(PROBED, HIERARCHICAL) == PROBED
+
+
+def test_a_probe_into_a_flat_extracted_cell_takes_the_flat_net():
+    deck = command_bench.flat_probes(PROBED, FLAT)
+    assert ".nodeset v(xdut.xshaper_vg)=1.25 v(out)=1.25" in deck
+    assert ".nodeset v(xdut.xbias_done1)=1.8" in deck
+
+
+def test_a_probe_of_a_net_the_flat_cell_lacks_fails():
+    with pytest.raises(command_bench.BenchError, match="xshaper.vg.*flat net xshaper_vg"):
+        command_bench.flat_probes(PROBED, FLAT.replace("xshaper_vg ", "xshaper_vh "))
+
+
+@pytest.mark.parametrize("netlist, says", [
+    (FLAT.replace(".subckt afe", ".subckt other"), "no subcircuit afe"),
+    (FLAT.replace(".ends\n", ""), "has no .ends"),
+    ("", "no subcircuit afe"),
+])
+def test_a_missing_or_garbled_netlist_fails(netlist, says):
+    with pytest.raises(command_bench.BenchError, match=says):
+        command_bench.flat_probes(PROBED, netlist)
+
+
+def test_a_probed_bench_without_its_cell_fails():
+    with pytest.raises(command_bench.BenchError, match="no Xdut line"):
+        command_bench.flat_probes(PROBED.replace("Xdut", "Xother"), FLAT)
+
+
+def test_a_bench_without_probes_reads_no_netlist():
+    assert command_bench.flat_probes(DECK, "") == DECK

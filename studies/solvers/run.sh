@@ -34,9 +34,17 @@ run() {
     local solver=$1 bench=$2
     shift 2
     local log="$build/$solver.$bench.log"
+    local status=0
     /usr/bin/time -f "time: cpu %U s, wall %e s" signoff sim "build/studies/solvers/$solver.toml" "$bench" \
-        --corner tt --samples 0 "$@" > "$log" 2>&1 || fail "signoff sim of $bench under $solver failed; see $log"
-    echo "$solver $bench: $(grep -E "^$bench tt" "$log" | head -n 1)"
+        --corner tt --samples 0 "$@" > "$log" 2>&1 || status=$?
+    # the figures are the record; a run that printed none failed
+    grep -qE "^$bench tt" "$log" || fail "signoff sim of $bench under $solver printed no figures; see $log"
+    grep -E "^$bench tt" "$log" | sed "s/^/$solver $bench: /"
+    # a row the deck does not print yet (signoff/pending) makes signoff sim exit 1; say so
+    if (( status != 0 )); then
+        echo "$solver $bench: signoff sim exited $status, with these rows:"
+        grep -E '^row .*(not measured|failed)' "$log" || fail "signoff sim of $bench under $solver failed; see $log"
+    fi
     grep '^time:' "$log"
 }
 

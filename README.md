@@ -46,7 +46,11 @@ switches of the `shaper` at the corners and crossings, `doc/shaper.rst`), `make 
 (its charts in `doc/figures/shaper_*.png`, after the study), `make wake-study` (the wake bench
 on the `afe` schematic at the corners and crossings for the boost and for held filter capacitors,
 with the noise breakdown of `studies/noise/breakdown.py` at tt and ss_hot, `doc/bias.rst`),
-`make startup-study` (the bias cell started from either rail, `doc/bias.rst`)
+`make startup-study` (the bias cell started from either rail, `doc/bias.rst`),
+`make extraction-counts` (every cell extracted with wire resistance, the afe laid out whole, and
+its resistors counted per supply net), `make extraction-pulse` (the pulse bench on the extracted
+afe at tt on one core, with its time points and CPU time), `make solver-study` (each bench at tt
+under KLU and under Sparse; all three in `doc/benches.rst`)
 and `make second-review` (the short studies behind cases 16 to 18 of
 `doc/design_review.rst`, which CI does not run).
 
