@@ -27,6 +27,9 @@ Cload out 0 2p
 * steps, which also hold the wider pulse at 100 pF
 let tstop = tinj + 0.6u * (code + 2)
 let tstep = tstop / 250
+* KLU at its default pivot tolerance fails the first time step of the extracted afe with the
+* noisy resistor copies in, where the kit's own models run; at 0.5 it reads their gain
+option pivrel=0.5
 tran $&tstep $&tstop 0 $&tstep
 meas tran base find v(out) at={tinj - 10n}
 let drop = base - v(out)
@@ -38,7 +41,7 @@ set volts_per_electron = $&peak
 set returned = $&back
 * the noise at out per volt at inj, whose 1 pF turns a volt into 1 pC; ngspice's .noise does not
 * run with KLU, so it takes Sparse
-option sparse
+option sparse pivrel=1e-3
 noise v(out) vinj dec 20 1k 100meg
 let enc_e = onoise_total / ($volts_per_electron / qin * 1.602176634e-19)
 * a pulse that is not back below half by the end of the window may have lost its peak
