@@ -83,8 +83,9 @@ Benches and figures
 Time points
 -----------
 
-On the rc-extracted afe a transient costs about 0.09 to 0.34 CPU seconds per time point with
-KLU, so each transient bench is planned in time points. The cost of a run is about its time
+On the rc-extracted afe a pulse transient costs about 0.08 CPU seconds a time point with KLU
+(0.34 before the layout's taps were thinned, see Extracted netlist), so each transient bench is
+planned in time points. The cost of a run is about its time
 points plus its operating points, and the whole sky130 set on the extracted afe, with the faults
 and the 30 mismatch samples, must stay within 60,000. Each deck keeps a fixed number of steps and
 sets the longest step (tmax) to the stop time over that number. The corners of the injection's
@@ -220,6 +221,365 @@ samples.
 The INL figure depends by about 0.02 % on where the time points fall. At ff_cold, with a shorter
 window, a run of 1 ns steps read 0.399 and one of 2 ns steps read 0.391.
 
+Extracted netlist
+-----------------
+
+Magic's rc extraction makes a node of every contact cut on a net, and most of the afe's
+resistors were on the supplies: the substrate rings and body tap strips with a cut every
+0.34 um, and the input device's guard rings. A tap carries no current, so the layout now contacts
+body taps and the cells' substrate rings with one cut to every 10 um of tap or less, and the input
+device's guard rings with one cut to every um (``eupyx/layout/primitives.py``). The farthest
+diffusion of a block is then 5 um along and at most 14 um across from a contact, inside the
+kit's latch-up reach of 15 um (LU.2, LU.3), and signoff's drc, lvs and pex passed on every
+cell, the afe included, in a scratch copy of the configuration. Two cuts to every 5 um gave the
+afe 51,808 resistors and two to every 10 um 31,968, against 23,167 with one.
+
+.. list-table:: Resistors of the rc-extracted cells, in all and on each supply net, before and
+   after the change
+   :header-rows: 1
+
+   * - Cell
+     - Before: R
+     - on vss
+     - on vdd
+     - After: R
+     - on vss
+     - on vdd
+   * - csa_input
+     - 1,444
+     - 0
+     - 925
+     - 1,367
+     - 0
+     - 848
+   * - csa_feedback
+     - 5
+     - 1
+     - 0
+     - 5
+     - 1
+     - 0
+   * - csa
+     - 68,168
+     - 41,602
+     - 22,169
+     - 8,899
+     - 1,814
+     - 2,688
+   * - shaper
+     - 10,734
+     - 5,770
+     - 3,380
+     - 2,835 or 2,836
+     - 433
+     - 818
+   * - bias
+     - 88,430
+     - 57,320
+     - 26,906
+     - 9,048
+     - 2,447
+     - 2,401
+   * - afe
+     - 194,332
+     - 138,458
+     - 45,738
+     - 23,167 or 23,222
+     - 6,863
+     - 6,143
+
+The afe keeps its 1,155 devices, and its capacitors go from 13,859 to 13,851 or 13,867. Two
+extractions of the same GDS (the same checksum) gave the two counts of the afe and of the shaper.
+They differ only on signal nets, so Magic splits a few of those differently from run to run. ``make
+extraction-counts`` extracts every cell with ``signoff extract`` in a copy of signoff's
+configuration with the afe's layout and wire resistance, and writes the after columns into
+``build/studies/extraction/counts.md``. The before columns are the same extraction and count,
+run on the layout of the commit before the change.
+
+The figures moved by less than 0.2 % of gain and FWHM, and the input device's not at all:
+
+.. list-table:: Figures on the rc-extracted cells before and after the change, KLU, one
+   ``signoff sim`` run each
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - csa gain_mv_fc
+     - 1.14888, 1.14815
+     - 1.0353, 1.0345
+     - 1.285, 1.284
+   * - csa decay_us
+     - 2.08725, 2.08748
+     - 2.7028, 2.7031
+     - 1.5675, 1.5676
+   * - shaper gain
+     - 3.0154, 3.0126
+     - 2.9186, 2.9164
+     - 3.0967, 3.0932
+   * - shaper fwhm_ns
+     - 469.53, 470.13
+     - 578.14, 578.74
+     - 368.96, 369.55
+   * - shaper enc_e
+     - 313.99, 313.94
+     - 337.08, 337.07
+     - 281.36, 281.25
+   * - afe pulse gain_mv_fc, code 1 (1,000-step deck)
+     - 3.4918, 3.4863
+     - 2.9508, 2.9471
+     - no value after (see below)
+   * - afe pulse fwhm_ns, code 1 (1,000-step deck)
+     - 493.06, 493.88
+     - 675.44, 676.29
+     - no value after (see below)
+   * - afe pulse gain_mv_fc, code 0 and 3
+     - not run before the change
+     - 1.9073 and 3.5069, 1.9032 and 3.5035
+     - no value after
+   * - afe pulse fwhm_ns, code 0 and 3
+     - not run before the change
+     - 369.18 and 1044.7, 369.77 and 1045.7
+     - no value after
+   * - input gm_ms, cgg_pf
+     - 2.2043, 1.0696 in both
+     - 1.9363, 1.0316 in both
+     - 2.6657, 1.128 in both
+
+On the extracted afe after the change, ff_cold gives no pulse figure at any code: its operating
+point overflows ("out of range for ^") in the kit's xhigh_po expression. That is the operating
+point's fault that the next repair of the benches takes up, and it stays listed there. No run
+before the change at ff_cold is recorded.
+
+Time of the afe pulse bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table:: The pulse bench on the rc-extracted afe at tt, code 1, KLU, one core
+   :header-rows: 1
+
+   * - Layout and deck
+     - CPU time
+     - Time points
+     - Figures
+   * - before the change, 1,000 steps of 6 ns
+     - 339.2 s
+     - about 1,000
+     - 3.4918 mV/fC, 493.06 ns
+   * - after the change, the same deck
+     - 129.1 s, of which 100.2 s the transient (0.099 s a point) and about 22 s the operating
+       point
+     - 1,014
+     - 3.4863 mV/fC, 493.88 ns
+   * - after the change, 250 steps to 0.6 us times (code + 2)
+     - 41.6 s, of which 20.9 s the transient (0.080 s a point), 17.8 s the operating point and
+       about 4 s reading the netlist
+     - 263
+     - 3.4868 mV/fC, 493.81 ns
+
+``make extraction-pulse`` makes the last row: ``signoff sim`` of the pulse bench on the
+rc-extracted afe at tt on one core (codes 1, 0 and 3: 3.4868, 2.2973 and 4.1028 mV/fC, 493.81,
+268.07 and 772.12 ns, 136 CPU s for the three with the extraction), then the code-1 deck once
+more by ngspice on one core with signoff's ``.spiceinit`` and ``rusage``, which must read the
+same gain. It writes ``build/studies/extraction-pulse/pulse.md``. The first two rows are the same
+runs made by hand in a scratch copy of the configuration before that target was written. The
+pulse bench is under the target of 90 CPU seconds, and its transient under 0.09 s a point. A
+run's fixed cost, about 22 s of netlist and operating point, now weighs about as much as its
+time points.
+
+Estimate of the sky130 set on the extracted afe
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From the pulse run alone, a run on the extracted afe costs about 22 CPU seconds plus 0.080 s a
+time point. The set in Time points is 93 runs (42 pulse, 3 inl, 6 noise, 6 wake, 33 supply and
+3 psrr) with 36,333 points, about 2,000 s of fixed cost and 2,900 s of points, so 4,900 CPU
+seconds in all: about 10 minutes on 8 cores, inside the plan's 15-minute share.
+
+Three more benches were run once on the extracted afe at tt, on one core, in a copy of the
+configuration with the afe's layout, and two of them do not fit that estimate:
+
+.. list-table:: Other benches on the rc-extracted afe at tt, one core
+   :header-rows: 1
+
+   * - Bench
+     - CPU time
+     - What it spent
+     - Outcome
+   * - wake
+     - 452 s
+     - 138 s in the two operating points, whose gmin and source stepping failed before
+       ngspice's transient operating point; 312 s in the transient, 2,756 points and 411
+       rejected in 8,626 iterations (0.113 s a point)
+     - the operating point with ``pd`` low stopped on the xhigh_po overflow, and ``out`` was
+       still 7.6 mV from its baseline at the pulse, so no wake figure
+   * - supply
+     - 63 s, with the extraction
+     - two operating points
+     - 225.33 uA, 10.436 nA
+   * - noise, its transient by hand
+     - 273 s
+     - 263 points under KLU with the noisy copies of the resistor models, at a pivot tolerance of
+       0.5 (48 s with the kit's own models)
+     - 3.4867 mV/fC
+   * - noise, its ``.noise`` by hand
+     - 902 s
+     - the operating point again under Sparse, which ``.noise`` needs (668 iterations, 800 s of
+       factorisation), and 101 frequencies
+     - 0.3692 mV at ``out``, so about 661 e with the transient's gain
+
+The noise bench was first run with ``signoff sim`` and stopped on a ``.nodeset`` of a net that
+the flat extracted afe names otherwise, and then at its first time step (see Solvers). After both
+were mended, its two parts were run by hand on one core from the same run folder, the transient
+alone and the operating point with ``.noise`` alone, so the 661 e is a reading of those two
+runs, not a signoff figure.
+
+A pulse run takes about two Newton iterations a point and the wake run three, with its Gear
+steps at a reltol of 1e-4, its rejected steps and the latches switching. Counted with these
+runs, the set needs about 13,500 CPU seconds: 7,000 for the six noise runs, 2,700 for the six
+wake runs and 3,800 for the rest. That is about 28 minutes on 8 cores, against the plan's
+15-minute share, so the sky130 set does not yet fit. Most of the excess is the noise bench's
+second operating point under Sparse. Nodesets on every net, which the next repair (one true
+operating point) is to bring, may cut its iterations, but that was not run. The wake bench's
+figure is lost to its operating point here, and 138 s of its time went into it. The step counts
+are not the excess: the pulse, supply, inl and psrr runs take about 3,800 s together.
+
+Solvers
+-------
+
+Both configurations set ``[spice] options = "klu"``. Two analyses need more than that line:
+
+- ``.noise`` does not run with KLU in ngspice, so the decks that run it (``noise.sp``,
+  ``shaper.sp``) switch to Sparse with ``option sparse`` just before it.
+- The extracted shaper failed its first time step under KLU with the default pivot tolerance, at
+  a node of ``vdd``, where Sparse ran from the same operating point. The shaper deck sets
+  ``option pivrel=0.5`` before its transient, and then both solvers give the same figures.
+- The noise deck on the extracted afe at tt failed its first time step under KLU in the same way
+  (at 4.6 ps), with the noisy copies of the resistor models in. The same transient with the
+  kit's own models ran (3.4867 mV/fC). The noise deck now also sets ``option pivrel=0.5``
+  before its transient, and reads 3.4867 mV/fC with the noisy copies. It sets the default
+  tolerance back for ``.noise``. On the afe schematic its figures at the three corners did not
+  change (629.50, 726.37 and 524.76 e at 10 pF, 3102.6, 3469.9 and 2650.8 e at 100 pF, with
+  ``signoff sim`` before and after).
+
+``make solver-study`` runs each bench once at tt under KLU and once under Sparse with ``signoff
+sim``: the input, csa and shaper benches on their rc-extracted cells, which are small enough for
+Sparse now, and the channel's benches on the afe schematic. It writes its logs into
+``build/studies/solvers``. One run, on two cores beside other runs:
+
+.. list-table:: Each bench at tt under KLU and under Sparse, CPU time of ``signoff sim``
+   :header-rows: 1
+
+   * - Bench
+     - Cell
+     - Figures, the same under both
+     - KLU
+     - Sparse
+   * - input
+     - rc-extracted csa_input
+     - gm 2.2043 mS, Cgg 1.0696 pF
+     - 1.9 s
+     - 1.9 s
+   * - csa
+     - rc-extracted csa
+     - 1.1482 mV/fC, 2.0875 us
+     - 17.1 s
+     - 60.7 s
+   * - shaper
+     - rc-extracted shaper
+     - 3.0126, 470.13 ns, 313.94 e
+     - 33.2 s
+     - 48.5 s
+   * - supply
+     - afe schematic
+     - 226.74 uA, 1.2486 V, 10.114 nA
+     - 3.7 s
+     - 10.9 s
+   * - pulse
+     - afe schematic
+     - codes 1, 0 and 3: 3.7761, 2.504 and 4.4207 mV/fC, 455.22, 246.31 and 715.82 ns
+     - 27.3 s
+     - 28.4 s
+   * - inl
+     - afe schematic
+     - 0.26659 %
+     - 92.3 s
+     - 86.6 s
+   * - noise
+     - afe schematic
+     - 629.5 e at 10 pF, 3102.6 e at 100 pF
+     - 123.8 s
+     - 66.1 s
+   * - psrr
+     - afe schematic
+     - -35.107 dB
+     - 6.0 s
+     - 6.3 s
+   * - wake
+     - afe schematic
+     - not the same: see below
+     - 58.5 s
+     - 88.6 s
+
+The wake bench reads wake_us 3.8524 under KLU and 3.8259 under Sparse, residual_mv 0.1886 and
+0.1703, and drift_mv_us -0.215 and -0.222; gain_mv_fc is 3.8241 under both. The two wake times
+differ by about half of the deck's 50 ns step. The release of the reset comes from a latch in
+the bias cell, and the step at which it flips depends on the last digits of each Newton solve,
+so the wake row is read at a resolution of one step under either solver. The figures in CI are
+KLU's.
+
+The earlier records on the layout before the change: the csa bench on the rc-extracted csa took
+14 min 54 s of CPU under Sparse and 93 s under KLU with the same gain and decay to six digits, and
+the afe pulse bench about 3.3 hours under Sparse, estimated from 158 iterations, against 337 s
+under KLU. One KLU run, of the afe extracted with capacitance only, stopped at its first time
+point where Sparse completed; neither configuration extracts with capacitance only, and that
+run was not made again. No record under KLU and Sparse was made on the extracted afe, where
+Sparse takes hours.
+
+CI time
+-------
+
+``.ci/run`` was timed on a clean clone of this change with an empty HOME, once on 6 cores (as
+the plan's earlier figure of 45 min 40 s) and once on 2, each pinned to its cores with
+``taskset`` while other runs used the rest of the machine. The time of a step is from its first
+line of output to the next step's.
+
+.. list-table:: CI time per step, clean clone, empty HOME
+   :header-rows: 1
+
+   * - Step
+     - 6 cores
+     - 2 cores
+     - Plan's budget (8 cores)
+   * - install into .venv, every view, both kits' gm/ID tables and sizing records
+     - 2 min 9 s
+     - 3 min 10 s
+     - 3 min
+   * - unit tests (855 passed, 65 listed misses), pytest-xdist on every core
+     - 1 min 32 s
+     - 3 min 7 s
+     - 4 min
+   * - the reference study's quick case
+     - 3 s
+     - 3 s
+     -
+   * - signoff afe_sky130: drc, lvs, pex, the faults and the benches on the extracted cells
+       (input, csa, shaper) and on the afe schematic (wake, supply, noise)
+     - 3 min 31 s
+     - 7 min 19 s
+     - 3 min for drc, lvs and pex, 15 min for the extracted afe's runs
+   * - signoff afe_sg13g2 (its rebuilt tables only)
+     - under 1 s
+     - under 1 s
+     - 15 min
+   * - the agreement check, both kits
+     - 2 min 21 s
+     - 1 min 47 s
+     -
+   * - in all
+     - 9 min 36 s
+     - 15 min 27 s
+     - 40 min
+
 Wake bench
 ----------
 
@@ -282,6 +642,13 @@ bias cell's high_po is a model resistor, which ngspice makes noisy as it is. The
 and steps, from the operating point with ``pd`` low, then runs ``.noise`` at ``out`` against the
 injection source. Its result is to be compared once with hand calculations of 4kT/R for Rf,
 R_int and the degeneration resistor, on the extracted afe.
+
+signoff rewrites a deck's probes of inner nets, such as ``v(xdut.xshaper.vg)``, for an
+extracted netlist, but a command bench writes its own deck. Magic's extracted afe is flat and
+names that net ``xshaper_vg``, so on the extracted afe the first noise run stopped on a
+``.nodeset`` syntax error. ``eupyx/command_bench.py`` now keeps a probe whose first instance is
+in the cell under test and otherwise takes the flat name, which must be a net of that cell, or
+the run fails with the probe's name.
 
 Input bench on SG13G2
 ---------------------

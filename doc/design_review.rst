@@ -224,8 +224,9 @@ of the plan (numbered as in its order of work), and until then the matching rows
        budgeted in time points.
      - the CI time table and the pulse bench's CPU time on the extracted afe
        (``doc/benches.rst``)
-     - KLU in both configurations; the afe extracts to 23,154 resistors and its 1,000-step
-       pulse takes 129 CPU s (0.099 s a point); extracted afe benches in step 7
+     - KLU in both configurations; the afe extracts to 23,167 resistors and its pulse bench
+       takes 41.6 CPU s at tt (263 points, 0.080 s a point in the transient); extracted afe
+       benches in step 7
    * - 32
      - The decks need about 23,000 time points a corner, and three corners with 30 samples make
        about 99,000, or 33,400 CPU seconds at 0.337 s a point, against 7,200 for a 15-minute

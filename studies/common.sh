@@ -5,6 +5,27 @@ fail() {
     exit 1
 }
 
+# start_study FOLDER: signoff and the built views checked, FOLDER emptied and the project's root
+# ($root) entered
+start_study() {
+    command -v signoff > /dev/null || fail "signoff is not on PATH"
+    [[ -f "$root/build/sky130/gds/afe.gds" ]] || fail "the views are not built; run make views"
+    rm -rf "$1"
+    mkdir -p "$1"
+    cd "$root"
+}
+
+# laid_out_config NAME FILE: signoff's own configuration under NAME, with the afe's layout and
+# wire resistance; run from the project's root
+laid_out_config() {
+    [[ -f signoff/afe_sky130.toml ]] || fail "signoff/afe_sky130.toml is not in $(pwd)"
+    {
+        echo "name = \"$1\""
+        sed -e '/^name = "afe"$/,/^$/s/^layout = ""$/parasitics = "rc"/' signoff/afe_sky130.toml
+    } > "$2"
+    ! grep -q 'layout = ""' "$2" || fail "the afe's layout is still left out of $2"
+}
+
 # the last 'name = value' line of the run in a folder
 value() {
     local found

@@ -8,21 +8,11 @@ set -euo pipefail
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 build="$root/build/studies/extraction-pulse"
 source "$root/studies/common.sh"
-command -v signoff > /dev/null || fail "signoff is not on PATH"
-[[ -f "$root/build/sky130/gds/afe.gds" ]] || fail "the views are not built; run make views"
+start_study "$build"
 
-rm -rf "$build"
-mkdir -p "$build"
-cd "$root"
-
-# signoff's own configuration with the afe's layout and wire resistance, and the pulse bench that it
-# does not list yet
+# the afe laid out, and the pulse bench that signoff's configuration does not list yet
 config="$build/pulse.toml"
-{
-    echo 'name = "extraction_pulse"'
-    sed -e '/^name = "afe"$/,/^$/s/^layout = ""$/parasitics = "rc"/' signoff/afe_sky130.toml
-} > "$config"
-grep -q 'layout = ""' "$config" && fail "the afe's layout is still left out of $config"
+laid_out_config extraction_pulse "$config"
 grep -q '^name = "pulse"' "$config" || printf '\n[[bench]]\nname = "pulse"\ndeck = "benches/pulse.sp"\n' >> "$config"
 
 # the pulse deck prints no fwhm_untrimmed_ns yet (signoff/pending), so signoff sim exits 1; the

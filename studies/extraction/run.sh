@@ -7,20 +7,10 @@ set -euo pipefail
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 build="$root/build/studies/extraction"
 source "$root/studies/common.sh"
-command -v signoff > /dev/null || fail "signoff is not on PATH"
-[[ -f "$root/build/sky130/gds/afe.gds" ]] || fail "the views are not built; run make views"
+start_study "$build"
 
-rm -rf "$build"
-mkdir -p "$build"
-cd "$root"
-
-# signoff's own configuration, with the afe's layout and wire resistance in every cell
 config="$build/extraction.toml"
-{
-    echo 'name = "extraction"'
-    sed -e '/^name = "afe"$/,/^$/s/^layout = ""$/parasitics = "rc"/' signoff/afe_sky130.toml
-} > "$config"
-grep -q 'layout = ""' "$config" && fail "the afe's layout is still left out of $config"
+laid_out_config extraction "$config"
 
 cells=(csa_input csa_feedback csa shaper bias afe)
 signoff extract "build/studies/extraction/extraction.toml" "${cells[@]}" > "$build/extract.log" 2>&1 \

@@ -7,15 +7,10 @@ set -euo pipefail
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 build="$root/build/studies/solvers"
 source "$root/studies/common.sh"
-command -v signoff > /dev/null || fail "signoff is not on PATH"
-[[ -f "$root/build/sky130/gds/afe.gds" ]] || fail "the views are not built; run make views"
+start_study "$build"
 
 extracted=(input csa shaper)
 schematic=(supply wake noise pulse inl psrr)
-
-rm -rf "$build"
-mkdir -p "$build"
-cd "$root"
 
 # one configuration per solver, signoff's own with its name and options changed and the channel's
 # benches that it does not list yet
