@@ -335,11 +335,11 @@ The figures moved by less than 0.2 % of gain and FWHM, and the input device's no
      - 675.44, 676.29
      - no value after (see below)
    * - afe pulse gain_mv_fc, code 0 and 3
-     - not run before the change
+     - not recorded before the change
      - 1.9073 and 3.5069, 1.9032 and 3.5035
      - no value after
    * - afe pulse fwhm_ns, code 0 and 3
-     - not run before the change
+     - not recorded before the change
      - 369.18 and 1044.7, 369.77 and 1045.7
      - no value after
    * - input gm_ms, cgg_pf
