@@ -382,10 +382,10 @@ rc-extracted afe at tt on one core (codes 1, 0 and 3: 3.4868, 2.2973 and 4.1028 
 268.07 and 772.12 ns, 136 CPU s for the three with the extraction), then the code-1 deck once
 more by ngspice on one core with signoff's ``.spiceinit`` and ``rusage``, which must read the
 same gain. It writes ``build/studies/extraction-pulse/pulse.md``. The first two rows are the same
-runs made by hand in a scratch copy of the configuration before that target was written. The
-pulse bench is under the target of 90 CPU seconds, and its transient under 0.09 s a point. A
-run's fixed cost, about 22 s of netlist and operating point, now weighs about as much as its
-time points.
+runs, made with ``signoff sim`` in a scratch copy of the configuration before that target was
+written. The pulse bench is under the target of 90 CPU seconds, and its transient under 0.09 s a
+point. A run's fixed cost, about 22 s of netlist and operating point, now weighs about as much as
+its time points.
 
 Estimate of the sky130 set on the extracted afe
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -416,22 +416,23 @@ configuration with the afe's layout, and two of them do not fit that estimate:
      - 63 s, with the extraction
      - two operating points
      - 225.33 uA, 10.436 nA
-   * - noise, its transient by hand
+   * - noise, its transient alone
      - 273 s
      - 263 points under KLU with the noisy copies of the resistor models, at a pivot tolerance of
        0.5 (48 s with the kit's own models)
      - 3.4867 mV/fC
-   * - noise, its ``.noise`` by hand
+   * - noise, its ``.noise`` alone
      - 902 s
      - the operating point again under Sparse, which ``.noise`` needs (668 iterations, 800 s of
        factorisation), and 101 frequencies
      - 0.3692 mV at ``out``, so about 661 e with the transient's gain
 
-The noise bench was first run with ``signoff sim`` and stopped on a ``.nodeset`` of a net that
-the flat extracted afe names otherwise, and then at its first time step (see Solvers). After both
-were mended, its two parts were run by hand on one core from the same run folder, the transient
-alone and the operating point with ``.noise`` alone, so the 661 e is a reading of those two
-runs, not a signoff figure.
+The noise bench's first ``signoff sim`` run stopped on a ``.nodeset`` of a net that the flat
+extracted afe names otherwise, and its second at its first time step (see Solvers). Its two parts
+were then run directly by ngspice on one core from that run folder: the transient alone, with
+the pivot tolerance that mends it, and the operating point with ``.noise`` alone. The 661 e is a
+reading of those two runs, not a signoff figure, and the noise bench has not yet run whole on
+the extracted afe.
 
 A pulse run takes about two Newton iterations a point and the wake run three, with its Gear
 steps at a reltol of 1e-4, its rejected steps and the latches switching. Counted with these
@@ -522,10 +523,8 @@ Sparse now, and the channel's benches on the afe schematic. It writes its logs i
 
 The wake bench reads wake_us 3.8524 under KLU and 3.8259 under Sparse, residual_mv 0.1886 and
 0.1703, and drift_mv_us -0.215 and -0.222; gain_mv_fc is 3.8241 under both. The two wake times
-differ by about half of the deck's 50 ns step. The release of the reset comes from a latch in
-the bias cell, and the step at which it flips depends on the last digits of each Newton solve,
-so the wake row is read at a resolution of one step under either solver. The figures in CI are
-KLU's.
+differ by about half of the deck's 50 ns step, so the wake row holds to about one step between
+the solvers. Why the two solvers part there was not traced. The figures in CI are KLU's.
 
 The earlier records on the layout before the change: the csa bench on the rc-extracted csa took
 14 min 54 s of CPU under Sparse and 93 s under KLU with the same gain and decay to six digits, and
@@ -538,47 +537,63 @@ Sparse takes hours.
 CI time
 -------
 
-``.ci/run`` was timed on a clean clone of this change with an empty HOME, once on 6 cores (as
-the plan's earlier figure of 45 min 40 s) and once on 2, each pinned to its cores with
-``taskset`` while other runs used the rest of the machine. The time of a step is from its first
-line of output to the next step's.
+``.ci/run`` was timed on clean clones of this change with an empty HOME: on 8 cores (commit
+ec790d3, the machine otherwise idle), and on 6 cores, as the plan's earlier figure of 45 min
+40 s, and on 2 (both commit 4b1c320, before the command bench's tests, each pinned to its cores
+with ``taskset`` while other runs used the rest of the machine). The time of a step is from its
+first line of output to the next step's.
 
 .. list-table:: CI time per step, clean clone, empty HOME
    :header-rows: 1
 
    * - Step
+     - 8 cores
      - 6 cores
      - 2 cores
      - Plan's budget (8 cores)
    * - install into .venv, every view, both kits' gm/ID tables and sizing records
+     - 2 min 27 s
      - 2 min 9 s
      - 3 min 10 s
      - 3 min
-   * - unit tests (855 passed, 65 listed misses), pytest-xdist on every core
+   * - unit tests with pytest-xdist on every core (863 passed and 65 listed misses on 8 cores,
+       855 and 65 on 6 and 2)
+     - 1 min 36 s
      - 1 min 32 s
      - 3 min 7 s
      - 4 min
    * - the reference study's quick case
      - 3 s
      - 3 s
+     - 3 s
      -
    * - signoff afe_sky130: drc, lvs, pex, the faults and the benches on the extracted cells
        (input, csa, shaper) and on the afe schematic (wake, supply, noise)
+     - 2 min 43 s
      - 3 min 31 s
      - 7 min 19 s
      - 3 min for drc, lvs and pex, 15 min for the extracted afe's runs
    * - signoff afe_sg13g2 (its rebuilt tables only)
      - under 1 s
      - under 1 s
+     - under 1 s
      - 15 min
    * - the agreement check, both kits
+     - 1 min 48 s
      - 2 min 21 s
      - 1 min 47 s
      -
    * - in all
+     - 8 min 38 s
      - 9 min 36 s
      - 15 min 27 s
      - 40 min
+
+On 8 cores signoff's own check times were 9 s for drc, 4 s for lvs, 25 s for pex, 154 s for the
+benches and 9 s for the faults, partly in parallel. The extracted afe's set (Estimate of the
+sky130 set on the extracted afe) would add about 28 minutes on 8 cores as the benches stand,
+over its 15-minute share. With today's 8 min 38 s that makes about 37 minutes before SG13G2
+joins, against 40 for both kits.
 
 Wake bench
 ----------

@@ -224,7 +224,7 @@ of the plan (numbered as in its order of work), and until then the matching rows
        budgeted in time points.
      - the CI time table and the pulse bench's CPU time on the extracted afe
        (``doc/benches.rst``)
-     - KLU in both configurations; the afe extracts to 23,167 resistors and its pulse bench
+     - KLU in both configurations; the afe extracts to about 23,200 resistors and its pulse bench
        takes 41.6 CPU s at tt (263 points, 0.080 s a point in the transient); extracted afe
        benches in step 7
    * - 32
@@ -236,7 +236,8 @@ of the plan (numbered as in its order of work), and until then the matching rows
        0.09 CPU s a point, the trim from an operating point and one AC sweep, and step 9a
        before step 7.
      - the time points per bench and the CI time table in ``doc/benches.rst``
-     - the set counts 36,333 points on the schematic; trim in step 13
+     - the set counts 36,333 points on the schematic, but with the wake and noise runs measured
+       on the extracted afe it needs about 28 minutes on 8 cores, so not met; trim in step 13
 
 On the model side, the sizing's ENC model (``eupyx/sizing/model.py``, ``doc/sizing.rst``) now
 covers four of these cases. The figures are the sky130 record's at tt unless named.
