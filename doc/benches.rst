@@ -381,7 +381,12 @@ Time of the afe pulse bench
 rc-extracted afe at tt on one core (codes 1, 0 and 3: 3.4868, 2.2973 and 4.1028 mV/fC, 493.81,
 268.07 and 772.12 ns, 136 CPU s for the three with the extraction), then the code-1 deck once
 more by ngspice on one core with signoff's ``.spiceinit`` and ``rusage``, which must read the
-same gain. It writes ``build/studies/extraction-pulse/pulse.md``. The first two rows are the same
+same gain. It writes ``build/studies/extraction-pulse/pulse.md``, and it fails when a code's run
+printed no figure. In its first run every code gave figures. In the two later runs code 3 gave
+none, because its operating point overflowed in the kit's xhigh_po expression ("out of range for
+^"), while codes 1 and 0 read the same figures and code 1 took 43.6 CPU s. Magic's extraction
+differs slightly from run to run (see above), which may be what tips code 3. This is the
+operating point's fault that the next repair takes up. The first two rows are the same
 runs, made with ``signoff sim`` in a scratch copy of the configuration before that target was
 written. The pulse bench is under the target of 90 CPU seconds, and its transient under 0.09 s a
 point. A run's fixed cost, about 22 s of netlist and operating point, now weighs about as much as

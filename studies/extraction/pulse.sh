@@ -20,8 +20,12 @@ grep -q '^name = "pulse"' "$config" || printf '\n[[bench]]\nname = "pulse"\ndeck
 status=0
 /usr/bin/time -f "time: cpu %U s, wall %e s" signoff sim "build/studies/extraction-pulse/pulse.toml" pulse \
     --corner tt --samples 0 -j 1 --out "$build/signoff" > "$build/sim.log" 2>&1 || status=$?
-for code in "" " code=0" " code=3"; do
-    grep -qE "^pulse tt$code: " "$build/sim.log" || fail "no figures for pulse tt$code; see $build/sim.log"
+# a voided run prints its error on the same line, so a record needs a figure; code 1 is timed
+# below, and a voided code 0 or 3 is written into the notes and fails the study at its end
+grep -qE "^pulse tt: [a-z_0-9]+=" "$build/sim.log" || fail "no figures for pulse tt; see $build/sim.log"
+voided=()
+for code in " code=0" " code=3"; do
+    grep -qE "^pulse tt$code: [a-z_0-9]+=" "$build/sim.log" || voided+=("pulse tt$code")
 done
 grep -q "Schematic of afe" "$build/sim.log" && fail "signoff ran the afe's schematic; see $build/sim.log"
 
@@ -43,6 +47,14 @@ timed_gain=$(grep -E '^gain_mv_fc += ' "$folder/timed.log" | awk '{print $3}')
 awk -v a="$signoff_gain" -v b="$timed_gain" 'BEGIN { exit !(a > 0 && (a - b) / a < 1e-4 && (b - a) / a < 1e-4) }' \
     || fail "the timed run read $timed_gain mV/fC against signoff's $signoff_gain"
 
+# ngspice's rusage lines that the notes quote
+usage="Netlist loading time|Subckt and Param expansion time|Netlist parsing time|Total iterations"
+usage+="|Transient iterations =|Transient timepoints|Accepted timepoints|Rejected timepoints"
+usage+="|Total analysis time|Transient analysis time|Matrix load time|Matrix factor time"
+for line in "Total analysis time" "Transient analysis time" "Transient timepoints"; do
+    grep -q "^$line" "$folder/timed.log" || fail "ngspice printed no '$line'; see $folder/timed.log"
+done
+
 {
     echo "# The pulse bench on the rc-extracted afe at tt"
     echo
@@ -54,6 +66,7 @@ awk -v a="$signoff_gain" -v b="$timed_gain" 'BEGIN { exit !(a > 0 && (a - b) / a
     echo "The code-1 deck once more by ngspice on one core:"
     echo
     grep -E '^(gain_mv_fc|fwhm_ns|points) += ' "$folder/timed.log" | sed 's/^/    /'
-    grep -iE '^(total analysis time|transient time|transient timepoints|accepted timepoints|rejected timepoints|transient iterations|load time|matrix reordering|l-u decomposition|matrix solve)' "$folder/timed.log" | sed 's/^/    /'
+    grep -E "^(${usage})" "$folder/timed.log" | sed 's/^/    /'
     echo "    $(grep '^time:' "$folder/timed.log")"
 } | tee "$build/pulse.md"
+(( ${#voided[@]} == 0 )) || fail "no figures for ${voided[*]}; see $build/sim.log"

@@ -32,8 +32,11 @@ run() {
     local status=0
     /usr/bin/time -f "time: cpu %U s, wall %e s" signoff sim "build/studies/solvers/$solver.toml" "$bench" \
         --corner tt --samples 0 "$@" > "$log" 2>&1 || status=$?
-    # the figures are the record; a run that printed none failed
+    # the figures are the record; a voided run prints its error on the same line, so each line
+    # needs a figure
     grep -qE "^$bench tt" "$log" || fail "signoff sim of $bench under $solver printed no figures; see $log"
+    grep -E "^$bench tt" "$log" | grep -vqE "^$bench tt[^:]*: [a-z_0-9]+=" \
+        && fail "signoff sim of $bench under $solver voided a run; see $log"
     grep -E "^$bench tt" "$log" | sed "s/^/$solver $bench: /"
     # a row the deck does not print yet (signoff/pending) makes signoff sim exit 1; say so
     if (( status != 0 )); then
