@@ -97,6 +97,16 @@ clean:
 wake-study: views
 	bash studies/wake/run.sh
 
+# the wake bench on the rc-extracted afe at ff, 1.98 V, 85 C, nominal and over mismatch, outside CI
+.PHONY: wake-extracted
+wake-extracted: views
+	bash studies/wake/extracted.sh
+
+# the wake bench on the afe schematic at ff, 1.98 V, 85 C over mismatch samples, outside CI
+.PHONY: wake-mismatch
+wake-mismatch: views
+	bash studies/wake/mismatch.sh
+
 # the bias cell started from either rail at the locked corners and the crossings, outside CI
 .PHONY: startup-study
 startup-study: views

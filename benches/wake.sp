@@ -27,9 +27,11 @@ Cload out 0 2p
 .nodeset v(xdut.xshaper.vg)={vdd * 25 / 36} v(out)={vdd * 25 / 36}
 * the phase latches hold either state at DC; a wake leaves them set
 .nodeset v(xdut.xbias.done1)={vdd} v(xdut.xbias.done2)={vdd}
-* Trapezoidal integration rings on the bias cell's short resistor strings at this step, and
-* the hot corners stall at the release of pd without the tighter tolerance and gmin.
-.option method=gear reltol=1e-4 gmin=1e-13
+* Trapezoidal integration rings on the bias cell's short resistor strings, and the hot corners
+* stall at the release of pd without the small gmin. At reltol 1e-4 a step of 50 or 100 ns let
+* the phase latches flip with their set inputs low at ff, 1.98 V, 85 C and at ff_cold, releasing
+* both resets about 0.5 us after pd; at 1e-5 the figures agree with a 10 ns step.
+.option method=gear reltol=1e-5 gmin=1e-13
 
 .control
 * the final baseline: the operating point with pd low
@@ -38,9 +40,7 @@ let base_op = v(out)
 let vref_op = v(xdut.vref)
 set base = $&base_op
 set vref_final = $&vref_op
-* 2,000 steps of 50 ns. At 100 ns the ff_cold run released both resets together 0.57 us after
-* pd and read a wake of 63 us, so keep this step.
-tran 50n 100u 0 50n
+tran 100n 100u 0 100n
 let half = vdd / 2
 
 * the pulse after the wake

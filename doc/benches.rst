@@ -127,9 +127,9 @@ of the window, because its peak could then lie beyond it.
      - 2,184
      - 30,690
    * - wake
-     - 6: three corners, the removed reset switch at three corners
-     - about 2,830
-     - 16,980
+     - 8: three corners, two at ff, 1.98 V, 85 C, the removed reset switch at three corners
+     - 3,342
+     - 26,736
      - 16,980
    * - supply
      - 33: three corners, 30 samples at tt
@@ -149,11 +149,15 @@ of the window, because its peak could then lie beyond it.
    * - total
      -
      -
-     - 36,333, against 60,000
+     - 46,089, against 60,000
      - 106,047
 
 The points per run are the data rows of one run at tt, ss_hot and ff_cold, and the largest is
-taken. The extracted netlist and the faulted cells can add a few points at fast edges. The trim
+taken. The wake deck has since gone to reltol 1e-5 with a 100 ns step limit (see Wake bench), and
+two runs at ff, 1.98 V, 85 C have joined it. Its row gives the accepted points of ``signoff run``'s
+decks on the afe schematic of this commit, run again by ngspice with ngspice's count: 3,036 at tt,
+2,894 at ss_hot, 3,172 at ff_cold and 2,896 and 3,342 at ff, 1.98 V, 85 C after the long and the
+1 us power-down, with 815 to 1,061 steps rejected besides. The extracted netlist and the faulted cells can add a few points at fast edges. The trim
 and the untrimmed width are not yet in the decks and are not counted.
 
 The figures below were measured with ``signoff sim`` on the afe schematic, and each cell gives
@@ -396,9 +400,10 @@ Estimate of the sky130 set on the extracted afe
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 From the pulse run alone, a run on the extracted afe costs about 22 CPU seconds plus 0.080 s a
-time point. The set in Time points is 93 runs (42 pulse, 3 inl, 6 noise, 6 wake, 33 supply and
-3 psrr) with 36,333 points, about 2,000 s of fixed cost and 2,900 s of points, so 4,900 CPU
-seconds in all: about 10 minutes on 8 cores, inside the plan's 15-minute share.
+time point. Before the wake deck's change the set in Time points was 93 runs (42 pulse, 3 inl,
+6 noise, 6 wake, 33 supply and 3 psrr) with 36,333 points, about 2,000 s of fixed cost and
+2,900 s of points, so 4,900 CPU seconds in all: about 10 minutes on 8 cores, inside the plan's
+15-minute share. This estimate was not made again for the 46,089 points of today's set.
 
 Three more benches were run once on the extracted afe at tt, on one core, in a copy of the
 configuration with the afe's layout, and two of them do not fit that estimate:
@@ -528,8 +533,8 @@ Sparse now, and the channel's benches on the afe schematic. It writes its logs i
 
 The wake bench reads wake_us 3.8524 under KLU and 3.8259 under Sparse, residual_mv 0.1886 and
 0.1703, and drift_mv_us -0.215 and -0.222; gain_mv_fc is 3.8241 under both. The two wake times
-differ by about half of the deck's 50 ns step, so the wake row holds to about one step between
-the solvers. Why the two solvers part there was not traced. The figures in CI are KLU's.
+differ by about half of the 50 ns step that the deck had then, so the wake row holds to about one
+step between the solvers. Why the two solvers part there was not traced. The figures in CI are KLU's.
 
 The earlier records on the layout before the change: the csa bench on the rc-extracted csa took
 14 min 54 s of CPU under Sparse and 93 s under KLU with the same gain and decay to six digits, and
@@ -618,21 +623,26 @@ same way. The wake bench must therefore follow three rules:
 
 The final baseline is the operating point with ``pd`` low in the same deck, taken before the
 transient, never the end of the run (design review case 20): ``vref`` settles through a 1 kHz
-filter, and a baseline taken at 100 us would hide an error left on it. The transient starts from
-the operating point with ``pd`` high. Besides wake_us the bench prints release_us and coarse_us
+filter, and a baseline taken at 100 us would hide an error left on it. With ``tdown`` at 0, its
+default, the transient starts from the operating point with ``pd`` high, a power-down long enough
+for every node to settle. With ``tdown`` above 0 the chip starts active, from the operating point
+with ``pd`` low, and ``pd`` is high for ``tdown`` (5 ns edges) before the release. Every release
+figure counts from the falling edge of ``pd``. Besides wake_us the bench prints release_us and coarse_us
 (the two resets), residual_mv (the step of ``csa_out`` from 0.1 us before the release to 0.3 us
 after it), drift_mv_us (its slope from 0.5 to 1.5 us after it), vref_error_mv (``vref`` at the
 release less its final value), gain_mv_fc (the 20 fC pulse at 90 us) and wake_ua (the supply
 current averaged from the release of ``pd`` to the release, the cost of a wake). Two nodesets help
 the operating points: the shaper's ``vg`` and ``out`` at 25/36 of vdd, and the bias cell's phase
-latches set, the state a wake leaves them in.
+latches set, the state a wake leaves them in. When the fine reset is still closed as the pulse
+comes, the deck says so and prints gain_mv_fc alone, so that a channel left in reset reads as a
+pulse far under the gain window rather than as a voided run.
 
-The run is 2,000 steps of 50 ns with Gear's method (``doc/bias.rst``). A coarser step is not safe.
-At 100 ns (1,000 steps) tt and ss_hot moved by about 0.003 us, but the ff_cold run released both
-resets together 0.57 us after ``pd`` and read a wake of 63 us, with ``out`` 386 mV from its
-baseline at 5 us. At 40 and 75 ns ff_cold read 3.23 and 3.26 us. A pwl's breakpoints do not hold
-the step down between them, so a finer step only for the first microseconds is not possible with
-one fixed tmax.
+The run is 100 us with a 100 ns step limit, Gear's method and reltol 1e-5. At reltol 1e-4 the
+phase latches could flip within one accepted step with their set inputs low and release both
+resets about 0.5 us after ``pd``: at ff_cold with a 100 ns limit, and at ff, 1.98 V, 85 C with a
+50 ns limit once the comparators had their PMOS stages. At 1e-5 with a 100 ns limit that run
+agrees with a 10 ns limit at 1e-4 within 0.01 us of release and 0.11 mV of residual, and costs
+3,678 time points against 10,853.
 
 ``tests/test_wake_bench.py`` holds the deck's measurements to a stand-in cell with made waveforms.
 

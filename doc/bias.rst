@@ -10,7 +10,8 @@ bias with the plan's ports, and ``csa_out`` and ``vref`` are nets of its own.
 
 Unless a run is named, the figures below come from the afe schematic at the three locked corners
 and the two crossings (ss, 1.62 V, -40 C with R and C high; ff, 1.62 V, 85 C with R and C low),
-with the models read as ``signoff`` reads them. ``make wake-study`` repeats the wake table.
+and where named at ff, 1.98 V, 85 C with R and C low, with the models read as ``signoff`` reads
+them. ``make wake-study`` repeats the wake table.
 
 Ports
 -----
@@ -92,11 +93,12 @@ than the table's nominal, and the csa gets 1.64 uA at tt.
      - 36 units of 42 kOhm
      - 1.2 uA
 
-The whole cell, with the currents it delivers into the csa and the shaper, draws 8.4 uA from vdd
-at tt, 6.5 uA at ss_hot, 11.2 uA at ff_cold, 8.0 uA at ss, -40 C and 9.6 uA at ff, 85 C, against
-the 15 uA that the bias cell may take in amplification (the supply deck with a 0 V source in the
-bias cell's vdd, on the netlist of this commit). The comparators of the two phase timers run on an
-eighth of a unit's current between wakes (see below).
+The whole cell, with the currents it delivers into the csa and the shaper, draws 8.3 uA from vdd
+at tt, 6.5 uA at ss_hot, 11.0 uA at ff_cold, 8.1 uA at ss, -40 C, 9.5 uA at ff, 1.62 V, 85 C and
+11.6 uA at ff, 1.98 V, 85 C, against the 15 uA that the bias cell may take in amplification (the
+supply deck with a 0 V source in the bias cell's vdd, on the netlist of this commit, run by
+ngspice with the study's models). The comparators of the two phase timers run on an eighth of a
+unit's current between wakes, and their PMOS stages on a weak sink each (see below).
 
 Start-up
 --------
@@ -205,12 +207,65 @@ two sink fingers over a strip, fed by one replica's worth of boost current, with
 gives the final level. The comparator's verdict counts only once a boost finger outdoes half a
 unit's sink, because before the boost runs both replicas read alike. Timer1 (4 MOhm of xhigh_po
 into 4 gates of 5/8 um, against 25/36 of vdd) ends the phase if the copy never does. The fine
-phase then lasts for timer2 (one boost finger and 4 MOhm into 5 gates of 5/8 um, cleared by
+phase then lasts for timer2 (one boost finger and 4 MOhm into 5 gates of 5.5/8 um, cleared by
 ``rst``). Each phase ends in a latch that only ``pd`` clears, with a 2/2 um gate on each of its
 nodes. Without those, ngspice flipped a latch within one step with its set input low, at ss,
 -40 C and at ff, 85 C with some step limits, while a fast edge passed elsewhere in the cell. The
 comparators of the timers keep running on a small tail between wakes, so that at DC the charged
 timers hold both latches set and the operating point with ``pd`` low has one solution.
+
+Each of the three comparators is an NMOS pair on a tail from nref with lvt mirror loads,
+followed by an lvt PMOS stage (1/2 um) over a weak sink on nref (0.42/8 um), which ``refup``
+holds at vss until the reference is up. Once the line has passed its reference, the pair's
+output stops at the tail, one Vgs under the reference, and not at vss. That floor rises with
+the supply, and at ff, 1.98 V, 85 C it is 0.77 V, where an inverter that read it directly saw a
+high level, so the fine phase's latch was never set and the channel stayed in reset. The PMOS
+stage sees no Vsg before the pair trips and at least 1.19 V after it, so its output is a full
+logic level at every corner. It trips about 0.1 us earlier in the timer's ramp than the
+inverter did, so timer2's gates grew by 10 % to keep the fine phase as long as before.
+
+.. list-table:: The timer comparators at the extremes, afe schematic with ``pd`` low (timers charged) and high (``tests/test_bias_levels.py``)
+   :header-rows: 1
+
+   * - Process, temperature, vdd
+     - Pair's output, tripped (V)
+     - Stage output, tripped (V)
+     - Stage output in power-down (V)
+   * - ss, -40 C, 1.62 V
+     - 0.428
+     - 1.618
+     - 0.000
+   * - ss, -40 C, 1.98 V
+     - 0.641
+     - 1.978
+     - 0.000
+   * - ss, 85 C, 1.62 V
+     - 0.528
+     - 1.618
+     - 0.000
+   * - ss, 85 C, 1.98 V
+     - 0.740
+     - 1.978
+     - 0.000
+   * - ff, -40 C, 1.62 V
+     - 0.456
+     - 1.617
+     - 0.000
+   * - ff, -40 C, 1.98 V
+     - 0.670
+     - 1.977
+     - 0.000
+   * - ff, 85 C, 1.62 V
+     - 0.558
+     - 1.617
+     - 0.000
+   * - ff, 85 C, 1.98 V
+     - 0.771
+     - 1.977
+     - 0.000
+
+Both timer comparators read alike at DC, so the table gives each figure once. The ss rows are
+run with R and C high and the ff rows with R and C low.
 
 .. list-table:: Phase timing and wake of scheme A (the boost), wake bench on the afe schematic (``make wake-study``)
    :header-rows: 1
@@ -225,67 +280,99 @@ timers hold both latches set and the operating point with ``pd`` low has one sol
      - gain_mv_fc
      - wake_ua
    * - tt
-     - 2.30
-     - 3.79
-     - 3.79
-     - -0.07
-     - -0.16
-     - 0.11
-     - 3.82
-     - 274
-   * - ss_hot
-     - 2.71
-     - 4.43
-     - 4.43
-     - -0.20
-     - -0.34
+     - 2.36
+     - 3.88
+     - 3.88
+     - -0.26
+     - -0.15
      - 0.09
-     - 3.20
+     - 3.79
+     - 270
+   * - ss_hot
+     - 2.79
+     - 4.49
+     - 4.49
+     - -0.66
+     - -0.24
+     - 0.09
+     - 3.18
      - 199
    * - ff_cold
-     - 1.94
-     - 3.23
-     - 3.23
-     - 0.44
-     - -0.21
-     - 0.05
-     - 4.56
-     - 372
-   * - ss, 1.62 V, -40 C
-     - 3.16
-     - 4.48
-     - 4.48
-     - 0.05
-     - -0.48
-     - 0.12
-     - 3.49
-     - 175
-   * - ff, 1.62 V, 85 C
-     - 2.00
-     - 3.41
-     - 3.41
-     - 0.30
-     - -0.12
+     - 1.97
+     - 3.27
+     - 3.27
      - 0.11
-     - 3.99
-     - 275
+     - -0.15
+     - 0.04
+     - 4.51
+     - 361
+   * - ss, 1.62 V, -40 C
+     - 3.27
+     - 4.59
+     - 4.59
+     - -0.36
+     - -0.55
+     - 0.13
+     - 3.46
+     - 177
+   * - ff, 1.62 V, 85 C
+     - 1.94
+     - 3.31
+     - 3.31
+     - -0.70
+     - 0.16
+     - 0.10
+     - 3.97
+     - 266
+   * - ff, 1.98 V, 85 C
+     - 1.84
+     - 3.48
+     - 3.48
+     - -0.79
+     - 0.45
+     - 0.15
+     - 4.03
+     - 314
 
 In every run ``out`` is within 5 mV of the baseline from the release on, so wake_us is the
 release time. The residual is the step of ``csa_out`` from 0.1 us before the release to 0.3 us
 after it, and the drift its slope from 0.5 to 1.5 us after it. The budget of the plan (1 mV,
 1.5 mV/us and 0.5 mV on ``vref``) holds everywhere. The release comes later than the plan's
 3.5 us at ss_hot and at ss, -40 C, and the wake row still holds there. wake_ua is the supply
-current averaged over the wake, against 180 to 293 uA in amplification.
+current averaged over the wake, against 180 to 293 uA in amplification. The last row is the ff
+die at the highest supply and 85 C, at trim 3 like the rest of the table. The two rows of
+``signoff/afe_sky130.toml`` at that point run it at trim 2 after a power-down from the operating
+point and after one of 1 us, and read a release at 3.47 us and 3.98 mV/fC after both.
 
-The wake bench is one transient of 2,000 steps of 50 ns. It integrates with Gear's method,
-because the trapezoidal rule rang on the short units of the fast strings and read ``vref`` 17 mV
-off, and with reltol 1e-4 and gmin 1e-13, without which the hot corners of an earlier cell stopped
-on a too small time step at the release of ``pd``. With 30, 40 and 50 ns steps the figures above
-agree within 0.4 mV on the residual and 0.05 us on the release. On one core of this machine, with
-nothing else running, one run took 49 s at tt, 55 s at ff_cold and 63 s at ss, -40 C, each time
-with about 14 s of it in reading the models and the two operating points. The same host gave
-51 to 92 s for one deck on repeated runs, so these times are a guide only. At 30 ns steps the
-run took 57 s at tt and 67 s at ff_cold.
+Over mismatch and on the extracted afe the fine reset now opens at ff, 1.98 V, 85 C as well.
+``make wake-mismatch`` runs 30 samples of the schematic there at trim 2. After a power-down from
+the operating point the fine reset opens in all 30, 3.04 to 6.75 us after the release of ``pd``,
+and the pulse reads 3.66 to 4.10 mV/fC. After 1 us of power-down the same holds in 29, and the
+30th stopped on a too small time step at the coarse reset's node, 2.47 us into the run.
+``make wake-extracted`` runs the rc-extracted afe laid out whole, in the trial configuration
+that passes DRC and LVS. Nominal, the fine reset opens 4.20 us after both power-downs and the
+pulse reads 3.64 mV/fC, and four samples open it after 3.91 to 7.75 us and read 3.47 to
+3.75 mV/fC.
+
+The wake row itself fails in most of those runs, for two causes that the stages do not touch.
+The first is ``vref``, which the fast strings leave off their slow tap (see vref). At the release
+it is -25 to +19 mV off in the schematic samples, and ``out`` 5 us after the release follows it
+within 1.7 mV but for one sample. On the extracted afe it is 4.3 mV off nominal and -2.3 to
+7.7 mV in the samples, and ``out`` is still 4.7 to 10 mV from its baseline when the pulse comes.
+The second is the coarse phase. In 6 of the 30 schematic samples and 2 of the 4 extracted ones
+the copy of the sink's line never comes within its comparator's window of its replica, so
+timer1 ends the phase after about 5 to 6 us and the release comes after 6.6 to 7.7 us. The same
+happens at tt: 30 samples of the schematic (``signoff sim signoff/afe_sky130.toml wake --corner
+tt --samples 30``) ended the coarse phase on timer1 in 7, and 10 of 30 did so on the schematic
+before the stages. Of the 60 schematic runs 13 are voided by an overflow in xhigh_po during the
+operating point, and the figures above are read from their logs. Only 5 of 30 samples after the
+long power-down and 8 after the short one meet the wake row in a run that is not voided.
+
+The wake bench is one transient of 100 us with a 100 ns step limit. It integrates with Gear's
+method, because the trapezoidal rule rang on the short units of the fast strings and read
+``vref`` 17 mV off, with gmin 1e-13, without which the hot corners of an earlier cell stopped on
+a too small time step at the release of ``pd``, and with reltol 1e-5 (``doc/benches.rst``, Wake
+bench).
 
 Wake schemes
 ------------
@@ -310,50 +397,59 @@ the product's own descriptions.
      - gain_mv_fc
      - wake_ua
    * - tt
-     - 5.95
+     - 5.67
      - 12.41
-     - 13.19
-     - 1.54
-     - 1.36
-     - 0.09
-     - 3.82
-     - 146
-   * - ss_hot
-     - 6.84
-     - 14.17
-     - 14.82
-     - 1.10
-     - 0.98
+     - 12.41
+     - 0.97
+     - 0.52
      - 0.07
-     - 3.20
-     - 99
+     - 3.79
+     - 125
+   * - ss_hot
+     - 6.53
+     - 14.15
+     - 14.15
+     - 0.96
+     - 0.66
+     - 0.06
+     - 3.18
+     - 96
    * - ff_cold
-     - 5.02
-     - 10.58
-     - 10.88
-     - 1.02
-     - 0.32
-     - 0.04
-     - 4.56
-     - 228
-   * - ss, 1.62 V, -40 C
-     - 6.97
-     - 13.78
-     - 16.10
-     - 1.05
-     - 1.05
-     - 0.03
-     - 3.48
-     - 139
-   * - ff, 1.62 V, 85 C
-     - 5.17
-     - 10.82
-     - 11.31
-     - 1.63
+     - 4.82
+     - 10.62
+     - 10.92
      - 1.04
+     - 0.34
+     - 0.04
+     - 4.52
+     - 168
+   * - ss, 1.62 V, -40 C
+     - 6.77
+     - 13.98
+     - 19.32
+     - 3.39
+     - 0.80
+     - -0.19
+     - 3.46
+     - 83
+   * - ff, 1.62 V, 85 C
+     - 4.81
+     - 10.51
+     - 10.99
+     - 1.63
+     - 1.03
      - 0.09
-     - 3.98
-     - 124
+     - 3.97
+     - 119
+   * - ff, 1.98 V, 85 C
+     - 4.94
+     - 10.91
+     - 11.45
+     - 1.66
+     - 1.59
+     - 0.14
+     - 4.02
+     - 150
 
 .. list-table:: The two schemes
    :header-rows: 1
@@ -361,42 +457,42 @@ the product's own descriptions.
    * - Figure
      - Scheme A, boost
      - Scheme B, held capacitors
-   * - wake_us over the five runs
-     - 3.23 to 4.48
-     - 10.9 to 16.1
+   * - wake_us over the six runs
+     - 3.27 to 4.59
+     - 10.9 to 19.3
    * - residual_mv at the release
-     - -0.20 to 0.44
-     - 1.02 to 1.63
+     - -0.79 to 0.11
+     - 0.96 to 3.39
    * - drift_mv_us after the release
-     - -0.48 to -0.12
-     - 0.32 to 1.36
+     - -0.55 to 0.45
+     - 0.34 to 1.59
    * - vref_error_mv at the release
-     - 0.05 to 0.12
-     - 0.03 to 0.09
+     - 0.04 to 0.15
+     - -0.19 to 0.14
    * - ENC at tt and ss_hot
-     - 629.5 and 725.9 e
-     - 640.6 and 740.4 e
+     - 629.5 and 726.1 e
+     - 640.4 and 740.3 e
    * - supply during the wake
-     - 175 to 372 uA
-     - 99 to 228 uA
+     - 177 to 361 uA
+     - 83 to 168 uA
    * - area, gates and resistor bodies
      - 1,857 um2 of boost devices
      - 3 um2 of isolating gates
 
 We keep scheme A. From a cold start scheme B charges the same capacitors as an unboosted csa,
-so it misses the 5 us row by a factor of 2 to 3 and leaves more than 1 mV at the release. The
+so it misses the 5 us row by a factor of 2 to 4 and leaves about 1 to 3.4 mV at the release. The
 isolating gates also add their own thermal noise in series with the capacitors (114 e at tt and
 141 e at ss_hot in quadrature). Scheme B would only help after a short power-down, while the
 held charge lasts, which the wake row does not ask for. Scheme A costs the boost's area and up
-to 372 uA for 3 to 4.5 us per wake, and nothing in amplification beyond the comparators' small
-tails.
+to 361 uA for 3.3 to 4.6 us per wake, and nothing in amplification beyond the comparators' small
+tails and stages.
 
 Noise
 -----
 
 The per-device totals of ``.noise`` (ngspice's summary, noisy xhigh_po bodies, 1 kHz to
 100 MHz), referred to the input with the gain of the same deck and added in quadrature by group,
-give the afe schematic 629.5 e at tt and 725.9 e at ss_hot. ``studies/noise/breakdown.py`` makes
+give the afe schematic 629.5 e at tt and 726.1 e at ss_hot. ``studies/noise/breakdown.py`` makes
 the table below, and ``make wake-study`` runs it for both schemes. The groups add up to the
 bench's own enc_e in every run.
 
@@ -487,7 +583,7 @@ bench's own enc_e in every run.
      - 637
      - 737
      - 629.5
-     - 725.9
+     - 726.1
 
 The first column pair is the run of the previous issue's closing note, with 5 MOhm on every
 csa filter and half the PMOS filter capacitance, and the groups were summed slightly differently
@@ -511,7 +607,8 @@ Supply
 ------
 
 The supply deck (operating points with ``pd`` low and high) reads, on the schematic of this
-commit:
+commit, with ``signoff sim`` at the locked corners and with ngspice and the study's models
+(``studies/common.sh``) at the other three:
 
 .. list-table:: Supply current of the afe schematic
    :header-rows: 1
@@ -521,23 +618,26 @@ commit:
      - ipd_na
    * - tt
      - 226.7
-     - 10.7
+     - 10.1
    * - ss_hot
-     - 180.4
-     - 26.0
+     - 180.5
+     - 25.7
    * - ff_cold
-     - 293.2
-     - 3.3
+     - 292.9
+     - 2.7
    * - ss, 1.62 V, -40 C
-     - 221.9
-     - 0.6
+     - 222.0
+     - 0.07
    * - ff, 1.62 V, 85 C
-     - 224.1
-     - 1517
+     - 224.0
+     - 1520
+   * - ff, 1.98 V, 85 C
+     - 235.6
+     - 2947
 
 With Rref at 600 kOhm ``signoff``'s run read 322.9 uA at ff_cold, so Rref went to 660 kOhm. The
-Vgs/R reference puts 29 % more current into the channel at ff_cold than at tt, and 293.2 uA
-leaves 2.3 % of margin.
+Vgs/R reference puts 29 % more current into the channel at ff_cold than at tt, and 292.9 uA
+leaves 2.4 % of margin.
 
 In power-down the boost sense's node (``boosting``) used to float, since neither of its devices
 is on, and at ff_cold it sat at 1.09 V and its inverter drew 17.8 uA. A switch now holds it at

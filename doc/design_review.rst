@@ -236,8 +236,15 @@ of the plan (numbered as in its order of work), and until then the matching rows
        0.09 CPU s a point, the trim from an operating point and one AC sweep, and step 9a
        before step 7.
      - the time points per bench and the CI time table in ``doc/benches.rst``
-     - the set counts 36,333 points on the schematic, but with the wake and noise runs measured
+     - the set counts 46,089 points on the schematic, but with the wake and noise runs measured
        on the extracted afe it needs about 28 minutes on 8 cores, so not met; trim in step 13
+   * - 34
+     - At ff, 1.98 V, 85 C the phase comparators stop at 0.77 V, read as high, so the fine
+       reset never opens.
+     - high
+     - An lvt PMOS stage after each comparator.
+     - two wake rows there in ``signoff/afe_sky130.toml``
+     - schematic met
 
 On the model side, the sizing's ENC model (``eupyx/sizing/model.py``, ``doc/sizing.rst``) now
 covers four of these cases. The figures are the sky130 record's at tt unless named.

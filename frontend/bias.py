@@ -106,23 +106,31 @@ def _nand(name, a, b, out):
 
 
 def _comparator(name, reference, line, out, enable, line_width=2e-6, tail_length=2e-6, tail_fingers=2):
-    """An NMOS pair on a tail from nref; out is high until `line` passes `reference`, less the
-    offset that a wider line device gives. pd holds out high."""
+    """An NMOS pair on a tail from nref, and a PMOS stage after it; out goes from vss to vdd once
+    `line` passes `reference`, less the offset that a wider line device gives. pd holds out low."""
+    first = f"{name}_first"
     return (
         _nfet(f"M{name}tail", f"{name}_tail", "nref", f"{name}_on", 2e-6, tail_length, tail_fingers),
         Switch(f"S{name}on", "nfet", f"{name}_on", "vss", enable, "vss", 1e-6, SWITCH_LENGTH),
         _nfet(f"M{name}ref", f"{name}_diode", reference, f"{name}_tail", 2e-6, 1e-6),
-        _nfet(f"M{name}line", out, line, f"{name}_tail", line_width, 1e-6),
+        _nfet(f"M{name}line", first, line, f"{name}_tail", line_width, 1e-6),
         # lvt loads keep the pair in saturation with its inputs near 1.4 V at 1.62 V and -40 C
         _pfet(f"M{name}diode", f"{name}_diode", f"{name}_diode", "vdd", 2e-6, 1e-6, 1, "pfet_lvt"),
-        _pfet(f"M{name}load", out, f"{name}_diode", "vdd", 2e-6, 1e-6, 1, "pfet_lvt"),
-        Switch(f"S{name}pd", "pfet", out, "vdd", "pdb", "vdd", 1e-6, SWITCH_LENGTH),
-        # holds out high while the tail is off, so that the latch after it cannot be set
-        _pfet(f"M{name}keep", out, enable, "vdd", 1e-6, SWITCH_LENGTH),
+        _pfet(f"M{name}load", first, f"{name}_diode", "vdd", 2e-6, 1e-6, 1, "pfet_lvt"),
+        Switch(f"S{name}pd", "pfet", first, "vdd", "pdb", "vdd", 1e-6, SWITCH_LENGTH),
+        # holds the first stage high while the tail is off, so that the latch after it cannot be set
+        _pfet(f"M{name}keep", first, enable, "vdd", 1e-6, SWITCH_LENGTH),
+        # The first stage's output falls no lower than the tail, one Vgs under `reference`: 0.77 V
+        # at 1.98 V, which an inverter at ff, 85 C reads as high. The lvt stage sees 1.2 V of Vsg
+        # there and none while the pair has not tripped, and a weak sink on nref holds out low,
+        # or refup until the reference is up.
+        _pfet(f"M{name}stage", out, first, "vdd", 1e-6, 2e-6, 1, "pfet_lvt"),
+        _nfet(f"M{name}stagesink", out, "nref", "vss", LOGIC_WIDTH, 8e-6),
+        Switch(f"S{name}stageoff", "nfet", out, "vss", "refup", "vss", LOGIC_WIDTH, SWITCH_LENGTH),
     )
 
 
-def _timer(kit, index, capacitor_fingers, clear, boosted):
+def _timer(kit, index, capacitor_fingers, clear, boosted, capacitor_width=5e-6):
     """NMOS gate capacitance charged from vdd through xhigh_po, and by one boost finger if
     `boosted`; `clear` holds it at vss."""
     line = f"timer{index}"
@@ -131,7 +139,7 @@ def _timer(kit, index, capacitor_fingers, clear, boosted):
           if boosted else ()),
         _pfet(f"Mtcharge{index}", f"{line}_top", "pd", "vdd", 1e-6, SWITCH_LENGTH),
         _poly(kit, f"Rtimer{index}", f"{line}_top", line, TIMER_RESISTANCE),
-        _nfet(f"Mtcap{index}", "vss", line, "vss", 5e-6, 8e-6, capacitor_fingers),
+        _nfet(f"Mtcap{index}", "vss", line, "vss", capacitor_width, 8e-6, capacitor_fingers),
         Switch(f"Stclear{index}", "nfet", line, "vss", clear, "vss", 1e-6, SWITCH_LENGTH),
     )
 
@@ -312,25 +320,25 @@ def bias(kit) -> Cell:
     sequence = [
         *copy("copy", "copy", COPY_CAPACITOR_FINGERS),
         *copy("final", "copy_final", 0),
-        *_comparator("cmpcopy", "copy_final", "copy", "ready", "listen", 3e-6),
+        *_comparator("cmpcopy", "copy_final", "copy", "copy_up", "listen", 3e-6),
+        *csa_cell.inverter("Iready", "copy_up", "ready"),
         # held until the reference is up, so that the comparator never sees it above threshold
         # as it is enabled
         *_timer(kit, 1, 4, "refup", False),
-        *_comparator("cmp1", "vref_div", "timer1", "cmp1", "started", tail_length=8e-6, tail_fingers=1),
+        *_comparator("cmp1", "vref_div", "timer1", "timer1_up", "started", tail_length=8e-6, tail_fingers=1),
         # The copy and its replica read alike before the boost runs, so the copy's verdict counts
         # only once one boost finger outdoes half a unit's sink.
         _pfet("Mboostsense", "boosting", "pboost", "vdd", BOOST_WIDTH, BOOST_LENGTH, 1, "pfet_lvt"),
         _nfet("Mboostsink", "boosting", "nref", "vss", 2e-6, 4e-6),
         *csa_cell.inverter("Iboosting", "boosting", "boostingb"),
         *_nor("Gcopied", "ready", "boostingb", "copied"),
-        # long inverters read the comparators, whose outputs stop at their tails' level
-        *_inverter("Icmp1", "cmp1", "cmp1b", 4e-6),
-        *_nor("Gset1", "copied", "cmp1b", "set1b"),
+        *_nor("Gset1", "copied", "timer1_up", "set1b"),
         *csa_cell.inverter("Iset1", "set1b", "set1"),
         *_latch("done1", "set1", "done1"),
-        *_timer(kit, 2, 5, "rst", True),
-        *_comparator("cmp2", "vref_div", "timer2", "cmp2", "started", tail_length=8e-6, tail_fingers=1),
-        *_inverter("Iset2", "cmp2", "set2", 4e-6),
+        # 10 % wider gates than timer1's, because the PMOS stage after cmp2 trips about 0.1 us
+        # earlier in the ramp than the inverter it replaced, and the fine phase keeps its length
+        *_timer(kit, 2, 5, "rst", True, 5.5e-6),
+        *_comparator("cmp2", "vref_div", "timer2", "set2", "started", tail_length=8e-6, tail_fingers=1),
         *_latch("done2", "set2", "done2"),
         *_nand("Grst", "pdb", "done1", "rst"),
         *_nand("Gfine", "pdb", "done2", "rst_fine"),

@@ -2,7 +2,6 @@
 the kit's sheet resistances and coefficients, MR1's Vgs from the operating point, held against
 the supply bench's idd_ua there."""
 
-import os
 import re
 from pathlib import Path
 
@@ -10,9 +9,9 @@ import pytest
 
 from eupyx import ngspice
 from frontend import bias
+from tests.cases.sky130_models import CONTINUOUS, header
 
 ROOT = Path(__file__).resolve().parents[1]
-CONTINUOUS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/combined/continuous"
 
 
 def sheet(path: Path, name: str) -> float:
@@ -44,18 +43,7 @@ def reference_resistance(passives: str, temp: float) -> float:
 
 
 def operating_point(tmp_path, process, temp, vdd, passives):
-    resistor = "nom" if passives == "typical" else passives
-    rescap = f"res_{passives}__cap_{passives}"
-    combined = CONTINUOUS.parent
-    head = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
-    head += [f".include {CONTINUOUS}/parameters_fet_{process}.spice",
-             f".include {CONTINUOUS}/parameters_res_{resistor}.spice",
-             f".include {CONTINUOUS}/parameters_cap_{resistor}.spice"]
-    head += [f".include {CONTINUOUS}/models_{part}.spice"
-             for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-    head += [f".include {combined}/corners/{process}.spice", f".include {combined}/corners/{process}/specialized_cells.spice",
-             f".include {combined}/rescap/{rescap}.spice", f".include {combined}/rescap/{rescap}__lin.spice",
-             f".temp {temp}", f".param vdd={vdd}", f".include {ROOT / 'views/sky130/afe.spice'}"]
+    head = header(process, temp, vdd, passives) + [f".include {ROOT / 'views/sky130/afe.spice'}"]
     deck = ngspice.with_header(ROOT / "benches" / "supply.sp", "\n".join(head) + "\n")
     deck = deck.replace("print idd_ua baseline_v", "let rb = v(xdut.xbias.rb)\nprint idd_ua baseline_v rb")
     return ngspice.run(deck, tmp_path / f"{process}_{temp}", ["idd_ua", "rb"])

@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
-# Runs the wake bench on the afe schematic at the three locked corners and the two crossings, for
-# the built boost (scheme A) and for held filter capacitors without boost (scheme B), with the
-# noise bench at tt and ss_hot, under build/studies/wake. JOBS=N sets the runs at a time (default 5).
+# Runs the wake bench on the afe schematic at the three locked corners, the two crossings and ff at
+# 1.98 V and 85 C with R and C low, for the built boost (scheme A) and for held filter capacitors
+# without boost (scheme B), with the noise bench at tt and ss_hot, under build/studies/wake. JOBS=N
+# sets the runs at a time (default 5).
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
@@ -10,6 +11,10 @@ bench="$root/benches/wake.sp"
 
 source "$root/studies/common.sh"
 [[ -f "$root/views/sky130/afe.spice" ]] || fail "$root/views/sky130/afe.spice is missing"
+
+# the fast, hot die at the highest supply as well, where the fine phase's latch once stayed clear
+channel_corners[ff_high]="ff 85 1.98 low"
+wake_order=("${channel_order[@]}" ff_high)
 
 rm -rf "$build"
 mkdir -p "$build/boost" "$build/held"
@@ -20,7 +25,7 @@ cp "$root/views/sky130/afe.spice" "$build/boost/afe.spice"
 # wake runs at every corner, noise runs at tt and ss_hot, one folder each
 runs=()
 for scheme in boost held; do
-    for corner in "${channel_order[@]}"; do
+    for corner in "${wake_order[@]}"; do
         folder="$build/$scheme/$corner"
         mkdir -p "$folder"
         models_header ${channel_corners[$corner]} > "$folder/header.spice"
@@ -51,7 +56,7 @@ figures=(wake_us release_us coarse_us residual_mv drift_mv_us vref_error_mv out_
 for scheme in boost held; do
     echo "scheme: $scheme"
     printf '%-8s' corner; printf ' %14s' "${figures[@]}"; echo
-    for corner in "${channel_order[@]}"; do
+    for corner in "${wake_order[@]}"; do
         printf '%-8s' "$corner"
         for figure in "${figures[@]}"; do
             found=$(tr '\r' '\n' < "$build/$scheme/$corner/run.log" | grep -E "^$figure += " | tail -n 1 | awk '{print $3}')

@@ -46,6 +46,9 @@ switches of the `shaper` at the corners and crossings, `doc/shaper.rst`), `make 
 (its charts in `doc/figures/shaper_*.png`, after the study), `make wake-study` (the wake bench
 on the `afe` schematic at the corners and crossings for the boost and for held filter capacitors,
 with the noise breakdown of `studies/noise/breakdown.py` at tt and ss_hot, `doc/bias.rst`),
+`make wake-mismatch` (the wake bench on the `afe` schematic at ff, 1.98 V, 85 C over 30 mismatch
+samples) and `make wake-extracted` (the same point on the rc-extracted `afe`, nominal and over four
+samples, both in `doc/bias.rst`),
 `make startup-study` (the bias cell started from either rail, `doc/bias.rst`),
 `make extraction-counts` (every cell extracted with wire resistance, the afe laid out whole, and
 its resistors counted per supply net), `make extraction-pulse` (the pulse bench on the extracted
