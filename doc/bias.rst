@@ -24,7 +24,10 @@ Ports
      - Description
    * - pd
      - input
-     - power-down, high: every current off and every node tied to a rail
+     - power-down, high: every current off and every node tied to a rail. Hold it high while vdd
+       ramps up and release it once vdd has settled. With pd low through the ramp no wake
+       sequence runs, and the channel settles only through its bias filters, far slower than the
+       wake.
    * - rst, rst_fine
      - output
      - the csa's coarse and fine resets; ``rst_fine`` also holds the shaper's C3 switch
@@ -154,10 +157,13 @@ filter keeps the string's noise out of the band, and ``vref`` reaches ``out`` at
 
 During the wake two strings of 3.6 kOhm units in parallel drive ``vref`` directly, through a
 transmission gate, with a time constant of about 0.1 us. Their end switches have the slow string's
-ratio of on-resistance to string, so both strings give one ratio. The gate to ``vref`` opens about
-0.2 us after the release, when the shaper's kick on ``vref`` from its own reset has been taken up,
-and the strings turn off about 0.2 us later on slow edges. Between wakes the strings sit at vss and
-the node between two gates from their tap to ``vref`` is held at the slow tap. Without that, the off
+ratio of on-resistance to string, so both strings give one ratio. This holds for matched strings.
+Mismatch between the fast strings and the slow string is not corrected: it leaves ``vref``, and
+with it the baseline, off after the wake until the 20 MOhm filter settles, and on a die with
+ordinary mismatch that error can exceed the wake row's 5 mV. The gate to ``vref`` opens about 0.2
+us after the release, when the shaper's kick on ``vref`` from its own reset has been taken up, and
+the strings turn off about 0.2 us later on slow edges. Between wakes the strings sit at vss and the
+node between two gates from their tap to ``vref`` is held at the slow tap. Without that, the off
 gate leaked a few nA across the 20 MOhm filter at ff, 85 C, and ``vref`` sat 69 mV high in the
 operating point.
 
@@ -267,7 +273,7 @@ inverter did, so timer2's gates grew by 10 % to keep the fine phase as long as b
 Both timer comparators read alike at DC, so the table gives each figure once. The ss rows are
 run with R and C high and the ff rows with R and C low.
 
-.. list-table:: Phase timing and wake of scheme A (the boost), wake bench on the afe schematic (``make wake-study``)
+.. list-table:: Phase timing and wake of scheme A, the boost (nominal matching), wake bench on the afe schematic (``make wake-study``)
    :header-rows: 1
 
    * - Corner
