@@ -637,12 +637,12 @@ latches set, the state a wake leaves them in. When the fine reset is still close
 comes, the deck says so and prints gain_mv_fc alone, so that a channel left in reset reads as a
 pulse far under the gain window rather than as a voided run.
 
-The run is 100 us with a 100 ns step limit, Gear's method and reltol 1e-5. At reltol 1e-4 the
-phase latches could flip within one accepted step with their set inputs low and release both
-resets about 0.5 us after ``pd``: at ff_cold with a 100 ns limit, and at ff, 1.98 V, 85 C with a
-50 ns limit once the comparators had their PMOS stages. At 1e-5 with a 100 ns limit that run
-agrees with a 10 ns limit at 1e-4 within 0.01 us of release and 0.11 mV of residual, and costs
-3,678 time points against 10,853.
+The run is 100 us with a 100 ns step limit, Gear's method and reltol 1e-5. At reltol 1e-4 the phase
+latches could flip within one accepted step with their set inputs low and release both resets about
+0.5 us after ``pd``: at ff_cold with a 100 ns limit, and at ff, 1.98 V, 85 C with a 50 ns limit
+once the comparators had their PMOS stages. At 1e-5 with a 100 ns limit that run, made before
+timer2's gates grew by 10 %, agrees with a 10 ns limit at 1e-4 within 0.01 us of release and 0.11
+mV of residual, and costs 3,678 time points against 10,853.
 
 ``tests/test_wake_bench.py`` holds the deck's measurements to a stand-in cell with made waveforms.
 

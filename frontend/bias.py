@@ -107,7 +107,8 @@ def _nand(name, a, b, out):
 
 def _comparator(name, reference, line, out, enable, line_width=2e-6, tail_length=2e-6, tail_fingers=2):
     """An NMOS pair on a tail from nref, and a PMOS stage after it; out goes from vss to vdd once
-    `line` passes `reference`, less the offset that a wider line device gives. pd holds out low."""
+    `line` passes `reference`, less the offset that a wider line device gives. refup holds out low
+    until the reference is up, so also in power-down."""
     first = f"{name}_first"
     return (
         _nfet(f"M{name}tail", f"{name}_tail", "nref", f"{name}_on", 2e-6, tail_length, tail_fingers),
